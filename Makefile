@@ -1,0 +1,38 @@
+# Garst build
+
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+
+.PHONY: all setup build netlists test signoff clean
+
+all: build signoff
+
+# Create the virtual environment with the pinned packages
+setup: $(STAMP)
+
+$(STAMP): requirements.txt pyproject.toml
+	@command -v $(PYTHON) >/dev/null || { echo "setup: $(PYTHON) not found; Python 3.11 is needed" >&2; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	$(PY) -m pip install --quiet --no-deps -e .
+	touch $@
+
+# Draw every GDS and write every schematic into build/
+build: setup
+	$(PY) -m garst.build --sizing design/cells.toml --out build
+
+# Refresh the committed schematics from the build
+netlists: build
+	cp build/cells/*.spice cells/
+
+test: setup
+	$(PY) -m pytest -q tests
+
+signoff:
+	signoff run signoff/pa_stage.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,120 @@
+"""Transistor primitive"""
+
+import klayout.db as kdb
+import pytest
+
+from garst import tech
+from garst.primitives.fet import draw_fet
+from tests.layout import regions
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+
+def gates(layers):
+    return list((layers["poly"] & layers["diff"]).each())
+
+
+@pytest.mark.parametrize("device", [NFET, PFET])
+@pytest.mark.parametrize("width, fingers", [(10.0, 4), (0.42, 1), (2.5, 7)])
+def test_fingers_drawn_as_asked(device, width, fingers, tmp_path):
+    print(f"drawing {device} with {fingers} fingers of {width} um")
+    layers, dbu = regions(draw_fet("dut", device, width, fingers).cell, tmp_path)
+    found = gates(layers)
+    assert len(found) == fingers
+    for gate in found:
+        box = gate.bbox()
+        assert box.height() * dbu == pytest.approx(width, abs=1e-6)
+        assert box.width() * dbu == pytest.approx(tech.FET_GATE_LENGTH, abs=1e-6)
+
+
+def contacts_at_ends(cell, tmp_path):
+    """Count the poly contacts above and below the diffusion on each finger."""
+    layers, dbu = regions(cell, tmp_path)
+    poly_contacts = (layers["licon"] & layers["poly"]) - layers["diff"]
+    diff_box = layers["diff"].bbox()
+    counts = []
+    for gate in gates(layers):
+        box = gate.bbox()
+        finger = layers["poly"].interacting(kdb.Region(gate))
+        contacts = [c.bbox() for c in poly_contacts.interacting(finger).each()]
+        inside = [c for c in contacts if c.left >= box.left and c.right <= box.right]
+        above = sum(1 for c in inside if c.bottom >= diff_box.top)
+        below = sum(1 for c in inside if c.top <= diff_box.bottom)
+        print(f"finger at x = {box.center().x * dbu:.3f} um: {above} contact(s) above, {below} below")
+        counts.append((above, below))
+    return counts
+
+
+@pytest.mark.parametrize("device", [NFET, PFET])
+def test_both_ends_of_every_finger_contacted(device, tmp_path):
+    counts = contacts_at_ends(draw_fet("dut", device, 10.0, 4).cell, tmp_path)
+    assert len(counts) == 4
+    assert all(above >= 1 and below >= 1 for above, below in counts)
+
+
+def test_missing_end_contact_seen(tmp_path):
+    fet = draw_fet("dut", NFET, 10.0, 4)
+    x0, y0, x1, y1 = next(box for finger, end, box in fet.gate_contacts if (finger, end) == (2, "top"))
+    layer, datatype = tech.LAYERS["licon"]
+    doomed = [p for p in fet.cell.polygons if (p.layer, p.datatype) == (layer, datatype)
+              and p.bounding_box() == ((x0, y0), (x1, y1))]
+    assert len(doomed) == 1
+    fet.cell.remove(*doomed)
+    counts = contacts_at_ends(fet.cell, tmp_path)
+    assert counts[2] == (0, 1)
+    assert sum(1 for above, below in counts if above and below) == 3
+
+
+def test_gate_contacts_recorded_for_each_end():
+    fet = draw_fet("dut", NFET, 10.0, 4)
+    ends = {(finger, end) for finger, end, _ in fet.gate_contacts}
+    assert ends == {(finger, end) for finger in range(4) for end in ("top", "bottom")}
+
+
+@pytest.mark.parametrize("fingers", [0, -1, -4])
+def test_finger_count_under_one_refused(fingers):
+    with pytest.raises(ValueError, match="finger count must be at least 1"):
+        draw_fet("dut", NFET, 10.0, fingers)
+
+
+@pytest.mark.parametrize("fingers", [2.0, "4", None, True])
+def test_finger_count_not_whole_refused(fingers):
+    with pytest.raises(ValueError, match="finger count must be a whole number"):
+        draw_fet("dut", NFET, 10.0, fingers)
+
+
+def test_width_just_under_kit_minimum_refused():
+    with pytest.raises(ValueError, match="under the kit's minimum"):
+        draw_fet("dut", PFET, tech.FINGER_WIDTH_MIN - tech.GRID, 2)
+
+
+def test_width_at_kit_minimum_drawn():
+    draw_fet("dut", PFET, tech.FINGER_WIDTH_MIN, 2)
+
+
+def test_width_off_grid_refused():
+    with pytest.raises(ValueError, match="off the"):
+        draw_fet("dut", NFET, 10.001, 2)
+
+
+def test_width_not_a_number_refused():
+    with pytest.raises(ValueError, match="finger width must be a number"):
+        draw_fet("dut", NFET, "10", 2)
+
+
+@pytest.mark.parametrize("device", ["nokit__nfet_g5v0d10v5", "sky130_fd_pr__nfet_nokit", ""])
+def test_unknown_device_refused(device):
+    with pytest.raises(ValueError, match="unknown device"):
+        draw_fet("dut", device, 10.0, 2)
+
+
+@pytest.mark.parametrize("device, well", [(NFET, False), (PFET, True)])
+def test_body_ring_and_wells(device, well, tmp_path):
+    layers, _ = regions(draw_fet("dut", device, 10.0, 4).cell, tmp_path)
+    assert layers["tap"].count() == 1
+    assert layers["tap"].holes() is not None
+    assert (not layers["nwell"].is_empty()) == well
+    assert (layers["diff"] + layers["tap"] - layers["hvi"]).is_empty()
+    if well:
+        assert (layers["diff"] + layers["tap"] - layers["nwell"]).is_empty()

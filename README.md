@@ -1,0 +1,37 @@
+# Garst
+
+Garst is a Python library of SKY130 layout primitives and the blocks built from them. Its first block is a switched-cascode class-F output stage at 915 MHz into 25 ohm, built from thick-oxide sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 devices at L = 0.5 um. Every gate finger is contacted at both ends and strapped in metal, every stacked device sits in its own isolated p-well, and every terminal pair of every device is held to 3.63 V.
+
+## Set-up and use
+
+You need Python 3.11, the SKY130 PDK under `$PDK_ROOT` (`$PDK` = sky130A), Magic, Netgen, ngspice, KLayout and the sign-off command `signoff` on your PATH. `signoff` is a tool that the project needs and does not contain. Two commands do all the set-up on a fresh machine:
+
+```
+make        # creates .venv with the pinned packages, builds every GDS and schematic, runs signoff
+make test   # runs the test suite
+```
+
+A design is signed off only when the last line of `signoff run signoff/pa_stage.toml` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which is not a sign-off.
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make build` | draws every GDS into build/gds and writes every schematic into build/cells, nothing else |
+| `make netlists` | rebuilds and copies the schematics to cells/, which are committed |
+| `make signoff` | runs `signoff run signoff/pa_stage.toml` on what is built |
+
+Built files go to build/ and are never committed.
+
+## Cells
+
+| cell | device | fingers | finger width | ports |
+|---|---|---|---|---|
+| fet_n_w10_nf4 | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 10 um | D G S B |
+| fet_p_w10_nf4 | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 10 um | D G S B |
+
+The cells are listed in design/cells.toml. The transistor primitive (garst/primitives/fet.py) draws each finger's poly with a contact beyond both ends of the diffusion, joins the contacts in li and met1 at both ends, and ties the two gate straps together with met1 runs on both sides. Sources and drains are strapped in met2, and a contacted tap ring in li and met1 forms the body terminal. The pfet sits in its own n-well. The schematic of each cell (cells/*.spice) comes from the netlist writer in garst/netlist, which works from the same entry but not from the layout, and gives each finger as its own instance with ad, as, pd and ps.
+
+## Sign-off
+
+signoff/pa_stage.toml includes the locked specification signoff/pa_stage.limits.toml and lists the cells. The rows of the stage fail until its benches and layout exist, and they are listed in signoff/pending with their reasons. The project's own review table is docs/review.md.
