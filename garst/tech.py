@@ -64,7 +64,6 @@ RULES = {
     "licon.14": 0.19,           # poly contact to diffusion
     "licon.15": 0.10,           # npc enclosure of poly contact
     "npc.1": 0.27,
-    "npc.4": 0.09,              # npc to gate spacing
     # local interconnect
     "li.1": 0.17,
     "li.3": 0.17,

@@ -16,7 +16,7 @@ def gates(layers):
 
 
 @pytest.mark.parametrize("device", [NFET, PFET])
-@pytest.mark.parametrize("width, fingers", [(10.0, 4), (0.42, 1), (2.5, 7)])
+@pytest.mark.parametrize("width, fingers", [(10.0, 4), (1.09, 1), (2.5, 7)])
 def test_fingers_drawn_as_asked(device, width, fingers, tmp_path):
     print(f"drawing {device} with {fingers} fingers of {width} um")
     layers, dbu = regions(draw_fet("dut", device, width, fingers).cell, tmp_path)
@@ -89,8 +89,16 @@ def test_width_just_under_kit_minimum_refused():
         draw_fet("dut", PFET, tech.FINGER_WIDTH_MIN - tech.GRID, 2)
 
 
-def test_width_at_kit_minimum_drawn():
-    draw_fet("dut", PFET, tech.FINGER_WIDTH_MIN, 2)
+def test_width_at_kit_minimum_too_narrow_for_straps():
+    with pytest.raises(ValueError, match="too narrow for separate source and drain straps"):
+        draw_fet("dut", PFET, tech.FINGER_WIDTH_MIN, 2)
+
+
+@pytest.mark.parametrize("device", [NFET, PFET])
+def test_narrowest_strapped_width(device):
+    with pytest.raises(ValueError, match="too narrow"):
+        draw_fet("dut", device, 1.085, 2)
+    draw_fet("dut", device, 1.09, 2)
 
 
 def test_width_off_grid_refused():
@@ -118,3 +126,39 @@ def test_body_ring_and_wells(device, well, tmp_path):
     assert (layers["diff"] + layers["tap"] - layers["hvi"]).is_empty()
     if well:
         assert (layers["diff"] + layers["tap"] - layers["nwell"]).is_empty()
+
+
+def test_drawing_offsets_meet_rules():
+    from garst.primitives import fet as primitive
+
+    rules = tech.RULES
+    sd = tech.FET_SD_LENGTH
+    checks = {
+        "source and drain column holds a contact clear of both gates": (sd, rules["licon.1"] + 2 * rules["licon.11"]),
+        "end column encloses its contact": ((sd - rules["licon.1"]) / 2, rules["licon.5c"]),
+        "fingers are spaced": (sd, rules["poly.2"]),
+        "poly contact clears the diffusion": (primitive.POLY_CONTACT_GAP, rules["licon.14"]),
+        "poly contact clears the p+ implant": (primitive.POLY_CONTACT_GAP, rules["licon.9"] + rules["nsd.5a"]),
+        "diffusion contacts clear the diffusion edge": (primitive.DIFF_CONTACT_MARGIN, rules["licon.5a"]),
+        "column metal holds a via": (primitive.SD_METAL_WIDTH, rules["via.1a"] + 2 * rules["via.4a"]),
+        "column metal holds an mcon": (primitive.SD_METAL_WIDTH, rules["ct.1"] + 2 * rules["m1.4"]),
+        "gate side run is wide enough": (primitive.GATE_SIDE_WIDTH, rules["m1.1"]),
+        "gate side run clears the columns": (primitive.GATE_SIDE_GAP, rules["m1.2"]),
+        "ring clears the gate metal": (primitive.RING_GAP, rules["m1.2"]),
+        "ring holds its contacts": (primitive.RING_WIDTH, rules["licon.1"] + 2 * rules["licon.7"]),
+        "contact pitch": (primitive.CONTACT_PITCH, rules["licon.1"] + rules["licon.2"]),
+        "mcon pitch": (primitive.MCON_PITCH, rules["ct.1"] + rules["ct.2"]),
+        "via pitch": (primitive.VIA_PITCH, rules["via.1a"] + rules["via.2"]),
+        "n-well encloses p+ diffusion and n+ taps": (primitive.WELL_MARGIN, max(rules["diff/tap.17"], rules["diff/tap.19"])),
+    }
+    failed = [name for name, (value, bound) in checks.items() if value < bound - 1e-9]
+    print(f"{len(checks) - len(failed)} of {len(checks)} drawing offsets meet their rules")
+    assert not failed
+
+
+@pytest.mark.parametrize("device", [NFET, PFET])
+def test_ring_clears_diffusion(device, tmp_path):
+    layers, dbu = regions(draw_fet("dut", device, 10.0, 4).cell, tmp_path)
+    gap = layers["diff"].bbox().left - layers["tap"].bbox().left - round(0.41 / dbu)
+    print(f"diffusion to ring spacing {gap * dbu:.3f} um")
+    assert gap * dbu >= tech.RULES["diff/tap.15b"]

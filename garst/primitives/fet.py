@@ -20,6 +20,7 @@ MCON_PITCH = 0.36           # ct.1 plus ct.2
 VIA_PITCH = 0.32            # via.1a plus via.2
 STRAP_GAP = 0.30            # gap between the source and drain straps in met2
 WELL_MARGIN = 0.33          # diff/tap.17 and diff/tap.19
+SD_METAL_WIDTH = 0.29       # met1 over each source and drain column
 HVI_MARGIN = 0.33
 
 
@@ -68,7 +69,7 @@ def _row(start, stop, size, pitch):
     if count < 1:
         return []
     span = (count - 1) * pitch + size
-    first = start + (stop - start - span) / 2 + size / 2
+    first = snap(start + (stop - start - span) / 2) + size / 2
     return [first + index * pitch for index in range(count)]
 
 
@@ -130,8 +131,9 @@ def draw_fet(name, device, finger_width, fingers, gate_length=tech.FET_GATE_LENG
         _box(cell, "npc", contact_xs[0] - contact / 2 - npc, y0 - npc, contact_xs[-1] + contact / 2 + npc, y0 + contact + npc)
 
     # gate straps in li and met1 at both ends, joined by side runs
-    side_left = -(GATE_SIDE_GAP - (sd / 2 - 0.145)) - GATE_SIDE_WIDTH
-    side_right = width_x + (GATE_SIDE_GAP - (sd / 2 - 0.145)) + GATE_SIDE_WIDTH
+    overhang = SD_METAL_WIDTH / 2 - sd / 2
+    side_left = -overhang - GATE_SIDE_GAP - GATE_SIDE_WIDTH
+    side_right = width_x + overhang + GATE_SIDE_GAP + GATE_SIDE_WIDTH
     bars = []
     for y0 in (-POLY_CONTACT_GAP - contact, w + POLY_CONTACT_GAP):
         bottom, top = (y0 - 0.04, y0 + contact + RULES["li.5"]) if y0 > 0 else (y0 - RULES["li.5"], y0 + contact + 0.04)
@@ -149,7 +151,7 @@ def draw_fet(name, device, finger_width, fingers, gate_length=tech.FET_GATE_LENG
     li_bottom = licon_ys[0] - contact / 2 - RULES["li.5"]
     li_top = licon_ys[-1] + contact / 2 + RULES["li.5"]
     mcon_ys = _row(li_bottom, li_top, mcon, MCON_PITCH)
-    metal_half = 0.145
+    metal_half = SD_METAL_WIDTH / 2
     m1_bottom = mcon_ys[0] - mcon / 2 - RULES["m1.5"]
     m1_top = mcon_ys[-1] + mcon / 2 + RULES["m1.5"]
     middle = (m1_bottom + m1_top) / 2
@@ -163,6 +165,8 @@ def draw_fet(name, device, finger_width, fingers, gate_length=tech.FET_GATE_LENG
         strap_bottom, strap_top = straps[net]
         via_ys = _row(strap_bottom + RULES["via.5a"] - RULES["via.4a"], strap_top - RULES["via.5a"] + RULES["via.4a"], via, VIA_PITCH)
         via_ys = [y for y in via_ys if y - via / 2 >= strap_bottom + RULES["via.5a"] - 1e-9 and y + via / 2 <= strap_top - RULES["via.5a"] + 1e-9]
+        if not via_ys:
+            raise ValueError(f"finger width {finger_width} um is too narrow for separate source and drain straps in met2")
         _squares(cell, "via", via, [xc], via_ys)
     strap_boxes = {}
     for net, (strap_bottom, strap_top) in straps.items():

@@ -29,8 +29,10 @@ Built files go to build/ and are never committed.
 |---|---|---|---|---|
 | fet_n_w10_nf4 | sky130_fd_pr__nfet_g5v0d10v5 | 4 | 10 um | D G S B |
 | fet_p_w10_nf4 | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 10 um | D G S B |
+| fet_n_w1p09_nf1 | sky130_fd_pr__nfet_g5v0d10v5 | 1 | 1.09 um | D G S B |
+| fet_p_w5_nf12 | sky130_fd_pr__pfet_g5v0d10v5 | 12 | 5 um | D G S B |
 
-The cells are listed in design/cells.toml. The transistor primitive (garst/primitives/fet.py) draws each finger's poly with a contact beyond both ends of the diffusion, joins the contacts in li and met1 at both ends, and ties the two gate straps together with met1 runs on both sides. Sources and drains are strapped in met2, and a contacted tap ring in li and met1 forms the body terminal. The pfet sits in its own n-well. The schematic of each cell (cells/*.spice) comes from the netlist writer in garst/netlist, which works from the same entry but not from the layout, and gives each finger as its own instance with ad, as, pd and ps.
+The cells are listed in design/cells.toml. The transistor primitive (garst/primitives/fet.py) draws each finger's poly with a contact beyond both ends of the diffusion, joins the contacts in li and met1 at both ends, and ties the two gate straps together with met1 runs on both sides. Sources and drains are strapped in met2, and a contacted tap ring in li and met1 forms the body terminal. The pfet sits in its own n-well. The narrowest finger that the primitive draws is 1.09 um, because a narrower one leaves no room for separate source and drain straps with their vias, and a narrower request is refused with that reason (the kit's models start at 0.42 um). The schematic of each cell (cells/*.spice) comes from the netlist writer in garst/netlist, which works from the same entry but not from the layout, and gives each finger as its own instance with ad, as, pd and ps.
 
 ## Sign-off
 
