@@ -36,4 +36,4 @@ The cells are listed in design/cells.toml. The transistor primitive (garst/primi
 
 ## Sign-off
 
-signoff/pa_stage.toml includes the locked specification signoff/pa_stage.limits.toml and lists the cells. The rows of the stage fail until its benches and layout exist, and they are listed in signoff/pending with their reasons. The project's own review table is docs/review.md.
+signoff/pa_stage.toml includes the locked specification signoff/pa_stage.limits.toml and lists the cells. The rows of the stage fail until its benches and layout exist, and they are listed in signoff/pending with their reasons. The project's own review table, with the cases of the second review of the plan, is the document "Review table" in docs. The studies behind those cases are in docs/studies, and their decks in benches/studies.
