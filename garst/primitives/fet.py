@@ -26,18 +26,17 @@ HVI_MARGIN = 0.33
 
 @dataclass
 class Fet:
-    """A drawn transistor with its port names and finger records."""
+    """A drawn transistor and the place of each gate contact."""
 
     cell: gdstk.Cell
     device: str
     finger_width: float
     fingers: int
-    gate_length: float
     gate_contacts: list = field(default_factory=list)   # (finger, "top" or "bottom", box)
     bbox: tuple = None
 
 
-def check_sizes(device, finger_width, fingers, gate_length=tech.FET_GATE_LENGTH):
+def check_sizes(device, finger_width, fingers):
     """Refuse a device name or size that the primitive cannot draw."""
     polarity = tech.device_polarity(device)
     if isinstance(fingers, bool) or not isinstance(fingers, int):
@@ -52,8 +51,6 @@ def check_sizes(device, finger_width, fingers, gate_length=tech.FET_GATE_LENGTH)
         )
     if abs(snap(finger_width) - finger_width) > 1e-9:
         raise ValueError(f"finger width {finger_width} um is off the {tech.GRID} um grid")
-    if gate_length < tech.FET_GATE_LENGTH:
-        raise ValueError(f"gate length {gate_length} um is under {tech.FET_GATE_LENGTH} um for {device}")
     return polarity
 
 
@@ -88,32 +85,32 @@ def _label(cell, layer, text, box):
     cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=drawing[0], texttype=drawing[1]))
 
 
-def column_centres(fingers, gate_length=tech.FET_GATE_LENGTH):
+def column_centres(fingers):
     """x centres of the source and drain columns; even columns are sources."""
     sd = tech.FET_SD_LENGTH
-    return [index * (gate_length + sd) + sd / 2 for index in range(fingers + 1)]
+    return [index * (tech.FET_GATE_LENGTH + sd) + sd / 2 for index in range(fingers + 1)]
 
 
-def draw_fet(name, device, finger_width, fingers, gate_length=tech.FET_GATE_LENGTH, ports=("D", "G", "S", "B")):
+def draw_fet(name, device, finger_width, fingers, ports=("D", "G", "S", "B")):
     """Draw a multi-finger transistor with both ends of every finger strapped."""
-    polarity = check_sizes(device, finger_width, fingers, gate_length)
+    polarity = check_sizes(device, finger_width, fingers)
     drain, gate, source, body = ports
     cell = gdstk.Cell(name)
     sd = tech.FET_SD_LENGTH
-    w, length = finger_width, gate_length
+    w, length = finger_width, tech.FET_GATE_LENGTH
     width_x = fingers * length + (fingers + 1) * sd
     contact = RULES["licon.1"]
     mcon = RULES["ct.1"]
     via = RULES["via.1a"]
-    result = Fet(cell, device, finger_width, fingers, gate_length)
+    result = Fet(cell, device, finger_width, fingers)
 
-    # diffusion and its implant
+    # draw the diffusion and its implant
     _box(cell, "diff", 0, 0, width_x, w)
     implant, ring_implant = ("nsdm", "psdm") if polarity == "n" else ("psdm", "nsdm")
     enclosure = RULES["nsd.5a"]
     _box(cell, implant, -enclosure, -enclosure, width_x + enclosure, w + enclosure)
 
-    # gate fingers with a poly contact at each end
+    # draw each gate finger with a poly contact beyond both ends
     poly_end = POLY_CONTACT_GAP + contact + RULES["licon.8a"]
     contact_xs = []
     for finger in range(fingers):
@@ -125,12 +122,12 @@ def draw_fet(name, device, finger_width, fingers, gate_length=tech.FET_GATE_LENG
             box = _box(cell, "licon", xc - contact / 2, y0, xc + contact / 2, y0 + contact)
             result.gate_contacts.append((finger, end, box))
 
-    # npc over each row of poly contacts
+    # cover each row of poly contacts with npc
     npc = RULES["licon.15"]
     for y0 in (-POLY_CONTACT_GAP - contact, w + POLY_CONTACT_GAP):
         _box(cell, "npc", contact_xs[0] - contact / 2 - npc, y0 - npc, contact_xs[-1] + contact / 2 + npc, y0 + contact + npc)
 
-    # gate straps in li and met1 at both ends, joined by side runs
+    # strap the gate contacts in li and met1 at both ends and join the straps at the sides
     overhang = SD_METAL_WIDTH / 2 - sd / 2
     side_left = -overhang - GATE_SIDE_GAP - GATE_SIDE_WIDTH
     side_right = width_x + overhang + GATE_SIDE_GAP + GATE_SIDE_WIDTH
@@ -145,8 +142,8 @@ def draw_fet(name, device, finger_width, fingers, gate_length=tech.FET_GATE_LENG
     _box(cell, "met1", side_left, lowest, side_left + GATE_SIDE_WIDTH, highest)
     _box(cell, "met1", side_right - GATE_SIDE_WIDTH, lowest, side_right, highest)
 
-    # source and drain columns
-    centres = column_centres(fingers, length)
+    # contact the source and drain columns and strap them in met2
+    centres = column_centres(fingers)
     licon_ys = _row(DIFF_CONTACT_MARGIN, w - DIFF_CONTACT_MARGIN, contact, CONTACT_PITCH)
     li_bottom = licon_ys[0] - contact / 2 - RULES["li.5"]
     li_top = licon_ys[-1] + contact / 2 + RULES["li.5"]
@@ -172,7 +169,7 @@ def draw_fet(name, device, finger_width, fingers, gate_length=tech.FET_GATE_LENG
     for net, (strap_bottom, strap_top) in straps.items():
         strap_boxes[net] = _box(cell, "met2", centres[0] - metal_half, strap_bottom, centres[-1] + metal_half, strap_top)
 
-    # body ring of taps, li and met1
+    # close the body ring of taps, li and met1
     inner_left, inner_right = side_left - RING_GAP, side_right + RING_GAP
     inner_bottom, inner_top = lowest - RING_GAP, highest + RING_GAP
     outer = (inner_left - RING_WIDTH, inner_bottom - RING_WIDTH, inner_right + RING_WIDTH, inner_top + RING_WIDTH)
@@ -200,14 +197,14 @@ def draw_fet(name, device, finger_width, fingers, gate_length=tech.FET_GATE_LENG
         _squares(cell, "licon", contact, xs, [(y0 + y1) / 2])
         _squares(cell, "mcon", mcon, _row(inner_left + margin, inner_right - margin, mcon, MCON_PITCH), [(y0 + y1) / 2])
 
-    # wells and the thick-oxide marker
+    # add the well and the thick-oxide marker
     extent = outer
     if polarity == "p":
         extent = (outer[0] - WELL_MARGIN, outer[1] - WELL_MARGIN, outer[2] + WELL_MARGIN, outer[3] + WELL_MARGIN)
         _box(cell, "nwell", *extent)
     _box(cell, "hvi", extent[0] - HVI_MARGIN, extent[1] - HVI_MARGIN, extent[2] + HVI_MARGIN, extent[3] + HVI_MARGIN)
 
-    # port labels
+    # label the ports on metal
     _label(cell, "met2_label", source, strap_boxes[source])
     _label(cell, "met2_label", drain, strap_boxes[drain])
     _label(cell, "met1_label", gate, bars[1])
