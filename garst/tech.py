@@ -29,7 +29,7 @@ LAYERS = {
 # manufacturing grid in um
 GRID = 0.005
 
-# rule values in um, keyed by the rule name that the kit's Magic deck prints
+# rule values in um, keyed by the kit's rule name
 RULES = {
     # thick-oxide diffusion, taps and wells
     "diff/tap.14": 0.29,        # diffusion width inside HVI
