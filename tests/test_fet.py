@@ -158,7 +158,9 @@ def test_drawing_offsets_meet_rules():
 
 @pytest.mark.parametrize("device", [NFET, PFET])
 def test_ring_clears_diffusion(device, tmp_path):
+    from garst.primitives.fet import RING_WIDTH
+
     layers, dbu = regions(draw_fet("dut", device, 10.0, 4).cell, tmp_path)
-    gap = layers["diff"].bbox().left - layers["tap"].bbox().left - round(0.41 / dbu)
+    gap = layers["diff"].bbox().left - layers["tap"].bbox().left - round(RING_WIDTH / dbu)
     print(f"diffusion to ring spacing {gap * dbu:.3f} um")
     assert gap * dbu >= tech.RULES["diff/tap.15b"]

@@ -61,13 +61,18 @@ def _box(cell, layer, x0, y0, x1, y1):
 
 
 def _row(start, stop, size, pitch):
-    """Centres of as many squares of a size as fit between start and stop at a pitch."""
+    """Centres of as many squares of a size as fit between start and stop at a pitch, on grid."""
     count = int(math.floor((stop - start - size) / pitch + 1e-9)) + 1
     if count < 1:
         return []
     span = (count - 1) * pitch + size
-    first = snap(start + (stop - start - span) / 2) + size / 2
-    return [first + index * pitch for index in range(count)]
+    first = math.ceil(start / tech.GRID - 1e-9) * tech.GRID
+    first += math.floor((stop - span - first) / 2 / tech.GRID + 1e-9) * tech.GRID
+    if first + span > stop + 1e-9:
+        count -= 1
+        if count < 1:
+            return []
+    return [round(first + size / 2 + index * pitch, 6) for index in range(count)]
 
 
 def _squares(cell, layer, size, xs, ys):
@@ -160,8 +165,7 @@ def draw_fet(name, device, finger_width, fingers, ports=("D", "G", "S", "B")):
         _box(cell, "met1", xc - metal_half, m1_bottom, xc + metal_half, m1_top)
         net = source if index % 2 == 0 else drain
         strap_bottom, strap_top = straps[net]
-        via_ys = _row(strap_bottom + RULES["via.5a"] - RULES["via.4a"], strap_top - RULES["via.5a"] + RULES["via.4a"], via, VIA_PITCH)
-        via_ys = [y for y in via_ys if y - via / 2 >= strap_bottom + RULES["via.5a"] - 1e-9 and y + via / 2 <= strap_top - RULES["via.5a"] + 1e-9]
+        via_ys = _row(strap_bottom + RULES["via.5a"], strap_top - RULES["via.5a"], via, VIA_PITCH)
         if not via_ys:
             raise ValueError(f"finger width {finger_width} um is too narrow for separate source and drain straps in met2")
         _squares(cell, "via", via, [xc], via_ys)
