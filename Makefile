@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup build netlists test signoff clean
+.PHONY: all setup build netlists sizing test signoff clean
 
 all: build signoff
 
@@ -23,6 +23,10 @@ $(STAMP): requirements.txt pyproject.toml
 # Draw every GDS and write every schematic into build/
 build: setup
 	$(PY) -m garst.build --sizing design/cells.toml --out build
+
+# Size the stage and its networks into the committed table
+sizing: setup
+	$(PY) -m garst.sizing --limits signoff/pa_stage.limits.toml --out design/pa_stage.toml --runs build/sizing
 
 # Refresh the committed schematics from the build
 netlists: build

@@ -7,6 +7,7 @@ from pathlib import Path
 import gdstk
 
 from garst.netlist import SizingError, read_entries, subckt
+from garst.netlist.networks import networks_text, read_stage
 from garst.primitives.fet import draw_fet
 
 
@@ -20,6 +21,7 @@ def draw(entry):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw every cell and write its schematic.")
     parser.add_argument("--sizing", default="design/cells.toml")
+    parser.add_argument("--stage", default="design/pa_stage.toml")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -35,6 +37,11 @@ def main(argv=None):
             library.write_gds(out / "gds" / f"{entry['name']}.gds")
             (out / "cells" / f"{entry['name']}.spice").write_text(text)
             print(f"built {entry['name']}: {out / 'gds' / (entry['name'] + '.gds')}, {out / 'cells' / (entry['name'] + '.spice')}")
+
+        # write the off-chip networks from the sizing table
+        networks = out / "cells" / "pa_networks.spice"
+        networks.write_text(networks_text(read_stage(args.stage)))
+        print(f"built pa_networks: {networks}")
     except (SizingError, ValueError) as error:
         print(f"build failed: {error}", file=sys.stderr)
         return 1

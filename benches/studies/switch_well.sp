@@ -1,11 +1,10 @@
 * switched cascode gate switch well bias
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * The combined library has no n-well to substrate diode, so it is taken from
 * the ngspice folder with the multipliers of that folder's tt corner.
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult=0.98286
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult=0.98954
-.include /opt/pdk/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice
+* kit models: tt sky130_fd_pr__model__parasitic__diode_ps2nw
 .temp 27
 
 * set geometry in um (the kit sets scale=1u)
@@ -97,7 +96,7 @@ foreach width 5 50
   print j_m3_drain j_mb_drain j_nwa_sub j_nwb_sub
   print nwa_max nwa_min nwb_max nwb_min g3_max g3_min s3_max
   print stress_sa stress_sb stress
-  write build/studies/switch_well/switch_well_w{$width}.raw v(d3) v(g3) v(s3) v(nwa) v(nwb)
+  write switch_well_w{$width}.raw v(d3) v(g3) v(s3) v(nwa) v(nwb)
 end
 .endc
 .end

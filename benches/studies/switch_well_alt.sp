@@ -1,11 +1,10 @@
 * switched cascode gate switch wells tied to the gate
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * The combined library has no n-well to substrate diode, so it is taken from
 * the ngspice folder with the multipliers of that folder's tt corner.
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult=0.98286
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult=0.98954
-.include /opt/pdk/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice
+* kit models: tt sky130_fd_pr__model__parasitic__diode_ps2nw
 .temp 27
 
 * set geometry in um (the kit sets scale=1u)
@@ -74,7 +73,7 @@ foreach width 5 50
   print wsw forward_v
   print j_sa_vddnom j_sb_d3 j_m3_drain j_mb_drain j_nw_sub
   print g3_max g3_min s3_max stress
-  write build/studies/switch_well/switch_well_alt_w{$width}.raw v(d3) v(g3) v(s3)
+  write switch_well_alt_w{$width}.raw v(d3) v(g3) v(s3)
 end
 .endc
 .end

@@ -1,5 +1,5 @@
 Tub junction capacitance study
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* kit models: tt
 .temp 27
 
 * set a square tub of 5000 um2

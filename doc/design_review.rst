@@ -1,0 +1,293 @@
+Design review
+=============
+
+This table holds every case raised against the stage plan: R1 to R13 by the
+design review, S1 to S3 by its second review and F1 to F4 by the schematic
+feasibility run. Each row gives the failing case, its severity, the fix that
+the plan now carries, and the test or run that covers it. A severity is high
+where the case lets a wrong design pass or makes the stage fail its rows,
+medium where it costs a check, a fault or the CI budget, and low where it
+costs only schedule. A row counts as covered only where the named test or run
+exists and passes. A row that is not covered yet names the step of the section
+"Build order" of "Garst architecture" that brings its cover. The tests in
+``tests/test_sizing.py`` and ``tests/test_networks.py`` come with build step 2
+and cover only the part of a row that the sizing can hold, so the rest of such
+a row names its later step.
+
+No case eased a requirement. The design review added the locked rows
+stress_tt, ramp_sequence, junction_forward and ramp_junction_forward, which
+only tighten the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 8 26 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1, stress probe counts extracted wiring
+     - An "rc" extraction leaves bare C elements between OUT and VSS that see
+       the whole 7 V peak. Every post-layout stress row then fails, and no
+       stress fault can be shown.
+     - high
+     - The probe lists only kit devices, found by model name
+       (sky130_fd_pr__*), and skips bare R and C elements.
+     - Not covered yet. Build step 5, the stage netlist and the ``pa`` bench
+       with the stress probe. Its test must ignore a 7 V wiring capacitor from
+       OUT to VSS and count a cap_mim_m3_1 unit on the same nodes.
+   * - R2, switched cascodes take almost none of the swing
+     - Near the output peak the stack carries almost no current, so M3 and
+       M4, diode-connected through their switches, drop a few hundred
+       millivolts and M2 takes the rest. A naive stack put 4.3 V on M2 and
+       5.1 V on a gate switch.
+     - high
+     - VDDh is the largest value that holds every terminal pair, switches
+       included, to 3.63 V and every junction to 0.4 V forward at all five
+       corners, and the device ratios are chosen so that the swing is shared.
+       The sizing table records each pair's expected peak.
+     - ``tests/test_sizing.py::test_table_is_current`` holds the sizing table
+       design/pa_stage.toml current, with each terminal pair's expected peak
+       from the first pass. VDDh stays provisional until build step 6 sets it
+       from the stress and forward-bias rows at every corner.
+   * - R3, faults aimed at rows that still fail
+     - A fault must turn a passing item into a failing one. Without a layout,
+       spec:stress fails on the clean copy as well, so gate_switch_removed
+       shows nothing and the faults check fails with no pending row to carry
+       it.
+     - medium
+     - Each fault is aimed at the schematic item (spec:stress/schematic,
+       spec:ramp_stress/schematic) until the layout exists, and at the
+       extracted item after that. A pending row for a fault is kept only while
+       its target cannot pass. Each patch changes the layout generator and the
+       netlist writer together. Case F1 moved gate_switch_removed from
+       stress_tt to the all-corner stress row.
+     - Not covered yet. No fault is planted, so signoff/pending holds only a
+       garst:fault row for each of the five. Each fault is planted on its
+       schematic item with the part that it guards, and build step 11 moves
+       every fault to its extracted item.
+   * - R4, vddh_first may not break the ramp row
+     - With VDDNOM at 0 V and the bias off, the switches make M3 and M4
+       diodes, so the worst pair sees VDDh less a few hundred millivolts. At a
+       nominal VDDh of 3.6 V the +10 % corner leaves about 30 mV, and below
+       3.57 V the fault is not caught at all.
+     - medium
+     - The patched sequence is run on the schematic at every corner as soon
+       as the sequencer exists. The regulator ramp time is a sizing-table
+       value, slow against the choke's resonance. A fault that still cannot
+       break the row stays in the fault list with its miss and this
+       calculation written down. VDDh is never raised and the ramp never
+       shortened to force a catch.
+     - ``tests/test_sizing.py::test_ramp_slow_against_choke_resonance`` holds
+       the ramp time in the sizing table, with its ratio to the choke's
+       resonance stated. The fault itself waits for build step 8, the
+       sequencer and the ``ramp`` bench.
+   * - R5, ramp row passes when the sequence never runs
+     - At ss_hot_low VDDh is 0.9 times nominal. A power-good level near 90 %
+       never asserts, the sequencer waits, BIAS_EN and the RF drive never
+       rise, and the idle stage passes the ramp row.
+     - high
+     - Power-good levels sit below the lowest corner rail with margin. The
+       ``ramp`` bench prints sequence_done, which is 1 only when every state of
+       power-up and power-down was reached with at least the set number of RF
+       cycles, and the locked row ramp_sequence holds it. A case in which VDDh
+       never reaches power-good must fail.
+     - ``tests/test_sizing.py::test_power_good_below_lowest_rail`` holds the
+       levels below the lowest corner rail, with the margin stated.
+       sequence_done and the case without power-good wait for build step 8.
+   * - R6, isolation check skips the faulty device
+     - A tub without its deep n-well puts its p-well tap in the substrate,
+       which M1's guard ring ties to VSS. A check that picks the devices whose
+       source does not reach VSS then skips exactly that device.
+     - high
+     - garst.checks.isolation takes its device set from the stage's schematic
+       (every nfet whose bulk is not VSS), finds each device by its gate
+       shapes, and requires deep n-well under its whole active area and a
+       p-well apart from the substrate. A listed device that is not found, or
+       a schematic that cannot be read, fails the check.
+     - Not covered yet. Build step 3, the isolated p-well and the own layout
+       checks, run in pytest on planted cases. The fault dnw_dropped is aimed
+       at this check.
+   * - R7, settling test cannot see a slow tail
+     - In the trial Pout moved 0.07 dB between 50 ns and 120 ns. Two windows
+       4.4 ns apart see about 0.014 dB of a 20 ns tail and pass.
+     - medium
+     - The run starts from a DC solution at the operating point (choke
+       current, coupling capacitors, bias). settle_db compares the measured
+       window with one ending 16 cycles earlier, on Pout, both supply currents
+       and the mean of V(OUT), and fails beyond 0.05 dB or 10 mV.
+     - Not covered yet. Build step 5, the ``pa`` bench with its settling test.
+       Its test holds the short and long forms within 0.05 dB and 10 mV at tt.
+   * - R8, CI budget fails on two cores
+     - Ten ``pa`` runs, five ``ramp`` runs and then faults that each get one
+       core and run five corners in series come to about 65 minutes at
+       5 CPU-minutes a run.
+     - medium
+     - A post-layout ``pa`` or ``ramp`` run is capped at 2 CPU-minutes, the
+       probe and the recheck included. CI and every fault use a build-only
+       make target, never one that runs signoff inside a copy, and build/
+       stays under 3 GB. The whole ``signoff run`` is timed on two cores
+       (taskset) once the stage exists. Case F1 raised the switch fault to
+       five runs, which the budget still holds.
+     - Partly covered. ``.ci/run`` calls ``make build``, which runs no
+       signoff, before ``make test`` and ``signoff run``. The 2 CPU-minute cap
+       is measured with the post-layout benches of build step 10, and the
+       two-core timing comes with build step 11.
+   * - R9, ramp bench steps the whole sequence at the RF step
+     - ngspice takes TMAX equal to TSTEP, so a step fine enough for 915 MHz
+       over a 2 us sequence takes about 100 minutes, past the bench time-out.
+       A coarse step reads max \|V\| low in the RF windows.
+     - medium
+     - TSTEP and TMAX follow the supply ramps. The RF source is a gated PWL
+       with at least 100 points a cycle, so its breakpoints force fine steps
+       in the RF windows only. The bench is compared once at tt with a run at
+       a TMAX of a hundredth of a cycle, within 5 mV.
+     - Not covered yet. Build step 8, the sequencer and the ``ramp`` bench
+       with its comparison at tt.
+   * - R10, ground return not modelled
+     - VSS carries about 80 mA DC and the stack's on-resistance is about
+       4.5 ohm, so an ideal VSS overstates Pout and PAE against four 1 nH
+       bond wires (1.4 ohm at 915 MHz).
+     - high
+     - Every bench models the pads and bond wires of OUT, VSS and VDDNOM, and
+       their loss counts against the PAE row.
+     - ``tests/test_sizing.py::test_vss_down_bonds_at_least_four`` and
+       ``tests/test_networks.py::test_output_network_ac_matches_script`` hold
+       the pads and bond wires of OUT, VSS and VDDNOM in the sizing table and
+       in the network subcircuit cells/pa_networks.spice, with at least four
+       VSS down-bonds. The benches that include them come with build step 5.
+   * - R11, gate-resistance annotation ignores m
+     - A device written with m = 2 gets one resistor for both copies, twice
+       the per-finger value of the extracted netlist.
+     - medium
+     - Each gate gets a series resistor of R_sheet W_finger / (k L nf m), with
+       the finger width read from each instance.
+     - Partly covered. The netlist writer gives each finger its own instance
+       and writes no m, and ``tests/test_netlist.py::test_every_instance_has_junctions``
+       holds one instance per finger with L, W, ad, as, pd and ps. The
+       annotation and its test of one small extracted cell against its
+       schematic come with build step 10.
+   * - R12, no fixed n-well tie keeps a gate switch reverse biased
+     - The switch from G3 to D3 sees D3 run from 0.2 V to about 6.9 V while
+       G3 sits near 3.3 V, so any fixed n-well tie forward-biases one of its
+       junctions. A max \|V\| probe never flags a forward bias.
+     - high
+     - The benches print forward_v, the largest forward bias on any MOSFET
+       body junction or listed well junction, and the locked rows
+       junction_forward and ramp_junction_forward hold it to 0.4 V. The
+       cross-coupled pair first planned for the well does not hold (case S2).
+     - Run: ``python3 benches/studies/run.py switch_well`` and
+       ``switch_well_alt`` (study "Gate-switch n-well bias") show the case at
+       tt. On the stage it is not covered yet. Build step 5 brings forward_v
+       in the ``pa`` bench, and build step 8 the ramp row.
+   * - R13, two steps do not fit a three-hour issue
+     - The whole-stage step draws, checks and simulates about 900 fingers in
+       three tubs, with a signoff run of 25 to 45 minutes, which leaves only
+       a few tries.
+     - low
+     - The stage layout is split into a DRC-clean layout, then LVS,
+       extraction with the annotation and the post-layout benches, then the
+       faults. Primitives are signed off at unit sizes first and resized
+       after the sizing step.
+     - Covered for the transistor. Build step 1 signs off the transistor
+       cells at unit sizes with ``signoff run signoff/pa_stage.toml`` (drc,
+       lvs and pex). The split of the stage is build steps 9, 10 and 11.
+   * - S1, tub junctions in no post-layout run
+     - The p-well to deep n-well junction of a 5000 um2 tub puts 0.87 pF to
+       2.02 pF on the source node over 6.6 V to 0 V of reverse bias, 0.7 to
+       1.6 times the 1.23 pF of a 1000 um device (study "Deep n-well tub
+       capacitance"). Magic writes each tub junction as a fixed 120 aF/um2
+       capacitor, off by up to a factor of 3.4 and independent of bias, and
+       its LVS netlist carries none (same study). A VDDh set on the edge of
+       the stress row then passes while the real stack shares the swing
+       differently.
+     - high
+     - Every schematic and post-layout bench adds the kit's pw2dn and ps2dn
+       models to every tub with the layout's areas and perimeters, removes the
+       extracted capacitors between the same nodes, and fails on a tub
+       without them. The sizing uses the same junctions. The diodes count in
+       forward_v, and their reverse voltage is reported against the kit's
+       junction rating.
+     - Run: ``python3 benches/studies/run.py tub_cap`` (study "Deep n-well
+       tub capacitance", hand_check_ok = 1).
+       ``tests/test_sizing.py::test_tub_junction_against_hand`` holds the
+       sizing's pw2dn and ps2dn, taken from the kit's ngspice parasitics
+       folder with that folder's corner multipliers. The bench side waits for
+       build step 5, and the tub annotation of extracted netlists for build
+       step 10.
+   * - S2, cross-coupled pair leaves the switch n-well undriven while the
+       switch conducts
+     - While D3 rises past G3 by less than a threshold, both pair devices are
+       off and the p+ junctions charge the well. With 50 um switches the pair
+       gave 0.834 V forward at tt, and no width tried went below 0.569 V.
+       Both wells tied to G3 gave 0.347 V forward and 3.610 V stress at tt
+       with 50 um switches (study "Gate-switch n-well bias" for all four
+       figures). Over tt and the four process and temperature extremes on an
+       ideal drive the gate tie gives 0.32 V to 0.42 V (section "The stage"
+       of "Garst architecture").
+     - high
+     - The well drive is a design quantity of the stack design step, chosen
+       over all five corners on the real stack before the cell is laid out.
+       Its knobs are the two switch widths, any capacitance at G3 and the
+       nodes that drive the switch gates. M4's drain-side switch needs a gate
+       node that rises with the swing, because OUT exceeds VDDNOM by more than
+       3.63 V.
+     - Run: ``python3 benches/studies/run.py switch_well`` and
+       ``switch_well_alt`` (study "Gate-switch n-well bias", tt only). On the
+       stage it is not covered yet. Build step 6 chooses the well drive at
+       every corner, and build step 7 signs off the switched-cascode cell.
+   * - S3, IBIAS current in the off state not counted
+     - With BIAS_EN low, a 200 uA reference can still flow from IBIAS through
+       the mirror to VSS, and a ``pdown`` bench that sums only the VDDh and
+       VDDNOM currents reports under 5 uA.
+     - medium
+     - IBIAS stays connected when the stage is off, and BIAS_EN low must stop
+       its current. The ``pdown`` bench feeds IBIAS from a compliance-limited
+       source on VDDNOM and counts that current in current_ua.
+     - Not covered yet. Build step 5, the ``pdown`` bench, with the mirror
+       and its enable switch from build step 4.
+   * - F1, switch fault not caught at tt
+     - With M3's drain-side switch removed, M3's own gate capacitance lifts
+       G3, and stress stays at 3.21 V at tt and 3.52 V at worst over the five
+       corners. With G3 held at VDDNOM it is 2.96 V at tt and 3.78 V at
+       ff_cold_high. A fault on the tt-only row stress_tt catches neither.
+     - medium
+     - The patch removes both gate switches of M3 and ties G3 to VDDNOM, and
+       gate_switch_removed targets spec:stress at all five corners. Its five
+       runs fit the CI budget of case R8.
+     - Not covered yet. The fault is planted on spec:stress/schematic with
+       the switched-cascode cell of build step 7 and moves to the extracted
+       item in build step 11.
+   * - F2, the kit's combined tub diodes cannot be simulated
+     - The combined library's pw2dn subcircuit carries no current at 0.6 V
+       forward and 88 A at 1.0 V on 2475 um2 (DC sweep at tt), and a
+       transient with it stops at 0.1 ps.
+     - high
+     - The benches take pw2dn, ps2dn and ps2nw from the kit's ngspice
+       parasitics folder with that folder's corner multipliers.
+     - ``tests/test_sizing.py::test_tub_junction_against_hand`` holds the
+       sizing's pw2dn and ps2dn from the parasitics folder with its corner
+       multipliers. The bench side waits for build step 5. The study decks
+       ``benches/studies/switch_well.sp`` and ``switch_well_alt.sp`` already
+       take ps2nw from that folder at tt.
+   * - F3, M4's drain-side switch on D3 fights the G3-side switch
+     - With its gate on D3 the switch turns on at the bottom of the swing,
+       and a G3-side junction reaches 0.82 V to 0.84 V forward with 2 dB to
+       3 dB less power.
+     - medium
+     - The switch has its gate on G3. The stack design study compares both
+       nodes.
+     - Not covered yet. Build step 6, the stack design at all five corners,
+       with the cell signed off in build step 7.
+   * - F4, a single VSS bond wire costs the power rows
+     - One 1 nH VSS bond wire lowered Pout by 4.5 dB to 5.6 dB and bounced
+       VSS by 0.47 V.
+     - high
+     - VSS has at least four down-bonds, counted in the sizing table, and
+       every bench models them (case R10).
+     - ``tests/test_sizing.py::test_vss_down_bonds_at_least_four`` and
+       ``tests/test_networks.py::test_output_network_ac_matches_script`` hold
+       the down-bonds and the pads and bond wires of OUT, VSS and VDDNOM in
+       the sizing table and in cells/pa_networks.spice. The benches that
+       include them come with build step 5.

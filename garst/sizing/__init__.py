@@ -1,0 +1,1 @@
+"""Class-F sizing and the off-chip networks"""

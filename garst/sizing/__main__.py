@@ -1,0 +1,33 @@
+"""Sizing command"""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from garst.sizing import first_pass, table
+from garst.sizing.kit import SizingError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the class-F stage and its off-chip networks.")
+    parser.add_argument("--limits", default="signoff/pa_stage.limits.toml")
+    parser.add_argument("--out", default="design/pa_stage.toml")
+    parser.add_argument("--runs", default="build/sizing")
+    args = parser.parse_args(argv)
+    try:
+        values = table.round_all(first_pass.sized(args.limits, args.runs))
+        values["network_report"] = first_pass.network_report(values)
+        text = table.write(values, Path(args.out))
+        tomllib.loads(text)
+    except SizingError as error:
+        print(f"sizing failed: {error}", file=sys.stderr)
+        return 1
+    report = values["first_pass"]
+    print(f"sizing: wrote {args.out}; expected Pout {report['pout_expected_dbm']:.2f} dBm at tt, "
+          f"network efficiency {report['network_efficiency'] * 100:.1f} %")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,197 @@
+"""Class-F sizing"""
+
+import math
+import os
+import re
+import tomllib
+
+import pytest
+
+from garst.sizing import classf, first_pass, kit, table
+from garst.sizing.network import Element, Network, inductor
+from tests.conftest import ROOT
+
+TABLE = "design/pa_stage.toml"
+F0 = 915e6
+
+
+@pytest.fixture(scope="module")
+def stage():
+    return tomllib.loads((ROOT / TABLE).read_text())
+
+
+def test_class_f_fundamental_against_hand():
+    # 4 V supply, 1 V knee: flat-topped fundamental 2/sqrt(3) x 3 V, 0.24 W in 25 ohm
+    print("fundamental and power for 4 V, 1 V knee, 25 ohm")
+    assert classf.fundamental(4.0, 1.0) == pytest.approx(3.4641, rel=1e-4)
+    assert classf.drain_power(4.0, 1.0, 25.0) == pytest.approx(0.24, rel=1e-4)
+    assert classf.peak_current(4.0, 1.0, 25.0) == pytest.approx(0.27713, rel=1e-4)
+    assert classf.supply_power(4.0, 1.0, 25.0) == pytest.approx(4.0 * 0.27713 / math.pi, rel=1e-4)
+
+
+def test_knee_against_hand_on_a_linear_stack():
+    # a stack of 2 ohm mm per um: knee = a VDD / (1 + a) with a = 2 (2/sqrt 3) R_on / R_drain
+    width, drain = 2000.0, 30.0
+    curve = [(0.1 * step, 0.1 * step / 2000.0 * 1e3) for step in range(1, 41)]
+    ron = 2000.0 / width
+    a = 2 * (2 / math.sqrt(3)) * ron / drain
+    hand = a * 4.0 / (1 + a)
+    found = classf.knee(4.0, drain, width, curve)
+    print(f"knee {found:.4f} V, hand {hand:.4f} V")
+    assert found == pytest.approx(hand, rel=1e-3)
+
+
+def test_knee_none_when_stack_saturates():
+    curve = [(0.1 * step, min(0.1 * step, 0.2) * 1e-2) for step in range(1, 31)]
+    assert classf.knee(4.0, 25.0, 100.0, curve) is None
+
+
+def test_network_efficiency_against_hand():
+    # 10 nH of Q 50 in series with 25 ohm: efficiency 25 / (25 + X/Q)
+    net = Network([inductor("series", "in", "load", 10e-9, F0), Element("load", "R", "load", "0", 25.0)])
+    loss = 2 * math.pi * F0 * 10e-9 / 50
+    hand = 25.0 / (25.0 + loss)
+    found = net.efficiency(F0, "in", "load")
+    print(f"efficiency {found:.5f}, hand {hand:.5f}")
+    assert found == pytest.approx(hand, rel=1e-6)
+
+
+def test_table_figures_against_hand(stage):
+    first = stage["first_pass"]
+    vddh = stage["vddh"]["nominal_v"]
+    hand_v1 = 2 / math.sqrt(3) * (vddh - first["knee_v"])
+    hand_dbm = 10 * math.log10(hand_v1 ** 2 / (2 * first["drain_ohm"]) * first["network_efficiency"] * 1e3)
+    print(f"table {first['pout_model_dbm']} dBm, hand {hand_dbm:.3f} dBm")
+    assert first["fundamental_v"] == pytest.approx(hand_v1, rel=1e-3)
+    assert first["pout_model_dbm"] == pytest.approx(hand_dbm, abs=0.01)
+    assert first["pout_expected_dbm"] == pytest.approx(first["pout_model_dbm"] - first["model_gap_db"], abs=0.01)
+
+
+def test_network_report_is_what_it_claims(stage):
+    report = stage["network_report"]
+    drain_ohm = stage["first_pass"]["drain_ohm"]
+    print(f"f0 {report['f1_drain_ohm']}, 2f0 {report['f2_drain_ohm']}, 3f0 {report['f3_drain_ohm']}")
+    assert report["f1_drain_ohm"][0] == pytest.approx(drain_ohm, rel=0.01)
+    assert abs(report["f1_drain_ohm"][1]) < 0.01 * drain_ohm
+    assert math.hypot(*report["f2_drain_ohm"]) < 0.2 * drain_ohm
+    assert math.hypot(*report["f3_drain_ohm"]) > 2 * drain_ohm
+    assert report["input_ohm"][0] == pytest.approx(50.0, rel=0.01)
+
+
+def card(text, name):
+    match = re.search(rf"\+\s*{name}\s*=\s*'?([-+0-9.eE]+)", text)
+    assert match, name
+    return float(match.group(1))
+
+
+@pytest.mark.parametrize("corner, process, temp, volts, tag", [
+    ("tt", "tt", 27.0, 0.0, "0"), ("tt", "tt", 27.0, 3.3, "3p3"), ("ss_hot_low", "ss", 105.0, 0.0, "0"),
+])
+def test_tub_junction_against_hand(stage, corner, process, temp, volts, tag):
+    # area term cj (1 + cta (T - 27)) / (1 + V/pb)^mj; ngspice holds the card at 27 C
+    model = kit.tub_model("pw2dn").read_text()
+    mult = kit.tub_multipliers(process)["sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult"]
+    cj = card(model, "cj") * 1e6 * mult
+    pb = card(model, "pb") - card(model, "tpb") * (temp - 27.0)
+    hand = cj * (1 + card(model, "cta") * (temp - 27.0)) / (1 + volts / pb) ** card(model, "mj")
+    found = stage["corner"][corner][f"pw2dn_af_um2_rev{tag}"]
+    print(f"{corner} {volts} V: pw2dn {found} aF/um2, hand {hand:.2f}")
+    assert found == pytest.approx(hand, rel=0.02)
+
+
+def test_vss_down_bonds_at_least_four(stage, root):
+    wires = [entry for entry in stage["supply_network"]["element"] if entry["name"].startswith("bondvss")]
+    written = (root / "cells/pa_networks.spice").read_text().count("\nLbondvss")
+    print(f"{len(wires)} VSS bond wires in the table, {written} in the subcircuit")
+    assert stage["pads"]["count"]["vss"] >= 4
+    assert len(wires) == stage["pads"]["count"]["vss"] == written
+
+
+def test_ramp_slow_against_choke_resonance(stage):
+    choke = next(entry for entry in stage["output_network"]["element"] if entry["name"] == "choke")["value"]
+    pads = sum(entry["value"] for entry in stage["output_network"]["element"] if entry["name"].startswith("padout"))
+    period = 2 * math.pi * math.sqrt(choke * (stage["output_network"]["drain_farad"] + pads))
+    ratio = stage["supply"]["ramp_s"] / period
+    print(f"ramp {stage['supply']['ramp_s']} s over a resonance period of {period:.3e} s: {ratio:.0f}")
+    assert ratio == pytest.approx(stage["supply"]["ramp_over_resonance_period"], rel=0.01)
+    assert ratio >= 100
+
+
+def test_power_good_below_lowest_rail(stage, root):
+    corners = kit.read_corners(root / "signoff/pa_stage.limits.toml")
+    lowest = min(corner["vddh_scale"] for corner in corners) * stage["vddh"]["nominal_v"]
+    good = stage["supply"]["power_good_v"]
+    print(f"VDDh power good {good['vddh']} V under the lowest rail {lowest} V")
+    assert good["vddh"] <= 0.95 * lowest
+    assert good["vddnom"] <= 0.95 * stage["stage"]["vddnom_v"]
+
+
+def test_pair_peaks_takes_the_larger_state_in_either_order():
+    low = {"A": 0.0, "B": 1.0}
+    high = {"A": 0.0, "B": 3.0}
+    terminals = {"X": ("A", "B", "A", "A")}
+    assert first_pass.pair_peaks([low, high], terminals)["X_dg"] == 3.0
+    assert first_pass.pair_peaks([high, low], terminals)["X_dg"] == 3.0
+
+
+def test_pair_peaks_refuses_a_node_without_voltage():
+    with pytest.raises(kit.SizingError, match="node C has no voltage"):
+        first_pass.pair_peaks([{"A": 0.0, "B": 1.0}], {"X": ("A", "C", "A", "A")})
+
+
+def test_corner_not_in_limits_refused(root):
+    corners = kit.read_corners(root / "signoff/pa_stage.limits.toml")
+    with pytest.raises(kit.SizingError, match="'nokit_corner' is not in the limits file"):
+        kit.pick_corners(corners, ["tt", "nokit_corner"])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled_limits.toml", "not valid TOML"), ("limits_without_temp.toml", "no numeric temp"),
+    ("no_such_limits.toml", "limits file not found"),
+])
+def test_garbled_limits_refused(root, case, message):
+    with pytest.raises(kit.SizingError, match=message):
+        kit.read_corners(root / "tests/cases" / case)
+
+
+@pytest.mark.parametrize("width", ["3500", None, float("nan"), -1.0, True])
+def test_width_not_a_number_refused(width):
+    with pytest.raises(kit.SizingError, match="stack width must be a positive number"):
+        first_pass.check_width(width)
+
+
+def test_missing_kit_refused(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(kit.SizingError, match="kit 'nokit' not found"):
+        kit.mosfet_library()
+
+
+def test_unset_kit_root_refused(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.SizingError, match=r"\$PDK_ROOT is not set"):
+        kit.kit_root()
+
+
+def test_ngspice_figure_missing_fails():
+    with pytest.raises(kit.SizingError, match="printed no n_vth_v"):
+        kit.parse_figures("n_ron = 1.0\n", ["n_ron", "n_vth_v"])
+
+
+def test_ngspice_figure_nan_fails():
+    with pytest.raises(kit.SizingError, match="no finite value for n_vth_v"):
+        kit.parse_figures("n_vth_v = nan\n", ["n_vth_v"])
+
+
+def test_table_refuses_a_value_it_cannot_hold():
+    with pytest.raises(ValueError, match="cannot hold"):
+        table.dumps({"figure": float("inf")})
+
+
+def test_table_is_current(root, tmp_path):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("$PDK_ROOT is not set, so the sizing table cannot be regenerated")
+    out = tmp_path / "pa_stage.toml"
+    from garst.sizing.__main__ import main
+    print("regenerating the sizing table at every corner")
+    assert main(["--limits", str(root / "signoff/pa_stage.limits.toml"), "--out", str(out), "--runs", str(tmp_path / "runs")]) == 0
+    assert out.read_text() == (root / TABLE).read_text(), "design/pa_stage.toml is stale: run 'make sizing'"

@@ -19,6 +19,7 @@ Other targets:
 |---|---|
 | `make build` | draws every GDS into build/gds and writes every schematic into build/cells, nothing else |
 | `make netlists` | rebuilds and copies the schematics to cells/, which are committed |
+| `make sizing` | reruns the device figures at every corner and rewrites the sizing table design/pa_stage.toml, which is committed |
 | `make signoff` | runs `signoff run signoff/pa_stage.toml` on what is built |
 
 Built files go to build/ and are never committed.
@@ -34,6 +35,18 @@ Built files go to build/ and are never committed.
 
 The cells are listed in design/cells.toml. The transistor primitive (garst/primitives/fet.py) draws each finger's poly with a contact beyond both ends of the diffusion, joins the contacts in li and met1 at both ends, and ties the two gate straps together with met1 runs on both sides. Sources and drains are strapped in met2, and a contacted tap ring in li and met1 forms the body terminal. The pfet sits in its own n-well. The narrowest finger that the primitive draws is 1.09 um, because a narrower one leaves no room for separate source and drain straps with their vias, and a narrower request is refused with that reason (the kit's models start at 0.42 um). The schematic of each cell (cells/*.spice) comes from the netlist writer in garst/netlist, which works from the same entry but not from the layout, and gives each finger as its own instance with ad, as, pd and ps.
 
+## Sizing
+
+The sizing table design/pa_stage.toml holds the device figures per um of width at every corner of the specification, the first-pass widths of the stack and its gate switches, the off-chip output and input networks, the pads and bond wires, and the supply ramp and power-good levels. `make sizing` writes it from short ngspice runs on the kit's models, one folder a corner under build/sizing, and a test regenerates it and fails when the committed copy is stale. The networks and pads are written from the table into cells/pa_networks.spice as three subcircuits, which the benches include.
+
+| subcircuit | ports | contents |
+|---|---|---|
+| pa_output_network | OUT VSS VDDH LOAD GND | OUT pads and bond wires, choke, 2f0 trap, 3f0 tank, L-match and DC block; the 25 ohm load is the bench's |
+| pa_input_network | SRC RFIN GND | L-match and coupling capacitor from the 50 ohm source to the gate of M1 |
+| pa_supply_pads | VSS VDDNOM VDDNOM_BOARD VDDH GND | VSS and VDDNOM bond wires and pads, and the board decoupling of both rails |
+
+The first pass is described in the document "Sizing, first pass" in doc.
+
 ## Sign-off
 
-signoff/pa_stage.toml includes the locked specification signoff/pa_stage.limits.toml and lists the cells. The rows of the stage fail until its benches and layout exist, and they are listed in signoff/pending with their reasons. The project's own review table, with the cases of the second review of the plan, is the document "Review table" in docs. The studies behind those cases are in docs/studies, and their decks in benches/studies.
+signoff/pa_stage.toml includes the locked specification signoff/pa_stage.limits.toml and lists the cells. The rows of the stage fail until its benches and layout exist, and they are listed in signoff/pending with their reasons. The project's design review table is the document "Design review" in doc. It holds the cases of both reviews of the plan and of its feasibility run, each with the test or run that covers it. The studies behind those cases are in doc/studies. Their decks are in benches/studies, and you run each through `python3 benches/studies/run.py NAME`.

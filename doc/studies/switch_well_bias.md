@@ -86,25 +86,24 @@ The working range is narrow. At 20 um the switches are too weak to hold G3 near 
 
 ## Running the study
 
-You run every command from /work/main. The decks write their raw files into build/studies/switch_well/, which must exist, and each deck takes under 10 s.
+You run each deck from the repository root through the study driver, which needs `$PDK_ROOT` and `$PDK` set and ngspice on your PATH.
 
 ```
-mkdir -p build/studies/switch_well
-ngspice -b benches/studies/switch_well.sp > build/studies/switch_well/switch_well.log
-ngspice -b benches/studies/switch_well_alt.sp > build/studies/switch_well/switch_well_alt.log
+python3 benches/studies/run.py switch_well
+python3 benches/studies/run.py switch_well_alt
 ```
 
-Each width prints a run line and then `name = number` lines (wsw, forward_v, every junction, the well and node ranges, and stress).
+The driver writes the deck with the kit's model lines into build/studies/NAME/ and runs it there, so the log and the raw files of each width land in that folder. Each deck takes under 10 s. Each width prints a run line and then `name = number` lines (wsw, forward_v, every junction, the well and node ranges, and stress), and the driver fails when ngspice fails or prints no figure.
 
-You make the drain coupling variant and the width sweeps from the decks with sed.
+You make the drain coupling variant and the width sweeps with sed from the deck templates, and you pass each edited template to the driver with `--deck`. The variant name is also the name of its run folder.
 
 ```
-B=build/studies/switch_well
-sed -e '/^DWA/i XCA d3 nwa sky130_fd_pr__cap_mim_m3_1 w=7 l=7' -e '/^DWB/i XCB d3 nwb sky130_fd_pr__cap_mim_m3_1 w=7 l=7' -e 's#switch_well/switch_well_w#switch_well/coupled_w#' benches/studies/switch_well.sp > $B/coupled.sp
-sed -e 's/foreach width 5 50/foreach width 10 20 100 200/' -e 's#/switch_well_w#/sweep_pair_w#' benches/studies/switch_well.sp > $B/sweep_pair.sp
-sed -e 's/foreach width 5 50/foreach width 5 20 50 100/' -e 's/wpair=1/wpair=5/' -e 's#/switch_well_w#/sweep_pair5_w#' benches/studies/switch_well.sp > $B/sweep_pair5.sp
-sed -e 's/foreach width 5 50/foreach width 10 20 100 200/' -e 's#/switch_well_alt_w#/sweep_gate_w#' benches/studies/switch_well_alt.sp > $B/sweep_gate.sp
-for deck in coupled sweep_pair sweep_pair5 sweep_gate; do ngspice -b $B/$deck.sp > $B/$deck.log; done
+mkdir -p build/studies
+sed -e '/^DWA/i XCA d3 nwa sky130_fd_pr__cap_mim_m3_1 w=7 l=7' -e '/^DWB/i XCB d3 nwb sky130_fd_pr__cap_mim_m3_1 w=7 l=7' benches/studies/switch_well.sp > build/studies/coupled.sp
+sed -e 's/foreach width 5 50/foreach width 10 20 100 200/' benches/studies/switch_well.sp > build/studies/sweep_pair.sp
+sed -e 's/foreach width 5 50/foreach width 5 20 50 100/' -e 's/wpair=1/wpair=5/' benches/studies/switch_well.sp > build/studies/sweep_pair5.sp
+sed -e 's/foreach width 5 50/foreach width 10 20 100 200/' benches/studies/switch_well_alt.sp > build/studies/sweep_gate.sp
+for variant in coupled sweep_pair sweep_pair5 sweep_gate; do python3 benches/studies/run.py $variant --deck build/studies/$variant.sp; done
 ```
 
 For the step and settling checks, change `period/200` to `period/400`, or `20*period` and `15*period` to `40*period` and `35*period`, in the same way.

@@ -113,10 +113,15 @@ The stage was not simulated, so no swing shift or VDDh change is reported. Only 
 
 ## Commands
 
-Every figure above comes from one of three commands, run in `build/studies/tub_cap/`. The deck `benches/studies/tub_cap.sp` gives the tub and device capacitances and the hand check in about 6 s, and prints each figure as `name = number` with its unit in the name. The Magic script `tub.tcl` gives the netlists in under 1 s. It is kept in the run folder only, and the shape table and extraction commands above are enough to redraw it. The last command lists the extract rules.
+Every figure above comes from one of three commands. You run the deck from the repository root through the study driver, which needs `$PDK_ROOT` and `$PDK` set. It writes the deck with the kit's model lines into `build/studies/tub_cap/`, runs it there in about 6 s, and prints each figure as `name = number` with its unit in the name. The driver fails when ngspice fails, prints no figure or prints `hand_check_ok` other than 1.
 
 ```
-ngspice -b ../../../benches/studies/tub_cap.sp
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tub.tcl
-awk '/^extract/,/^end/' $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech | grep -n 'dnwell\|pw2dn\|ps2dn'
+python3 benches/studies/run.py tub_cap
+```
+
+You run the other two commands in `build/studies/tub_cap/`. The Magic script `tub.tcl` gives the netlists in under 1 s. It is kept in the run folder only, and the shape table and extraction commands above are enough to redraw it. The last command lists the extract rules.
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc tub.tcl
+awk '/^extract/,/^end/' $PDK_ROOT/$PDK/libs.tech/magic/$PDK.tech | grep -n 'dnwell\|pw2dn\|ps2dn'
 ```
