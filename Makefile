@@ -5,9 +5,13 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup build netlists sizing test signoff clean
+.PHONY: all setup build checks check-straps check-isolation netlists sizing test signoff clean
 
-all: build signoff
+# cells that the own layout checks hold
+STRAPPED_CELLS := $(shell sed -n 's/^name = "\(\(fet\|iso\)_[^"]*\)"/\1/p' design/cells.toml)
+ISOLATED_CELLS := $(shell sed -n 's/^name = "\(iso_[^"]*\)"/\1/p' design/cells.toml)
+
+all: build checks signoff
 
 # Create the virtual environment with the pinned packages
 setup: $(STAMP)
@@ -27,6 +31,15 @@ build: setup
 # Size the stage and its networks into the committed table
 sizing: setup
 	$(PY) -m garst.sizing --limits signoff/pa_stage.limits.toml --out design/pa_stage.toml --runs build/sizing
+
+# Run the own layout checks on what is built
+checks: check-straps check-isolation
+
+check-straps:
+	$(PY) -m garst.checks.gate_straps $(STRAPPED_CELLS) --gds build/gds --schematics build/cells --out build/checks
+
+check-isolation:
+	$(PY) -m garst.checks.isolation $(ISOLATED_CELLS) --gds build/gds --schematics build/cells --out build/checks
 
 # Refresh the committed schematics from the build
 netlists: build

@@ -106,9 +106,15 @@ only tighten the specification.
        shapes, and requires deep n-well under its whole active area and a
        p-well apart from the substrate. A listed device that is not found, or
        a schematic that cannot be read, fails the check.
-     - Not covered yet. Build step 3, the isolated p-well and the own layout
-       checks, run in pytest on planted cases. The fault dnw_dropped is aimed
-       at this check.
+     - Covered for the isolated cells. ``tests/test_isolation.py`` holds
+       the check on planted cases (a deep n-well edge one grid step short, an
+       opened n-well ring, a dropped deep n-well, two tubs of unequal margin
+       in both orders, a device with bulk VSS beside one of the listed size,
+       a listed device missing, and missing or garbled inputs), and
+       ``make check-isolation`` runs it on iso_n_w5_nf2 and iso_n_w25_nf20.
+       The fault dnw_dropped is caught by it in ``signoff run``. The stage's
+       schematic is hierarchical, which the check does not read yet, so the
+       stage itself waits for build step 5.
    * - R7, settling test cannot see a slow tail
      - In the trial Pout moved 0.07 dB between 50 ns and 120 ns. Two windows
        4.4 ns apart see about 0.014 dB of a 20 ns tail and pass.
@@ -190,8 +196,9 @@ only tighten the specification.
        extraction with the annotation and the post-layout benches, then the
        faults. Primitives are signed off at unit sizes first and resized
        after the sizing step.
-     - Covered for the transistor. Build step 1 signs off the transistor
-       cells at unit sizes with ``signoff run signoff/pa_stage.toml`` (drc,
+     - Covered for the transistor and the isolated p-well. Build steps 1
+       and 3 sign off four transistor cells and two isolated cells (one of
+       20 fingers of 25 um) with ``signoff run signoff/pa_stage.toml`` (drc,
        lvs and pex). The split of the stage is build steps 9, 10 and 11.
    * - S1, tub junctions in no post-layout run
      - The p-well to deep n-well junction of a 5000 um2 tub puts 0.87 pF to
@@ -291,3 +298,40 @@ only tighten the specification.
        the down-bonds and the pads and bond wires of OUT, VSS and VDDNOM in
        the sizing table and in cells/pa_networks.spice. The benches that
        include them come with build step 5.
+
+Planted faults
+--------------
+
+Each fault is a patch in tests/faults/ that ``signoff run`` applies to a
+copy of the project before ``make build``. The table gives what catches it
+and what the other checks do with the same fault, from ``signoff run
+signoff/pa_stage.toml`` on a patched copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 22 30
+
+   * - Fault
+     - Patch
+     - Caught by
+     - Other checks on the same fault
+   * - finger_strap_open
+     - The second finger of every transistor cell gets no poly contact at
+       either end, so its gate is left unconnected.
+     - lvs of fet_n_w10_nf4 (an unmatched gate net)
+     - DRC stays clean. The netlist writer is not patched, because a
+       schematic that followed the opened finger would match the layout and
+       LVS would pass.
+   * - finger_strap_one_end
+     - The second finger loses its poly contact at the top end only.
+     - ``make check-straps`` (``not contacted at both ends``)
+     - LVS passes, because the finger is still joined to G through its
+       other end. DRC stays clean.
+   * - dnw_dropped
+     - The isolated p-well primitive draws no deep n-well.
+     - ``make check-isolation`` (``no deep n-well under``)
+     - DRC, LVS and extraction all pass on the isolated cells. Magic merges
+       the p-well into the substrate, so the extracted netlist loses its
+       ``untied_substrate`` node, and the S to DNW capacitor becomes the
+       n-well ring to substrate capacitance (13.2 fF against 8.1 fF with the
+       tub, on iso_n_w5_nf2). Only the own check shows the fault.

@@ -9,12 +9,15 @@ import gdstk
 from garst.netlist import SizingError, read_entries, subckt
 from garst.netlist.networks import networks_text, read_stage
 from garst.primitives.fet import draw_fet
+from garst.primitives.iso import draw_iso
 
 
 def draw(entry):
     """Draw the layout of one cell entry."""
     if entry.get("primitive") == "fet":
         return draw_fet(entry["name"], entry["device"], float(entry["finger_width_um"]), entry["fingers"]).cell
+    if entry.get("primitive") == "iso":
+        return draw_iso(entry["name"], float(entry["finger_width_um"]), entry["fingers"]).cell
     raise SizingError(f"cell {entry.get('name')!r}: no layout generator for primitive {entry.get('primitive')!r}")
 
 

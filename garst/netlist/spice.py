@@ -94,12 +94,28 @@ def fet_subckt(entry, ports=("D", "G", "S", "B")):
     return "\n".join(lines) + "\n"
 
 
+def iso_subckt(entry):
+    """SPICE subcircuit of an isolated transistor cell, its body on its source, with its tub junctions as comments."""
+    from garst.primitives.iso import NFET, iso_tub
+
+    check_fet_entry(dict(entry, device=entry.get("device", NFET)))
+    if entry.get("device", NFET) != NFET:
+        raise SizingError(f"cell {entry['name']}: the isolated p-well holds only {NFET}")
+    name, _, width, fingers = check_fet_entry(dict(entry, device=NFET))
+    body = fet_subckt(dict(entry, device=NFET), ports=("D", "G", "S", "S")).splitlines()
+    body[0] = f".subckt {name} D G S DNW"
+    tub = iso_tub(width, fingers)
+    notes = [f"* tub pw2dn anode=S cathode=DNW area={tub['pw2dn_area_um2']:.6g} perim={tub['pw2dn_perimeter_um']:.6g}",
+             f"* tub ps2dn anode=VSS cathode=DNW area={tub['ps2dn_area_um2']:.6g} perim={tub['ps2dn_perimeter_um']:.6g}"]
+    return "\n".join(body[:1] + notes + body[1:]) + "\n"
+
+
 def subckt(entry):
     """SPICE text of one cell entry, with its title and generator line."""
     if not isinstance(entry, dict):
         raise SizingError(f"sizing entry must be a table, got {entry!r}")
     primitive = entry.get("primitive")
-    writers = {"fet": fet_subckt}
+    writers = {"fet": fet_subckt, "iso": iso_subckt}
     if primitive not in writers:
         raise SizingError(f"cell {entry.get('name')!r}: unknown primitive {primitive!r}")
     body = writers[primitive](entry)

@@ -34,6 +34,8 @@ class Fet:
     fingers: int
     gate_contacts: list = field(default_factory=list)   # (finger, "top" or "bottom", box)
     bbox: tuple = None
+    straps: dict = field(default_factory=dict)          # met2 source and drain straps by net
+    ring: tuple = None                                   # outer edge of the body ring
 
 
 def check_sizes(device, finger_width, fingers):
@@ -214,4 +216,6 @@ def draw_fet(name, device, finger_width, fingers, ports=("D", "G", "S", "B")):
     _label(cell, "met1_label", gate, bars[1])
     _label(cell, "met1_label", body, sides[2])
     result.bbox = extent
+    result.straps = strap_boxes
+    result.ring = outer
     return result

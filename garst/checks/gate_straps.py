@@ -1,0 +1,443 @@
+"""Gate-strap check"""
+
+import argparse
+import json
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from garst import tech
+
+KIT_PREFIX = "sky130_fd_pr__"
+TRANSISTORS = tuple(tech.DEVICES)
+
+# conductors from the poly contact up, and the pairs that join them where they overlap
+CONDUCTORS = ("licon", "li", "mcon", "met1", "via", "met2")
+CONNECTIONS = (("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"))
+
+# text layers and the conductor that a text on each names
+TEXT_LAYERS = {
+    "li_label": "li",
+    "met1_label": "met1",
+    "met2_label": "met2",
+    "li": "li",
+    "met1": "met1",
+    "met2": "met2",
+}
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+NESTING_LIMIT = 32
+
+
+class CheckError(ValueError):
+    """An input that the check cannot read, or a cell that it cannot hold to the rule."""
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    lines: list = field(default_factory=list)
+
+
+# schematic
+
+def _logical_lines(text):
+    """Numbered lines with comments dropped and continuations joined."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = re.split(r"\s[$;]", line)[0].strip()
+        if line.startswith("+"):
+            if not lines:
+                raise CheckError(f"line {number}: continuation with no line before it")
+            lines[-1][1] += " " + line[1:].strip()
+        else:
+            lines.append([number, line])
+    return [(number, re.sub(r"\s*=\s*", "=", line)) for number, line in lines]
+
+
+def read_subcircuits(text):
+    """Every .subckt of a SPICE file by its lowercase name."""
+    subcircuits = {}
+    current = None
+    for number, line in _logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise CheckError(f"line {number}: .subckt opens inside .subckt {current.name}")
+            if len(words) < 2:
+                raise CheckError(f"line {number}: .subckt without a name")
+            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            current = Subcircuit(words[1], ports)
+        elif keyword == ".ends":
+            if current is None:
+                raise CheckError(f"line {number}: .ends without .subckt")
+            if current.name.lower() in subcircuits:
+                raise CheckError(f"line {number}: .subckt {current.name} is defined twice")
+            subcircuits[current.name.lower()] = current
+            current = None
+        elif current is not None:
+            current.lines.append((number, line))
+    if current is not None:
+        raise CheckError(f".subckt {current.name} has no .ends")
+    return subcircuits
+
+
+def _instance(number, line):
+    """Name, nodes, subcircuit and parameters of an X line."""
+    words = line.split()
+    name = words[0]
+    positional, parameters = [], {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            if not key or not value:
+                raise CheckError(f"line {number}: instance {name} has a parameter cut off ({word})")
+            parameters[key.lower()] = value
+        elif parameters:
+            raise CheckError(f"line {number}: instance {name} has {word!r} after its parameters")
+        else:
+            positional.append(word)
+    if len(positional) < 2:
+        raise CheckError(f"line {number}: instance {name} names no nodes and subcircuit")
+    return name, positional[:-1], positional[-1], parameters
+
+
+def _number(number, name, parameters, key, default=None):
+    if key not in parameters:
+        if default is None:
+            raise CheckError(f"line {number}: instance {name} has no {key}")
+        return default
+    try:
+        return float(parameters[key])
+    except ValueError:
+        raise CheckError(f"line {number}: instance {name} has {key}={parameters[key]}, not a number") from None
+
+
+def _count(number, name, parameters, key):
+    value = _number(number, name, parameters, key, default=1.0)
+    if value < 1 or value != int(value):
+        raise CheckError(f"line {number}: instance {name} has {key}={parameters[key]}, not a whole count")
+    return int(value)
+
+
+def transistors(subcircuits, name, nodes=None, prefix="", depth=0):
+    """(instance, gate node, finger count) of every thick-oxide transistor under a subcircuit, flattened."""
+    if depth > NESTING_LIMIT:
+        raise CheckError(f"subcircuit {name} nests deeper than {NESTING_LIMIT} levels")
+    subcircuit = subcircuits[name.lower()]
+    mapping = dict(zip(subcircuit.ports, nodes if nodes is not None else subcircuit.ports))
+    found = []
+    for number, line in subcircuit.lines:
+        kind = line[0].lower()
+        if kind == "m":
+            raise CheckError(f"line {number}: {line.split()[0]} is an M element; the kit's transistors are X instances")
+        if kind != "x":
+            continue
+        instance, instance_nodes, model, parameters = _instance(number, line)
+        path = prefix + instance
+        local = [mapping.get(node, prefix + node) for node in instance_nodes]
+        key = model.lower()
+        if key in TRANSISTORS:
+            if len(local) != 4:
+                raise CheckError(f"line {number}: instance {instance} of {model} has {len(local)} nodes, not 4")
+            _number(number, instance, parameters, "l")
+            _number(number, instance, parameters, "w")
+            fingers = _count(number, instance, parameters, "m") * _count(number, instance, parameters, "nf")
+            found.append((path, local[1], fingers))
+        elif key in subcircuits:
+            if len(local) != len(subcircuits[key].ports):
+                raise CheckError(f"line {number}: instance {instance} gives {len(local)} nodes to "
+                                 f"{model}, which has {len(subcircuits[key].ports)} ports")
+            found += transistors(subcircuits, model, local, path + "/", depth + 1)
+        elif key.startswith(KIT_PREFIX):
+            if "fet" in key:
+                raise CheckError(f"line {number}: instance {instance} is a {model}; "
+                                 f"the check knows {' and '.join(TRANSISTORS)}")
+        else:
+            raise CheckError(f"line {number}: instance {instance} calls {model}, "
+                             f"which is neither a kit device nor a subcircuit of this file")
+    return found
+
+
+def read_schematic(path, cell):
+    """Gate node and finger count of a cell's schematic."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"schematic not found: {path}")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise CheckError(f"schematic {path} is not text") from None
+    try:
+        subcircuits = read_subcircuits(text)
+        if cell.lower() not in subcircuits:
+            raise CheckError(f"no .subckt {cell}")
+        found = transistors(subcircuits, cell)
+    except CheckError as error:
+        raise CheckError(f"schematic {path.name}: {error}") from None
+    if not found:
+        raise CheckError(f"schematic {path.name} has no {' or '.join(TRANSISTORS)} instance")
+    gates = sorted({gate for _, gate, _ in found})
+    if len(gates) > 1:
+        raise CheckError(f"schematic {path.name} has several gate nodes ({', '.join(gates)}); "
+                         f"the check holds one gate net a cell")
+    return gates[0], sum(count for _, _, count in found)
+
+
+# layout
+
+def read_layout(path, cell):
+    """The layout with the merged regions and the texts of a cell, flattened."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"GDS not found: {path}")
+    with open(path, "rb") as stream:
+        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
+            raise CheckError(f"GDS {path} cannot be read (no GDSII header)")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0] if str(error) else "reader error"
+        raise CheckError(f"GDS {path} cannot be read ({reason})") from None
+    tops = [top.name for top in layout.top_cells()]
+    if not tops:
+        raise CheckError(f"GDS {path} holds no cell")
+    if tops != [cell]:
+        raise CheckError(f"GDS {path} has top cell {', '.join(tops)}, not {cell}")
+    top = layout.cell(cell)
+
+    def shapes(name):
+        index = layout.find_layer(*tech.LAYERS[name])
+        return None if index is None else top.begin_shapes_rec(index)
+
+    regions = {}
+    for name in ("poly", "diff") + CONDUCTORS:
+        iterator = shapes(name)
+        regions[name] = kdb.Region() if iterator is None else kdb.Region(iterator).merged()
+    texts = {}
+    for name in TEXT_LAYERS:
+        iterator = shapes(name)
+        texts[name] = kdb.Texts() if iterator is None else kdb.Texts(iterator)
+    return layout, regions, texts
+
+
+def gate_net(regions, texts, gate):
+    """Every conductor polygon joined in metal to a label of the gate net, by layer."""
+    net = {name: kdb.Region() for name in CONDUCTORS}
+    labels = set()
+    for name, conductor in TEXT_LAYERS.items():
+        labels |= {text.string for text in texts[name].each()}
+        named = texts[name].with_text(gate, False)
+        if not named.is_empty():
+            net[conductor] = (net[conductor] + regions[conductor].interacting(named)).merged()
+    if gate not in labels:
+        shown = ", ".join(sorted(labels)) or "none"
+        raise CheckError(f"the schematic's gate node {gate} is not a label in the layout (labels: {shown})")
+    if all(net[name].is_empty() for name in CONDUCTORS):
+        raise CheckError(f"label {gate} sits on no li, met1 or met2 shape")
+
+    # grow the net through every overlap until it stops changing
+    changed = True
+    while changed:
+        changed = False
+        for lower, upper in CONNECTIONS:
+            for source, target in ((lower, upper), (upper, lower)):
+                grown = (net[target] + regions[target].overlapping(net[source])).merged()
+                if grown.area() != net[target].area():
+                    net[target] = grown
+                    changed = True
+    return net
+
+
+def _touches(region, box):
+    return not (region & kdb.Region(box)).is_empty()
+
+
+def _ends(box, poly, diff, far):
+    """Direction of a finger and the column of poly beyond each of its ends."""
+    strips = {
+        "left": kdb.Box(box.left - 1, box.bottom, box.left, box.top),
+        "right": kdb.Box(box.right, box.bottom, box.right + 1, box.top),
+        "bottom": kdb.Box(box.left, box.bottom - 1, box.right, box.bottom),
+        "top": kdb.Box(box.left, box.top, box.right, box.top + 1),
+    }
+    vertical = (_touches(diff, strips["left"]) or _touches(diff, strips["right"])
+                or _touches(poly, strips["top"]) or _touches(poly, strips["bottom"]))
+    horizontal = (_touches(diff, strips["top"]) or _touches(diff, strips["bottom"])
+                  or _touches(poly, strips["left"]) or _touches(poly, strips["right"]))
+    if vertical == horizontal:
+        return None, {}
+    if vertical:
+        return "vertical", {
+            "top": kdb.Box(box.left, box.top, box.right, max(far.top, box.top)),
+            "bottom": kdb.Box(box.left, min(far.bottom, box.bottom), box.right, box.bottom),
+        }
+    return "horizontal", {
+        "right": kdb.Box(box.right, box.bottom, max(far.right, box.right), box.top),
+        "left": kdb.Box(min(far.left, box.left), box.bottom, box.left, box.top),
+    }
+
+
+def _plural(count, word):
+    return f"{count} {word}{'s' if count != 1 else ''}"
+
+
+def check_fingers(regions, net, dbu, gate):
+    """Contact and join of both ends of every gate shape, in order of position; net is None when the gate net has no label."""
+    poly, diff = regions["poly"], regions["diff"]
+    outside = poly - diff
+    far = poly.bbox()
+    gate_contacts = net["licon"] if net is not None else kdb.Region()
+    gates = sorted((poly & diff).merged().each(), key=lambda shape: (shape.bbox().left, shape.bbox().bottom))
+    fingers, errors = [], []
+    for index, shape in enumerate(gates):
+        box = shape.bbox()
+        centre = box.center()
+        direction, columns = _ends(box, poly, diff, far)
+        along = box.height() if direction != "horizontal" else box.width()
+        across = box.width() if direction != "horizontal" else box.height()
+        finger = {
+            "index": index,
+            "x_um": round(centre.x * dbu, 4),
+            "y_um": round(centre.y * dbu, 4),
+            "width_um": round(along * dbu, 4),
+            "length_um": round(across * dbu, 4),
+            "direction": direction,
+            "ends": {},
+            "both_ends": False,
+        }
+        fingers.append(finger)
+        place = (f"finger {index} at y = {centre.y * dbu:.3f} um" if direction == "horizontal"
+                 else f"finger {index} at x = {centre.x * dbu:.3f} um")
+        if not shape.is_box():
+            errors.append(f"{place}: gate shape is not a rectangle, so its ends cannot be told")
+            continue
+        if direction is None:
+            errors.append(f"{place}: cannot tell which way the finger runs from its poly and diffusion")
+            continue
+
+        # find the contacts on the finger's own poly beyond each end
+        for end, column in columns.items():
+            piece = (outside & kdb.Region(column)).interacting(kdb.Region(box))
+            contacts = regions["licon"].overlapping(piece)
+            joined = not contacts.overlapping(gate_contacts).is_empty()
+            finger["ends"][end] = {"contacted": not contacts.is_empty(), "joined": joined, "contacts": contacts.count()}
+
+        # name the open ends, then the contacted ends whose metal misses the gate net
+        open_ends = [end for end, state in finger["ends"].items() if not state["contacted"]]
+        cut_ends = [end for end, state in finger["ends"].items() if state["contacted"] and not state["joined"]]
+        if open_ends:
+            errors.append(f"{place}: not contacted at both ends ({' and '.join(open_ends)} "
+                          f"end{'s' if len(open_ends) > 1 else ''} open)")
+        if cut_ends and net is not None:
+            errors.append(f"{place}: not joined to the gate net {gate} "
+                          f"({' and '.join(cut_ends)} end contact{'s' if len(cut_ends) > 1 else ''} "
+                          f"not reaching it in metal)")
+        finger["both_ends"] = not open_ends and not cut_ends
+    return fingers, errors
+
+
+def check(gds_path, schematic_path, cell):
+    """Gate-strap report of one cell."""
+    report = {"cell": cell, "gate_net": None, "fingers_expected": None, "fingers": [], "both_ends": False, "errors": []}
+    errors = report["errors"]
+    layout = None
+    try:
+        report["gate_net"], report["fingers_expected"] = read_schematic(schematic_path, cell)
+    except CheckError as error:
+        errors.append(str(error))
+    try:
+        layout = read_layout(gds_path, cell)
+    except CheckError as error:
+        errors.append(str(error))
+    if errors:
+        return report
+
+    # keep the layout alive while its texts are read, since they refer to it
+    layout, regions, texts = layout
+    dbu = layout.dbu
+    if (regions["poly"] & regions["diff"]).is_empty():
+        errors.append("no gate shapes (poly over diffusion) in the layout")
+        return report
+    try:
+        net = gate_net(regions, texts, report["gate_net"])
+    except CheckError as error:
+        errors.append(str(error))
+        net = None
+    report["fingers"], finger_errors = check_fingers(regions, net, dbu, report["gate_net"])
+    if len(report["fingers"]) != report["fingers_expected"]:
+        errors.append(f"the schematic has {report['fingers_expected']} fingers but the layout has "
+                      f"{len(report['fingers'])} gate shapes")
+    errors += finger_errors
+    report["both_ends"] = not errors and all(finger["both_ends"] for finger in report["fingers"])
+    return report
+
+
+def summary(report):
+    """Progress and failure lines of one report."""
+    cell, gate = report["cell"], report["gate_net"]
+    fingers = report["fingers"]
+    lines = []
+    if report["both_ends"]:
+        lines.append(f"gate_straps: {cell}: {_plural(len(fingers), 'finger')}, both ends joined to {gate}")
+        return lines
+    if fingers:
+        good = sum(1 for finger in fingers if finger["both_ends"])
+        lines.append(f"gate_straps: {cell}: {_plural(len(fingers), 'finger')}, {good} with both ends joined to {gate}")
+    for error in report["errors"]:
+        joiner = " " if error.startswith("finger ") else ": "
+        lines.append(f"gate_straps: FAIL {cell}{joiner}{error}")
+    if not report["errors"]:
+        lines.append(f"gate_straps: FAIL {cell}: not every finger passed")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m garst.checks.gate_straps",
+                                     description="Require both ends of every gate finger to be contacted and joined to the gate net.")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--gds", required=True, help="folder of CELL.gds")
+    parser.add_argument("--schematics", required=True, help="folder of CELL.spice")
+    parser.add_argument("--out", required=True, help="folder for CELL.gate_straps.json")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        print(f"gate_straps: FAIL cannot make the report folder {out} ({error})", flush=True)
+        return 1
+
+    failed = []
+    for cell in args.cells:
+        try:
+            report = check(Path(args.gds) / f"{cell}.gds", Path(args.schematics) / f"{cell}.spice", cell)
+        except Exception as error:  # a crash must fail the cell, never skip it
+            report = {"cell": cell, "gate_net": None, "fingers_expected": None, "fingers": [], "both_ends": False,
+                      "errors": [f"check crashed ({type(error).__name__}: {error})"]}
+        for line in summary(report):
+            print(line, flush=True)
+        try:
+            (out / f"{cell}.gate_straps.json").write_text(json.dumps(report, indent=2) + "\n")
+        except OSError as error:
+            print(f"gate_straps: FAIL {cell}: cannot write its report ({error})", flush=True)
+            report["both_ends"] = False
+        if not report["both_ends"]:
+            failed.append(cell)
+
+    passed = len(args.cells) - len(failed)
+    print(f"gate_straps: {passed} of {len(args.cells)} cells passed" + (f", failed: {' '.join(failed)}" if failed else ""),
+          flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,243 @@
+"""Gate-strap cases
+
+Generator of test inputs for the gate-strap check. Each function draws a cell
+with the transistor primitive, edits it as its case needs, and writes CELL.gds
+and CELL.spice into the folder that it is given. The files are made afresh by
+every test run and are not committed.
+"""
+
+import math
+
+import gdstk
+
+from garst import tech
+from garst.netlist import fet_subckt
+from garst.primitives.fet import draw_fet
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+LI_GAP = tech.RULES["li.3"]
+
+
+def entry(name, device=NFET, width=10.0, fingers=4):
+    return {"name": name, "primitive": "fet", "device": device, "finger_width_um": width, "fingers": fingers}
+
+
+def schematic_text(cell_entry, ports=("D", "G", "S", "B")):
+    return f"* {cell_entry['name']} schematic\n\n" + fet_subckt(cell_entry, ports=ports)
+
+
+def write(folder, cell, schematic=None):
+    """Write a cell as folder/NAME.gds and, if given, its schematic as folder/NAME.spice."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    gds = folder / f"{cell.name}.gds"
+    library.write_gds(gds)
+    spice = folder / f"{cell.name}.spice"
+    if schematic is not None:
+        spice.write_text(schematic)
+    return gds, spice
+
+
+def draw(cell_entry):
+    return draw_fet(cell_entry["name"], cell_entry["device"], cell_entry["finger_width_um"], cell_entry["fingers"])
+
+
+def _on(polygon, layer):
+    return (polygon.layer, polygon.datatype) == tech.LAYERS[layer]
+
+
+def _bbox(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return (round(x0, 6), round(y0, 6), round(x1, 6), round(y1, 6))
+
+
+def _contact(fet, finger, end):
+    box = next(box for index, side, box in fet.gate_contacts if (index, side) == (finger, end))
+    found = [polygon for polygon in fet.cell.polygons if _on(polygon, "licon") and _bbox(polygon) == box]
+    assert len(found) == 1, f"poly contact of finger {finger} at the {end} end not found"
+    return found[0], box
+
+
+def _rectangle(cell, layer, x0, y0, x1, y1):
+    layer_number, datatype = tech.LAYERS[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer_number, datatype=datatype))
+
+
+# clean cells
+
+def clean(folder, name, device=NFET, width=10.0, fingers=4):
+    cell_entry = entry(name, device, width, fingers)
+    return write(folder, draw(cell_entry).cell, schematic_text(cell_entry))
+
+
+def rotated(folder, name, finger=None, end=None):
+    """A 4-finger nfet placed as a child cell turned by 90 degrees, optionally without one end contact."""
+    fet = draw(entry(f"{name}_core"))
+    if finger is not None:
+        polygon, _ = _contact(fet, finger, end)
+        fet.cell.remove(polygon)
+    top = gdstk.Cell(name)
+    top.add(gdstk.Reference(fet.cell, rotation=math.pi / 2))
+    return write(folder, top, schematic_text(entry(name)))
+
+
+# contacts missing or moved
+
+def missing_contact(folder, name, finger, end, device=NFET, width=10.0, fingers=4):
+    """Leave out the poly contact at one end of one finger."""
+    cell_entry = entry(name, device, width, fingers)
+    fet = draw(cell_entry)
+    polygon, _ = _contact(fet, finger, end)
+    fet.cell.remove(polygon)
+    return write(folder, fet.cell, schematic_text(cell_entry))
+
+
+def no_contacts(folder, name, finger):
+    """Leave out the poly contacts at both ends of one finger."""
+    cell_entry = entry(name)
+    fet = draw(cell_entry)
+    for end in ("top", "bottom"):
+        polygon, _ = _contact(fet, finger, end)
+        fet.cell.remove(polygon)
+    return write(folder, fet.cell, schematic_text(cell_entry))
+
+
+def shifted_contact(folder, name, finger, end, overlap):
+    """Slide one end contact sideways until it overlaps the finger's poly by overlap um (0 leaves it abutting)."""
+    cell_entry = entry(name)
+    fet = draw(cell_entry)
+    polygon, (x0, y0, x1, y1) = _contact(fet, finger, end)
+    poly_right = (x0 + x1) / 2 + tech.FET_GATE_LENGTH / 2
+    shift = poly_right - overlap - x0
+    fet.cell.remove(polygon)
+    _rectangle(fet.cell, "licon", x0 + shift, y0, x1 + shift, y1)
+    return write(folder, fet.cell, schematic_text(cell_entry))
+
+
+def cut_from_strap(folder, name, finger, end):
+    """Keep one end contact but cut its li out of the strap and take away the mcons above it."""
+    cell_entry = entry(name)
+    fet = draw(cell_entry)
+    _, (x0, y0, x1, y1) = _contact(fet, finger, end)
+    bar = next(polygon for polygon in fet.cell.polygons
+               if _on(polygon, "li") and _bbox(polygon)[1] <= y0 and _bbox(polygon)[3] >= y1
+               and _bbox(polygon)[0] <= x0 and _bbox(polygon)[2] >= x1)
+    left, bottom, right, top = _bbox(bar)
+    enclosure = tech.RULES["li.5"]
+    island = (x0 - enclosure, x1 + enclosure)
+    window = (island[0] - LI_GAP, island[1] + LI_GAP)
+    fet.cell.remove(bar)
+    for piece in ((left, window[0]), island, (window[1], right)):
+        if piece[1] > piece[0]:
+            _rectangle(fet.cell, "li", piece[0], bottom, piece[1], top)
+    doomed = [polygon for polygon in fet.cell.polygons if _on(polygon, "mcon")
+              and _bbox(polygon)[1] >= bottom and _bbox(polygon)[3] <= top
+              and _bbox(polygon)[2] > window[0] and _bbox(polygon)[0] < window[1]]
+    assert doomed, "no mcon over the cut end contact"
+    fet.cell.remove(*doomed)
+    return write(folder, fet.cell, schematic_text(cell_entry))
+
+
+# labels and gate nodes
+
+def no_gate_label(folder, name):
+    cell_entry = entry(name)
+    fet = draw(cell_entry)
+    fet.cell.remove(*[label for label in fet.cell.labels if label.text == "G"])
+    return write(folder, fet.cell, schematic_text(cell_entry))
+
+
+def gate_label_off_metal(folder, name):
+    """Move the gate label to an empty spot far from any metal."""
+    cell_entry = entry(name)
+    fet = draw(cell_entry)
+    label = next(label for label in fet.cell.labels if label.text == "G")
+    label.origin = (-50.0, -50.0)
+    return write(folder, fet.cell, schematic_text(cell_entry))
+
+
+def renamed_gate_node(folder, name, node="GATE"):
+    """A layout labelled G against a schematic whose gate node is another name."""
+    cell_entry = entry(name)
+    return write(folder, draw(cell_entry).cell, schematic_text(cell_entry, ports=("D", node, "S", "B")))
+
+
+def two_gate_nodes(folder, name):
+    """A schematic whose last finger sits on a second gate node."""
+    cell_entry = entry(name)
+    lines = schematic_text(cell_entry).splitlines()
+    lines = [line + " G2" if line.startswith(".subckt") else line.replace("XM3 D G S B", "XM3 D G2 S B")
+             for line in lines]
+    return write(folder, draw(cell_entry).cell, "\n".join(lines) + "\n")
+
+
+def multiplied(folder, name):
+    """A 4-finger layout against two instances of m=2."""
+    cell_entry = entry(name)
+    lines = [line for line in schematic_text(cell_entry).splitlines() if not line.startswith(("XM2", "XM3"))]
+    lines = [line + " m=2" if line.startswith("XM") else line for line in lines]
+    return write(folder, draw(cell_entry).cell, "\n".join(lines) + "\n")
+
+
+# garbled and missing inputs
+
+def garbled_gds(folder, name):
+    cell_entry = entry(name)
+    gds, spice = folder / f"{name}.gds", folder / f"{name}.spice"
+    gds.write_text("not a layout\n")
+    spice.write_text(schematic_text(cell_entry))
+    return gds, spice
+
+
+def truncated_gds(folder, name):
+    gds, spice = clean(folder, name)
+    data = gds.read_bytes()
+    gds.write_bytes(data[: len(data) // 2])
+    return gds, spice
+
+
+def no_schematic(folder, name):
+    return write(folder, draw(entry(name)).cell)
+
+
+def garbled_schematic(folder, name, how):
+    """Cut the last instance line: after its nodes, inside a parameter, or with the rest of the file lost."""
+    cell_entry = entry(name)
+    text = schematic_text(cell_entry)
+    last = text.index("XM3 ")
+    line_end = text.index("\n", last)
+    cuts = {
+        "nodes": text[:last] + "XM3 D G S" + text[line_end:],
+        "parameter": text[:last] + "XM3 D G S B " + NFET + " L=0.5 W=" + text[line_end:],
+        "file": text[: last + 20],
+    }
+    return write(folder, draw(cell_entry).cell, cuts[how])
+
+
+def finger_count_mismatch(folder, name):
+    """A 4-finger layout against a 3-finger schematic."""
+    return write(folder, draw(entry(name)).cell, schematic_text(entry(name, fingers=3)))
+
+
+def wrong_top_cell(folder, name):
+    other = entry(f"{name}_other")
+    gds, _ = write(folder, draw(other).cell)
+    target = folder / f"{name}.gds"
+    gds.rename(target)
+    spice = folder / f"{name}.spice"
+    spice.write_text(schematic_text(entry(name)))
+    return target, spice
+
+
+def no_gate_shapes(folder, name):
+    cell_entry = entry(name)
+    fet = draw(cell_entry)
+    fet.cell.remove(*[polygon for polygon in fet.cell.polygons if _on(polygon, "poly")])
+    return write(folder, fet.cell, schematic_text(cell_entry))
+
+
+def no_transistors(folder, name):
+    """A schematic whose subcircuit holds only a resistor."""
+    text = f"* {name} schematic\n\n.subckt {name} D G S B\nR1 D S 1k\n.ends {name}\n"
+    return write(folder, draw(entry(name)).cell, text)

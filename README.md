@@ -7,7 +7,7 @@ Garst is a Python library of SKY130 layout primitives and the blocks built from 
 You need Python 3.11, the SKY130 PDK under `$PDK_ROOT` (`$PDK` = sky130A), Magic, Netgen, ngspice, KLayout and the sign-off command `signoff` on your PATH. `signoff` is a tool that the project needs and does not contain. Two commands do all the set-up on a fresh machine:
 
 ```
-make        # creates .venv with the pinned packages, builds every GDS and schematic, runs signoff
+make        # creates .venv with the pinned packages, builds every GDS and schematic, runs the own checks and signoff
 make test   # runs the test suite
 ```
 
@@ -20,6 +20,7 @@ Other targets:
 | `make build` | draws every GDS into build/gds and writes every schematic into build/cells, nothing else |
 | `make netlists` | rebuilds and copies the schematics to cells/, which are committed |
 | `make sizing` | reruns the device figures at every corner and rewrites the sizing table design/pa_stage.toml, which is committed |
+| `make checks` | runs the two own layout checks on what is built (`make check-straps`, `make check-isolation`), with JSON reports in build/checks |
 | `make signoff` | runs `signoff run signoff/pa_stage.toml` on what is built |
 
 Built files go to build/ and are never committed.
@@ -32,8 +33,17 @@ Built files go to build/ and are never committed.
 | fet_p_w10_nf4 | sky130_fd_pr__pfet_g5v0d10v5 | 4 | 10 um | D G S B |
 | fet_n_w1p09_nf1 | sky130_fd_pr__nfet_g5v0d10v5 | 1 | 1.09 um | D G S B |
 | fet_p_w5_nf12 | sky130_fd_pr__pfet_g5v0d10v5 | 12 | 5 um | D G S B |
+| iso_n_w5_nf2 | sky130_fd_pr__nfet_g5v0d10v5 in an isolated p-well | 2 | 5 um | D G S DNW |
+| iso_n_w25_nf20 | sky130_fd_pr__nfet_g5v0d10v5 in an isolated p-well | 20 | 25 um | D G S DNW |
 
-The cells are listed in design/cells.toml. The transistor primitive (garst/primitives/fet.py) draws each finger's poly with a contact beyond both ends of the diffusion, joins the contacts in li and met1 at both ends, and ties the two gate straps together with met1 runs on both sides. Sources and drains are strapped in met2, and a contacted tap ring in li and met1 forms the body terminal. The pfet sits in its own n-well. The narrowest finger that the primitive draws is 1.09 um, because a narrower one leaves no room for separate source and drain straps with their vias, and a narrower request is refused with that reason (the kit's models start at 0.42 um). The schematic of each cell (cells/*.spice) comes from the netlist writer in garst/netlist, which works from the same entry but not from the layout, and gives each finger as its own instance with ad, as, pd and ps.
+The cells are listed in design/cells.toml. The transistor primitive (garst/primitives/fet.py) draws each finger's poly with a contact beyond both ends of the diffusion, joins the contacts in li and met1 at both ends, and ties the two gate straps together with met1 runs on both sides. Sources and drains are strapped in met2, and a contacted tap ring in li and met1 forms the body terminal. The pfet sits in its own n-well. The narrowest finger that the primitive draws is 1.09 um, because a narrower one leaves no room for separate source and drain straps with their vias, and a narrower request is refused with that reason (the kit's models start at 0.42 um). The isolated p-well primitive (garst/primitives/iso.py) places the same transistor, with its body ring tied to its source in met2, in a p-well closed by a contacted n-well ring over a deep n-well. The ring is the DNW port, so the stage can tie each tub as the stack design decides. The primitive reports the area and perimeter of the p-well to deep n-well junction and of the deep n-well to substrate junction, and the netlist writer puts both in the cell's schematic as `* tub` comment lines for the benches. The 20-finger cell uses the 25 um finger of the sizing table.
+
+| cell | area (um2) | p-well to deep n-well | deep n-well to substrate |
+|---|---|---|---|
+| iso_n_w5_nf2 | 151.9 | 49.91 um2, 28.82 um | 98.10 um2, 40.02 um |
+| iso_n_w25_nf20 | 883.0 | 598.44 um2, 99.06 um | 744.97 um2, 110.26 um |
+
+The schematic of each cell (cells/*.spice) comes from the netlist writer in garst/netlist, which works from the same entry but not from the layout, and gives each finger as its own instance with ad, as, pd and ps.
 
 ## Sizing
 
@@ -46,6 +56,10 @@ The sizing table design/pa_stage.toml holds the device figures per um of width a
 | pa_supply_pads | VSS VDDNOM VDDNOM_BOARD VDDH GND | VSS and VDDNOM bond wires and pads, and the board decoupling of both rails |
 
 The first pass is described in the document "Sizing, first pass" in doc.
+
+## Own layout checks
+
+Two checks that signoff does not make are the project's own, written in klayout.db. `garst.checks.gate_straps` requires every poly finger over diffusion to have a contact beyond each end that is joined in metal to the gate net named in the cell's schematic, and it writes a report a cell with each finger's two ends (build/checks/CELL.gate_straps.json), whose `both_ends` the pa bench will read. `garst.checks.isolation` takes every nfet_g5v0d10v5 whose bulk is not VSS from the cell's schematic, finds it by its gate shapes, and requires deep n-well under its whole active area and a p-well that the n-well ring separates from the substrate. Both fail on a missing or unreadable GDS or schematic, and both run in `make` and in the test suite.
 
 ## Sign-off
 
