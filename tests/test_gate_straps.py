@@ -10,6 +10,7 @@ import pytest
 
 from garst import tech
 from garst.checks import gate_straps
+from garst.checks.schematic import SchematicError
 from tests.cases import strap_cases as cases
 
 
@@ -191,6 +192,47 @@ def test_missing_gds_fails(tmp_path):
 def test_garbled_schematic_fails(how, words, tmp_path):
     print(f"cutting the last instance line of the schematic ({how})")
     report = run(*cases.garbled_schematic(tmp_path, "cutoff", how), "cutoff")
+    failed_with(report, *words)
+
+
+# hierarchical schematics
+
+def test_fingers_under_subcircuit_calls_pass(tmp_path):
+    print("checking fet_n_w10_nf4 against a schematic that reaches its fingers through two calls")
+    report = run(*cases.nested(tmp_path, "nested", 2), "nested")
+    assert report["gate_net"] == "G"
+    assert report["fingers_expected"] == 4
+    assert report["both_ends"] is True
+
+
+@pytest.mark.parametrize("levels, passes", [(gate_straps.NESTING_LIMIT, True), (gate_straps.NESTING_LIMIT + 1, False)])
+def test_nesting_bound(levels, passes, tmp_path):
+    print(f"reading a schematic {levels} calls deep")
+    spice = tmp_path / "deep.spice"
+    spice.write_text(cases.nested_text("deep", levels))
+    if passes:
+        assert gate_straps.read_schematic(spice, "deep") == ("G", 4)
+    else:
+        with pytest.raises(SchematicError, match=f"nests deeper than {gate_straps.NESTING_LIMIT} levels") as caught:
+            gate_straps.read_schematic(spice, "deep")
+        print(caught.value)
+
+
+@pytest.mark.parametrize(
+    "edit, words",
+    [
+        (lambda text: text.replace("X1 D G S B nested_1", "X1 D G S nested_1"),
+         ["line 4: instance X1 gives 3 nodes to nested_1, which has 4 ports"]),
+        (lambda text: text.replace("X1 D G1 S B nested_2", "X1 D G1 S B nested_1"), ["nests deeper than"]),
+        (lambda text: text.replace("X1 D G1 S B nested_2", "X1 D G1 S B nokit"), ["calls nokit", "neither"]),
+        (lambda text: text.replace(cases.NFET, "sky130_fd_pr__nfet_01v8"), ["is a sky130_fd_pr__nfet_01v8"]),
+    ],
+)
+def test_bad_subcircuit_call_fails(edit, words, tmp_path):
+    gds, spice = cases.nested(tmp_path, "nested", 2)
+    spice.write_text(edit(spice.read_text()))
+    print(f"checking a hierarchical schematic that should fail with {words}")
+    report = run(gds, spice, "nested")
     failed_with(report, *words)
 
 

@@ -275,6 +275,21 @@ def test_garbled_schematic_fails(edit, cause, tmp_path):
     assert cause in text
 
 
+@pytest.mark.parametrize("edit, cause", [
+    (lambda text: text.replace("XM2 D G S S", "MM2 D G S S"), "line 7: MM2 is an M element"),
+    (lambda text: text.replace(".subckt", "R1 A B 1k\n.subckt"), "line 4: element R1 outside the cell's subcircuit"),
+    (lambda text: text.replace(".subckt", ".lib nokit.spice tt\n.subckt"), "line 4: .lib is not followed"),
+    (lambda text: text.replace(".ends iso_clean", ".subckt iso_unit A\n.ends iso_unit\n.ends iso_clean"),
+     "line 9: .subckt opens inside .subckt iso_clean"),
+])
+def test_schematic_beyond_one_flat_subcircuit_fails(edit, cause, tmp_path):
+    case = draw_case(tmp_path, "iso_clean", [Tub()])
+    case.schematic.write_text(edit(case.schematic.read_text()))
+    report, text = run(case)
+    assert not report["passed"]
+    assert cause in text
+
+
 # command line
 
 def test_command_line_writes_reports_and_exits_on_a_fault(tmp_path, root):

@@ -2,14 +2,13 @@
 
 import argparse
 import json
-import re
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
 from garst import tech
+from garst.checks.schematic import SchematicError, read_spice
 
 KIT_PREFIX = "sky130_fd_pr__"
 TRANSISTORS = tuple(tech.DEVICES)
@@ -36,159 +35,48 @@ class CheckError(ValueError):
     """An input that the check cannot read, or a cell that it cannot hold to the rule."""
 
 
-@dataclass
-class Subcircuit:
-    name: str
-    ports: list
-    lines: list = field(default_factory=list)
-
-
 # schematic
 
-def _logical_lines(text):
-    """Numbered lines with comments dropped and continuations joined."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        line = re.split(r"\s[$;]", line)[0].strip()
-        if line.startswith("+"):
-            if not lines:
-                raise CheckError(f"line {number}: continuation with no line before it")
-            lines[-1][1] += " " + line[1:].strip()
-        else:
-            lines.append([number, line])
-    return [(number, re.sub(r"\s*=\s*", "=", line)) for number, line in lines]
-
-
-def read_subcircuits(text):
-    """Every .subckt of a SPICE file by its lowercase name."""
-    subcircuits = {}
-    current = None
-    for number, line in _logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise CheckError(f"line {number}: .subckt opens inside .subckt {current.name}")
-            if len(words) < 2:
-                raise CheckError(f"line {number}: .subckt without a name")
-            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
-            current = Subcircuit(words[1], ports)
-        elif keyword == ".ends":
-            if current is None:
-                raise CheckError(f"line {number}: .ends without .subckt")
-            if current.name.lower() in subcircuits:
-                raise CheckError(f"line {number}: .subckt {current.name} is defined twice")
-            subcircuits[current.name.lower()] = current
-            current = None
-        elif current is not None:
-            current.lines.append((number, line))
-    if current is not None:
-        raise CheckError(f".subckt {current.name} has no .ends")
-    return subcircuits
-
-
-def _instance(number, line):
-    """Name, nodes, subcircuit and parameters of an X line."""
-    words = line.split()
-    name = words[0]
-    positional, parameters = [], {}
-    for word in words[1:]:
-        if "=" in word:
-            key, _, value = word.partition("=")
-            if not key or not value:
-                raise CheckError(f"line {number}: instance {name} has a parameter cut off ({word})")
-            parameters[key.lower()] = value
-        elif parameters:
-            raise CheckError(f"line {number}: instance {name} has {word!r} after its parameters")
-        else:
-            positional.append(word)
-    if len(positional) < 2:
-        raise CheckError(f"line {number}: instance {name} names no nodes and subcircuit")
-    return name, positional[:-1], positional[-1], parameters
-
-
-def _number(number, name, parameters, key, default=None):
-    if key not in parameters:
-        if default is None:
-            raise CheckError(f"line {number}: instance {name} has no {key}")
-        return default
-    try:
-        return float(parameters[key])
-    except ValueError:
-        raise CheckError(f"line {number}: instance {name} has {key}={parameters[key]}, not a number") from None
-
-
-def _count(number, name, parameters, key):
-    value = _number(number, name, parameters, key, default=1.0)
-    if value < 1 or value != int(value):
-        raise CheckError(f"line {number}: instance {name} has {key}={parameters[key]}, not a whole count")
-    return int(value)
-
-
-def transistors(subcircuits, name, nodes=None, prefix="", depth=0):
+def transistors(schematic, name, nodes=None, prefix="", depth=0):
     """(instance, gate node, finger count) of every thick-oxide transistor under a subcircuit, flattened."""
     if depth > NESTING_LIMIT:
-        raise CheckError(f"subcircuit {name} nests deeper than {NESTING_LIMIT} levels")
-    subcircuit = subcircuits[name.lower()]
+        raise schematic.error(f"subcircuit {name} nests deeper than {NESTING_LIMIT} levels")
+    subcircuit = schematic.subcircuit(name)
     mapping = dict(zip(subcircuit.ports, nodes if nodes is not None else subcircuit.ports))
     found = []
-    for number, line in subcircuit.lines:
-        kind = line[0].lower()
-        if kind == "m":
-            raise CheckError(f"line {number}: {line.split()[0]} is an M element; the kit's transistors are X instances")
-        if kind != "x":
-            continue
-        instance, instance_nodes, model, parameters = _instance(number, line)
-        path = prefix + instance
-        local = [mapping.get(node, prefix + node) for node in instance_nodes]
-        key = model.lower()
+    for instance in subcircuit.instances:
+        path = prefix + instance.name
+        local = [mapping.get(node, prefix + node) for node in instance.nodes]
+        key = instance.model.lower()
         if key in TRANSISTORS:
-            if len(local) != 4:
-                raise CheckError(f"line {number}: instance {instance} of {model} has {len(local)} nodes, not 4")
-            _number(number, instance, parameters, "l")
-            _number(number, instance, parameters, "w")
-            fingers = _count(number, instance, parameters, "m") * _count(number, instance, parameters, "nf")
-            found.append((path, local[1], fingers))
-        elif key in subcircuits:
-            if len(local) != len(subcircuits[key].ports):
-                raise CheckError(f"line {number}: instance {instance} gives {len(local)} nodes to "
-                                 f"{model}, which has {len(subcircuits[key].ports)} ports")
-            found += transistors(subcircuits, model, local, path + "/", depth + 1)
+            fet = instance.fet()
+            found.append((path, local[1], fet.copies * fet.fingers))
+        elif key in schematic.subcircuits:
+            ports = schematic.subcircuits[key].ports
+            if len(local) != len(ports):
+                raise instance.error(f"instance {instance.name} gives {len(local)} nodes to "
+                                     f"{instance.model}, which has {len(ports)} ports")
+            found += transistors(schematic, instance.model, local, path + "/", depth + 1)
         elif key.startswith(KIT_PREFIX):
             if "fet" in key:
-                raise CheckError(f"line {number}: instance {instance} is a {model}; "
-                                 f"the check knows {' and '.join(TRANSISTORS)}")
+                raise instance.error(f"instance {instance.name} is a {instance.model}; "
+                                     f"the check knows {' and '.join(TRANSISTORS)}")
         else:
-            raise CheckError(f"line {number}: instance {instance} calls {model}, "
-                             f"which is neither a kit device nor a subcircuit of this file")
+            raise instance.error(f"instance {instance.name} calls {instance.model}, "
+                                 f"which is neither a kit device nor a subcircuit of this file")
     return found
 
 
 def read_schematic(path, cell):
     """Gate node and finger count of a cell's schematic."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"schematic not found: {path}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise CheckError(f"schematic {path} is not text") from None
-    try:
-        subcircuits = read_subcircuits(text)
-        if cell.lower() not in subcircuits:
-            raise CheckError(f"no .subckt {cell}")
-        found = transistors(subcircuits, cell)
-    except CheckError as error:
-        raise CheckError(f"schematic {path.name}: {error}") from None
+    schematic = read_spice(path)
+    found = transistors(schematic, cell)
     if not found:
-        raise CheckError(f"schematic {path.name} has no {' or '.join(TRANSISTORS)} instance")
+        raise schematic.error(f".subckt {cell} has no {' or '.join(TRANSISTORS)} instance")
     gates = sorted({gate for _, gate, _ in found})
     if len(gates) > 1:
-        raise CheckError(f"schematic {path.name} has several gate nodes ({', '.join(gates)}); "
-                         f"the check holds one gate net a cell")
+        raise schematic.error(f".subckt {cell} has several gate nodes ({', '.join(gates)}); "
+                              f"the check holds one gate net a cell")
     return gates[0], sum(count for _, _, count in found)
 
 
@@ -353,7 +241,7 @@ def check(gds_path, schematic_path, cell):
     layout = None
     try:
         report["gate_net"], report["fingers_expected"] = read_schematic(schematic_path, cell)
-    except CheckError as error:
+    except SchematicError as error:
         errors.append(str(error))
     try:
         layout = read_layout(gds_path, cell)

@@ -2,8 +2,6 @@
 
 import argparse
 import json
-import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,22 +9,22 @@ from pathlib import Path
 import klayout.db as kdb
 
 from garst import tech
+from garst.checks.schematic import SchematicError, read_spice
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 KIT_PREFIX = "sky130_fd_pr__"
 GDS_HEADER = b"\x00\x06\x00\x02"
-NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
 # the substrate frame reaches this far past the cell, in um
 FRAME_MARGIN = 1.0
 
 
 class InputError(Exception):
-    """A GDS or schematic that the check cannot read."""
+    """A GDS that the check cannot read."""
 
 
 @dataclass
-class Instance:
+class Device:
     name: str
     bulk: str
     width: float
@@ -51,122 +49,45 @@ class Gate:
 
 # schematic
 
-def _logical_lines(text, path):
-    """Join continuation lines and drop comments, keeping the number of each first line."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = re.split(r"(?:^|\s)[$;]", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise InputError(f"schematic {path}: line {number} continues nothing")
-            lines[-1][1] += " " + line[1:].strip()
-            continue
-        lines.append([number, line])
-    return lines
-
-
-def _number(value, key, where):
-    if not NUMBER.match(value):
-        raise InputError(f"{where}: {key}={value} is not a plain number in um")
-    result = float(value)
-    if not math.isfinite(result) or result <= 0:
-        raise InputError(f"{where}: {key}={value} must be a positive number")
-    return result
-
-
-def _instances(tokens, where, ground):
-    """Instances of one X line, one per copy of m, or an empty list for another device."""
-    positional, parameters = [], {}
-    for token in tokens:
-        if "=" in token:
-            key, _, value = token.partition("=")
-            if not key or not value:
-                raise InputError(f"{where}: cannot read parameter {token!r}")
-            parameters[key.lower()] = value
-        elif parameters:
-            raise InputError(f"{where}: node or model {token!r} after the parameters")
-        else:
-            positional.append(token)
-    if len(positional) < 2:
-        raise InputError(f"{where}: instance {tokens[0]} has no model")
-    name, model, nodes = positional[0], positional[-1], positional[1:-1]
-    if model.lower() != NFET:
-        if model.lower().startswith(KIT_PREFIX):
+def _devices(instance, ground):
+    """Devices of one X instance, one per copy of m, or an empty list for another kit device."""
+    model = instance.model.lower()
+    if model != NFET:
+        if model.startswith(KIT_PREFIX):
             return []
-        raise InputError(f"{where}: {name} calls subcircuit {model}, and the check reads only a flat schematic")
-    if len(nodes) != 4:
-        raise InputError(f"{where}: {name} has {len(nodes)} nodes, {NFET} needs d g s b")
-    for key in ("w", "l"):
-        if key not in parameters:
-            raise InputError(f"{where}: {name} has no {key.upper()}")
-    width = _number(parameters["w"], "W", where)
-    length = _number(parameters["l"], "L", where)
-    fingers = parameters.get("nf", "1")
-    if not NUMBER.match(fingers) or float(fingers) != 1:
-        raise InputError(f"{where}: {name} has nf={parameters['nf']}, and the check needs one instance per finger")
-    copies = parameters.get("m", "1")
-    if not copies.isdigit() or int(copies) < 1:
-        raise InputError(f"{where}: {name} has m={copies}, which is not a whole number of copies")
-    bulk = nodes[3]
-    listed = bulk.lower() != ground.lower()
-    if int(copies) == 1:
-        return [Instance(name, bulk, width, length, listed)]
-    return [Instance(f"{name}.{copy}", bulk, width, length, listed) for copy in range(1, int(copies) + 1)]
+        raise instance.error(f"{instance.name} calls subcircuit {instance.model}, "
+                             f"and the check reads only a flat schematic")
+    fet = instance.fet()
+    if fet.fingers != 1:
+        raise instance.error(f"{instance.name} has nf={instance.parameters['nf']}, "
+                             f"and the check needs one instance per finger")
+    listed = fet.bulk.lower() != ground.lower()
+    if fet.copies == 1:
+        return [Device(instance.name, fet.bulk, fet.width, fet.length, listed)]
+    return [Device(f"{instance.name}.{copy}", fet.bulk, fet.width, fet.length, listed)
+            for copy in range(1, fet.copies + 1)]
 
 
 def read_schematic(path, cell, ground="VSS"):
     """Every nfet_g5v0d10v5 instance of the cell's subcircuit, in schematic order."""
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise InputError(f"schematic {path} not found") from None
-    except UnicodeDecodeError:
-        raise InputError(f"schematic {path} cannot be read (not text)") from None
-    except OSError as error:
-        raise InputError(f"schematic {path} cannot be read ({error.strerror})") from None
+    schematic = read_spice(path)
 
-    # walk the subcircuit of the cell
-    inside, defined = False, False
-    instances, names = [], set()
-    for number, line in _logical_lines(text, path):
-        where = f"schematic {path} line {number}"
-        tokens = re.sub(r"\s*=\s*", "=", line).split()
-        head = tokens[0].lower()
-        if head == ".subckt":
-            if inside:
-                raise InputError(f"{where}: subcircuit inside a subcircuit")
-            if len(tokens) < 2:
-                raise InputError(f"{where}: .subckt without a name")
-            if tokens[1].lower() != cell.lower():
-                raise InputError(f"{where}: subcircuit {tokens[1]} is not the cell {cell}")
-            if defined:
-                raise InputError(f"{where}: the cell {cell} is defined twice")
-            inside, defined = True, True
-        elif head == ".ends":
-            if not inside:
-                raise InputError(f"{where}: .ends outside a subcircuit")
-            inside = False
-        elif head in (".include", ".inc", ".lib"):
-            raise InputError(f"{where}: {tokens[0]} is not followed, so the schematic must hold the whole cell")
-        elif head.startswith("."):
-            continue
-        elif not inside:
-            raise InputError(f"{where}: element {tokens[0]} outside the cell's subcircuit")
-        elif head.startswith("m"):
-            raise InputError(f"{where}: MOSFET element {tokens[0]} is not read, write kit devices as X instances")
-        elif head.startswith("x"):
-            if head in names:
-                raise InputError(f"{where}: instance {tokens[0]} is named twice")
-            names.add(head)
-            instances += _instances(tokens, where, ground)
-    if inside:
-        raise InputError(f"schematic {path}: subcircuit {cell} has no .ends")
-    if not defined:
-        raise InputError(f"schematic {path}: no subcircuit named {cell}")
-    return instances
+    # refuse whatever a flat reading of the one subcircuit would miss
+    for card in schematic.directives:
+        if card.name.lower() in (".include", ".inc", ".lib"):
+            raise card.error(f"{card.name} is not followed, so the schematic must hold the whole cell")
+    if schematic.elements:
+        card = schematic.elements[0]
+        raise card.error(f"element {card.name} outside the cell's subcircuit")
+    for subcircuit in schematic.subcircuits.values():
+        if subcircuit.name.lower() != cell.lower():
+            raise subcircuit.error(f"subcircuit {subcircuit.name} is not the cell {cell}")
+
+    # list the devices of the cell
+    devices = []
+    for instance in schematic.subcircuit(cell).instances:
+        devices += _devices(instance, ground)
+    return devices
 
 
 # layout
@@ -428,7 +349,7 @@ def check(gds_path, schematic_path, cell, ground="VSS", allow_none=False):
     instances = layout = None
     try:
         instances = read_schematic(schematic_path, cell, ground)
-    except InputError as error:
+    except SchematicError as error:
         report["errors"].append(str(error))
     try:
         layout, top = read_layout(gds_path, cell)

@@ -241,3 +241,25 @@ def no_transistors(folder, name):
     """A schematic whose subcircuit holds only a resistor."""
     text = f"* {name} schematic\n\n.subckt {name} D G S B\nR1 D S 1k\n.ends {name}\n"
     return write(folder, draw(entry(name)).cell, text)
+
+
+# hierarchical schematics
+
+def nested_text(name, levels):
+    """A schematic whose fingers sit levels calls below the cell, with the gate port renamed at every level."""
+    body = [line for line in schematic_text(entry(name)).splitlines() if line.startswith("XM")]
+    lines = [f"* {name} schematic", "", f".subckt {name} D G S B", f"X1 D G S B {name}_1", f".ends {name}"]
+    for level in range(1, levels + 1):
+        gate = f"G{level}"
+        lines.append(f".subckt {name}_{level} D {gate} S B")
+        if level < levels:
+            lines.append(f"X1 D {gate} S B {name}_{level + 1}")
+        else:
+            lines += [line.replace(" D G S B ", f" D {gate} S B ") for line in body]
+        lines.append(f".ends {name}_{level}")
+    return "\n".join(lines) + "\n"
+
+
+def nested(folder, name, levels):
+    """The clean 4-finger layout against a schematic that reaches its fingers through levels of calls."""
+    return write(folder, draw(entry(name)).cell, nested_text(name, levels))
