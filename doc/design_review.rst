@@ -196,10 +196,12 @@ only tighten the specification.
        extraction with the annotation and the post-layout benches, then the
        faults. Primitives are signed off at unit sizes first and resized
        after the sizing step.
-     - Covered for the transistor and the isolated p-well. Build steps 1
-       and 3 sign off four transistor cells and two isolated cells (one of
-       20 fingers of 25 um) with ``signoff run signoff/pa_stage.toml`` (drc,
-       lvs and pex). The split of the stage is build steps 9, 10 and 11.
+     - Covered for the primitives apart from the switched-cascode cell.
+       Build steps 1, 3 and 4 sign off four transistor cells, two isolated
+       cells (one of 20 fingers of 25 um), two guard rings, the matched pair,
+       the bias mirror and two decoupling arrays with ``signoff run
+       signoff/pa_stage.toml`` (drc, lvs and pex), in 16 s of wall time on
+       this machine. The split of the stage is build steps 9, 10 and 11.
    * - S1, tub junctions in no post-layout run
      - The p-well to deep n-well junction of a 5000 um2 tub puts 0.87 pF to
        2.02 pF on the source node over 6.6 V to 0 V of reverse bias, 0.7 to
@@ -252,8 +254,13 @@ only tighten the specification.
      - IBIAS stays connected when the stage is off, and BIAS_EN low must stop
        its current. The ``pdown`` bench feeds IBIAS from a compliance-limited
        source on VDDNOM and counts that current in current_ua.
-     - Not covered yet. Build step 5, the ``pdown`` bench, with the mirror
-       and its enable switch from build step 4.
+     - Covered for the mirror. The bias_mirror cell opens its enable switch
+       in series with IBIAS when BIAS_EN is low, and its own row
+       mirror_off_current holds the current from VDDNOM, with IBIAS fed from
+       a compliance-limited source on VDDNOM, to 1 uA on the extracted cell
+       at all five corners in ``signoff run`` (worst 0.0025 uA at
+       ff_hot_high). The ``pdown`` bench of the whole stage comes with build
+       step 5.
    * - F1, switch fault not caught at tt
      - With M3's drain-side switch removed, M3's own gate capacitance lifts
        G3, and stress stays at 3.21 V at tt and 3.52 V at worst over the five

@@ -12,13 +12,33 @@ from garst.primitives.fet import draw_fet
 from garst.primitives.iso import draw_iso
 
 
-def draw(entry):
+def draw(entry, stage=None):
     """Draw the layout of one cell entry."""
-    if entry.get("primitive") == "fet":
-        return draw_fet(entry["name"], entry["device"], float(entry["finger_width_um"]), entry["fingers"]).cell
-    if entry.get("primitive") == "iso":
-        return draw_iso(entry["name"], float(entry["finger_width_um"]), entry["fingers"]).cell
-    raise SizingError(f"cell {entry.get('name')!r}: no layout generator for primitive {entry.get('primitive')!r}")
+    primitive, name = entry.get("primitive"), entry.get("name")
+    if primitive == "fet":
+        return draw_fet(name, entry["device"], float(entry["finger_width_um"]), entry["fingers"]).cell
+    if primitive == "iso":
+        return draw_iso(name, float(entry["finger_width_um"]), entry["fingers"]).cell
+    if primitive == "guard":
+        from garst.primitives.guard import draw_guarded_fet
+
+        return draw_guarded_fet(name, entry["device"], float(entry["finger_width_um"]), entry["fingers"], entry["ring"]).cell
+    if primitive == "pair":
+        from garst.primitives.pair import draw_matched_pair
+
+        return draw_matched_pair(name, float(entry["finger_width_um"]), entry["fingers_per_device"]).cell
+    if primitive == "bias_mirror":
+        from garst.primitives.mirror import draw_bias_mirror
+
+        drawn = draw_bias_mirror(name, stage)
+        return getattr(drawn, "cell", drawn)
+    if primitive == "decap":
+        from garst.netlist.spice import decap_size
+        from garst.primitives.decap import draw_decap
+
+        drawn = draw_decap(*decap_size(entry, stage))
+        return getattr(drawn, "cell", drawn)
+    raise SizingError(f"cell {name!r}: no layout generator for primitive {primitive!r}")
 
 
 def main(argv=None):
@@ -32,9 +52,10 @@ def main(argv=None):
     (out / "cells").mkdir(parents=True, exist_ok=True)
     try:
         entries = read_entries(args.sizing)
+        stage = read_stage(args.stage)
         for entry in entries:
-            text = subckt(entry)
-            cell = draw(entry)
+            text = subckt(entry, stage)
+            cell = draw(entry, stage)
             library = gdstk.Library(unit=1e-6, precision=1e-9)
             library.add(cell)
             library.write_gds(out / "gds" / f"{entry['name']}.gds")
@@ -43,7 +64,7 @@ def main(argv=None):
 
         # write the off-chip networks from the sizing table
         networks = out / "cells" / "pa_networks.spice"
-        networks.write_text(networks_text(read_stage(args.stage)))
+        networks.write_text(networks_text(stage))
         print(f"built pa_networks: {networks}")
     except (SizingError, ValueError) as error:
         print(f"build failed: {error}", file=sys.stderr)

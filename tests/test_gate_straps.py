@@ -5,6 +5,7 @@ import json
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -43,10 +44,12 @@ def test_clean_cell_passes(device, width, fingers, tmp_path):
     report = run(*cases.clean(tmp_path, name, device, width, fingers), name)
     assert report["errors"] == []
     assert report["both_ends"] is True
-    assert report["gate_net"] == "G"
+    assert report["gate_nets"] == ["G"]
+    assert report["fingers_by_net"] == {"G": {"expected": fingers, "found": fingers}}
     assert len(report["fingers"]) == fingers
     for finger in report["fingers"]:
         assert finger["both_ends"] is True
+        assert finger["gate_net"] == "G"
         assert finger["width_um"] == pytest.approx(width)
         assert finger["length_um"] == pytest.approx(0.5)
         assert ends(report, finger["index"]) == {"top": (True, True), "bottom": (True, True)}
@@ -147,10 +150,13 @@ def test_schematic_gate_node_not_in_layout_fails(tmp_path):
     failed_with(report, "gate node GATE is not a label in the layout")
 
 
-def test_two_gate_nodes_fail(tmp_path):
-    print("checking a schematic with fingers on G and G2")
+def test_second_gate_node_without_label_fails(tmp_path):
+    print("checking a layout with every finger on G against a schematic with one finger on G2")
     report = run(*cases.two_gate_nodes(tmp_path, "twogates"), "twogates")
-    failed_with(report, "several gate nodes (G, G2)")
+    assert report["gate_nets"] == ["G", "G2"]
+    failed_with(report, "gate node G2 is not a label in the layout")
+    failed_with(report, "the schematic has 3 fingers on G but the layout has 4")
+    assert len(report["errors"]) == 2
 
 
 # missing and garbled inputs
@@ -200,7 +206,7 @@ def test_garbled_schematic_fails(how, words, tmp_path):
 def test_fingers_under_subcircuit_calls_pass(tmp_path):
     print("checking fet_n_w10_nf4 against a schematic that reaches its fingers through two calls")
     report = run(*cases.nested(tmp_path, "nested", 2), "nested")
-    assert report["gate_net"] == "G"
+    assert report["gate_nets"] == ["G"]
     assert report["fingers_expected"] == 4
     assert report["both_ends"] is True
 
@@ -211,7 +217,7 @@ def test_nesting_bound(levels, passes, tmp_path):
     spice = tmp_path / "deep.spice"
     spice.write_text(cases.nested_text("deep", levels))
     if passes:
-        assert gate_straps.read_schematic(spice, "deep") == ("G", 4)
+        assert gate_straps.read_schematic(spice, "deep") == {"G": 4}
     else:
         with pytest.raises(SchematicError, match=f"nests deeper than {gate_straps.NESTING_LIMIT} levels") as caught:
             gate_straps.read_schematic(spice, "deep")
@@ -234,6 +240,127 @@ def test_bad_subcircuit_call_fails(edit, words, tmp_path):
     print(f"checking a hierarchical schematic that should fail with {words}")
     report = run(gds, spice, "nested")
     failed_with(report, *words)
+
+
+# several gate nets
+
+PAIR_NETS = ["B", "GA", "GA", "GB", "GB", "GB", "GB", "GA", "GA", "B"]
+
+
+def test_matched_pair_passes(tmp_path, capsys):
+    print("drawing the matched pair, 4 fingers a device of 5 um, with a dummy at each end")
+    report = run(*cases.clean_pair(tmp_path, "pair"), "pair")
+    assert report["errors"] == []
+    assert report["both_ends"] is True
+    assert report["gate_nets"] == ["B", "GA", "GB"]
+    assert report["fingers_expected"] == 10
+    assert report["fingers_by_net"] == {net: {"expected": count, "found": count}
+                                        for net, count in (("B", 2), ("GA", 4), ("GB", 4))}
+    assert [finger["gate_net"] for finger in report["fingers"]] == PAIR_NETS
+    assert "pair: 10 fingers, both ends joined to B (2), GA (4) and GB (4)" in capsys.readouterr().out
+
+
+def test_pair_schematic_read_by_gate_node(tmp_path):
+    _, spice = cases.clean_pair(tmp_path, "pair")
+    counts = gate_straps.read_schematic(spice, "pair")
+    print(f"fingers by gate node: {counts}")
+    assert counts == {"B": 2, "GA": 4, "GB": 4}
+
+
+@pytest.mark.parametrize("finger, end", [(1, "top"), (0, "bottom")])
+def test_pair_one_end_missing_fails(finger, end, tmp_path):
+    print(f"drawing the pair without the {end} poly contact of finger {finger} ({PAIR_NETS[finger]})")
+    report = run(*cases.pair_missing_contact(tmp_path, "pair_open", finger, end), "pair_open")
+    failed_with(report, f"finger {finger} ", "not contacted at both ends", f"({end} end open)")
+    assert len(report["errors"]) == 1
+    assert [finger["gate_net"] for finger in report["fingers"]] == PAIR_NETS
+    assert [item["index"] for item in report["fingers"] if not item["both_ends"]] == [finger]
+
+
+@pytest.mark.parametrize("instance, gate, counts", [
+    ("XA0", "GB", {"GA": (3, 4), "GB": (5, 4)}),
+    ("XB0", "GA", {"GA": (5, 4), "GB": (3, 4)}),
+])
+def test_pair_swapped_gate_fails_on_both_counts(instance, gate, counts, tmp_path):
+    print(f"checking the pair against a schematic with {instance} on {gate}")
+    report = run(*cases.pair_swapped_gate(tmp_path, "pair_swapped", instance, gate), "pair_swapped")
+    for net, (expected, found) in counts.items():
+        failed_with(report, f"the schematic has {expected} fingers on {net} but the layout has {found}")
+        assert report["fingers_by_net"][net] == {"expected": expected, "found": found}
+    assert len(report["errors"]) == 2
+    assert all(finger["both_ends"] for finger in report["fingers"])
+
+
+def test_pair_finger_on_two_nets_fails(tmp_path):
+    print("drawing the pair with the bottom end of finger 7 moved from GA to GB")
+    report = run(*cases.pair_crossed_finger(tmp_path, "pair_crossed", 7), "pair_crossed")
+    failed_with(report, "finger 7 ", "ends joined to different nets (GA at the top end and GB at the bottom end)")
+    failed_with(report, "the schematic has 4 fingers on GA but the layout has 3")
+    assert report["fingers"][7]["gate_net"] is None
+    assert ends(report, 7) == {"top": (True, False), "bottom": (True, False)}
+    assert len(report["errors"]) == 2
+
+
+def test_pair_end_on_two_labels_fails(tmp_path):
+    print("drawing the pair with the bottom end of finger 8 on both the GA and the GB bar")
+    report = run(*cases.pair_shorted_finger(tmp_path, "pair_short", 8), "pair_short")
+
+    # the short puts every A and B finger on both labels
+    failed_with(report, "gate nets GA and GB are joined in metal")
+    for finger in range(1, 9):
+        failed_with(report, f"finger {finger} ", "top and bottom ends joined to several labelled nets (GA and GB)")
+    assert [finger["both_ends"] for finger in report["fingers"]] == [True] + [False] * 8 + [True]
+
+
+def test_pair_dummy_cut_from_ring_fails(tmp_path):
+    print("drawing the pair with the li from the bottom of dummy finger 9 to the body ring cut")
+    report = run(*cases.pair_dummy_cut(tmp_path, "pair_cut", 9, "bottom"), "pair_cut")
+    failed_with(report, "finger 9 ", "not joined to the gate net B", "(bottom end contact not reaching it in metal)")
+    assert ends(report, 9) == {"top": (True, True), "bottom": (True, False)}
+    assert len(report["errors"]) == 1
+
+
+def test_pair_dummies_on_another_node_fail(tmp_path):
+    print("checking the pair against a schematic whose dummy gates sit on S")
+    report = run(*cases.pair_dummies_on(tmp_path, "pair_dummies", "S"), "pair_dummies")
+    for finger in (0, 9):
+        failed_with(report, f"finger {finger} ", "joined to B, which is not a gate node of the schematic",
+                    "(gate nodes: GA, GB and S)")
+    failed_with(report, "the schematic has 2 fingers on S but the layout has 0")
+
+
+def test_pair_gate_label_missing_fails(tmp_path):
+    print("drawing the pair without its GB label")
+    report = run(*cases.pair_without_label(tmp_path, "pair_nolabel", "GB"), "pair_nolabel")
+    failed_with(report, "gate node GB is not a label in the layout")
+    assert len(report["errors"]) == 1
+
+
+def test_bias_mirror_passes(tmp_path, root):
+    from garst.netlist.mirror import mirror_subckt
+    from garst.primitives.mirror import draw_bias_mirror
+
+    print("drawing bias_mirror from the sizing table")
+    stage = tomllib.loads((root / "design" / "pa_stage.toml").read_text())
+    text = "* bias_mirror schematic\n\n" + mirror_subckt("bias_mirror", stage)
+    report = run(*cases.write(tmp_path, draw_bias_mirror("bias_mirror", stage), text), "bias_mirror")
+    assert report["gate_nets"] == ["BIAS", "BIAS_EN", "ENB"]
+    assert report["both_ends"] is True, report["errors"]
+    assert report["fingers_by_net"]["ENB"] == {"expected": 1, "found": 1}
+
+
+def test_two_unlabelled_internal_gate_nodes_fail(tmp_path, root):
+    from garst.netlist.mirror import mirror_subckt
+    from garst.primitives.mirror import draw_bias_mirror
+
+    # make BIAS_EN internal under another name, so that two internal gate nodes lack labels
+    print("drawing bias_mirror with BIAS_EN renamed to an internal node")
+    stage = tomllib.loads((root / "design" / "pa_stage.toml").read_text())
+    lines = mirror_subckt("bias_mirror", stage).splitlines()
+    lines[0] = lines[0].replace(" BIAS_EN", "")
+    text = "* bias_mirror schematic\n\n" + "\n".join(line.replace(" BIAS_EN ", " ENX ") for line in lines) + "\n"
+    report = run(*cases.write(tmp_path, draw_bias_mirror("bias_mirror", stage), text), "bias_mirror")
+    failed_with(report, "internal gate nodes ENB and ENX have no labels")
 
 
 # command line
@@ -259,6 +386,31 @@ def test_unequal_cells_in_both_orders(order, tmp_path, capsys):
     bad = json.loads((out / "open.gate_straps.json").read_text())
     assert good["both_ends"] is True and good["errors"] == []
     assert bad["both_ends"] is False
+
+
+@pytest.mark.parametrize("order", [("pair_open", "pair_swapped"), ("pair_swapped", "pair_open")])
+def test_unequal_pair_faults_in_both_orders(order, tmp_path, capsys):
+    print(f"checking {' then '.join(order)} on one command line")
+    cases.pair_missing_contact(tmp_path, "pair_open", 1, "top")
+    cases.pair_swapped_gate(tmp_path, "pair_swapped", "XA0", "GB")
+    options, out = command(tmp_path)
+    code = gate_straps.main(list(order) + options)
+    printed = capsys.readouterr().out
+    print(printed)
+    assert code == 1
+    assert "gate_straps: FAIL pair_open finger 1 at x = 1.430 um: not contacted at both ends (top end open)" in printed
+    assert "gate_straps: FAIL pair_swapped: the schematic has 3 fingers on GA but the layout has 4" in printed
+    assert "gate_straps: FAIL pair_swapped: the schematic has 5 fingers on GB but the layout has 4" in printed
+    assert f"gate_straps: 0 of 2 cells passed, failed: {' '.join(order)}" in printed
+    opened = json.loads((out / "pair_open.gate_straps.json").read_text())
+    swapped = json.loads((out / "pair_swapped.gate_straps.json").read_text())
+    assert opened["both_ends"] is False and len(opened["errors"]) == 1
+    assert [finger["both_ends"] for finger in opened["fingers"]].count(False) == 1
+    assert swapped["both_ends"] is False and len(swapped["errors"]) == 2
+    assert all(finger["both_ends"] for finger in swapped["fingers"])
+    for report in (opened, swapped):
+        assert report["gate_nets"] == ["B", "GA", "GB"]
+        assert [finger["gate_net"] for finger in report["fingers"]] == PAIR_NETS
 
 
 def test_missing_cell_among_good_fails(tmp_path, capsys):

@@ -59,18 +59,24 @@ def test_bad_finger_count_refused(fingers):
 
 
 def test_listed_cells_pass_own_checks(root, tmp_path):
+    import tomllib
+
     import gdstk
 
     from garst.build import draw
     from garst.checks import gate_straps, isolation
     from garst.netlist import read_entries
 
+    stage = tomllib.loads((root / "design" / "pa_stage.toml").read_text())
     for entry in read_entries(root / "design" / "cells.toml"):
         name = entry["name"]
+        # pass over the decoupling arrays, which hold no transistor
+        if entry["primitive"] == "decap":
+            continue
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(draw(entry))
+        library.add(draw(entry, stage))
         library.write_gds(tmp_path / f"{name}.gds")
-        (tmp_path / f"{name}.spice").write_text(subckt(entry))
+        (tmp_path / f"{name}.spice").write_text(subckt(entry, stage))
         straps = gate_straps.check(tmp_path / f"{name}.gds", tmp_path / f"{name}.spice", name)
         print(f"{name}: gate straps {'pass' if straps['both_ends'] else 'FAIL'}")
         assert straps["both_ends"], straps["errors"]
@@ -78,3 +84,14 @@ def test_listed_cells_pass_own_checks(root, tmp_path):
             tub = isolation.check(tmp_path / f"{name}.gds", tmp_path / f"{name}.spice", name)
             print(f"{name}: isolation {'pass' if tub['passed'] else 'FAIL'}, margin {tub['smallest_dnwell_margin_um']} um")
             assert tub["passed"], tub["errors"]
+
+
+def test_tap_ring_too_narrow_for_contacts_refused():
+    import gdstk
+
+    from garst.primitives.ring import draw_tap_ring
+
+    cell = gdstk.Cell("ring")
+    draw_tap_ring(cell, (0, 0, 5, 5), 0.41, "nsdm")
+    with pytest.raises(ValueError, match="tap ring width 0.405 um cannot hold its contacts"):
+        draw_tap_ring(gdstk.Cell("ring"), (0, 0, 5, 5), 0.405, "nsdm")

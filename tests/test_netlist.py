@@ -48,9 +48,12 @@ def test_junction_area_equals_drawn_diffusion(fingers, tmp_path):
 
 
 def test_committed_schematics_equal_writer(root):
+    import tomllib
+
+    stage = tomllib.loads((root / "design" / "pa_stage.toml").read_text())
     for entry in read_entries(root / "design" / "cells.toml"):
         committed = (root / "cells" / f"{entry['name']}.spice").read_text()
-        assert committed == subckt(entry)
+        assert committed == subckt(entry, stage)
 
 
 @pytest.mark.parametrize(

@@ -195,3 +195,24 @@ def test_table_is_current(root, tmp_path):
     print("regenerating the sizing table at every corner")
     assert main(["--limits", str(root / "signoff/pa_stage.limits.toml"), "--out", str(out), "--runs", str(tmp_path / "runs")]) == 0
     assert out.read_text() == (root / TABLE).read_text(), "design/pa_stage.toml is stale: run 'make sizing'"
+
+
+def test_decoupling_against_hand(stage):
+    # two 1 nH VDDNOM wires in parallel resonate with the on-chip capacitance at sqrt(2) f0
+    bond = 1e-9 / stage["pads"]["count"]["vddnom"]
+    hand_total = 1 / ((2 * math.pi * math.sqrt(2) * F0) ** 2 * bond)
+    section = stage["decoupling"]
+    print(f"on-chip VDDNOM {section['total_farad']:.4e} F, hand {hand_total:.4e} F")
+    assert section["total_farad"] == pytest.approx(hand_total, rel=1e-3)
+    assert section["g2_farad"] + section["vddnom_farad"] == pytest.approx(hand_total, rel=1e-3)
+
+    # below resonance the rail looks like wL / (1 - (f0/fr)^2), driven by M2's coupling current
+    omega = 2 * math.pi * F0
+    rail_ohm = omega * bond / (1 - 0.5)
+    typical = stage["corner"]["tt"]
+    width = stage["widths_um"]["M2"]
+    coupling = width * 1e-15 * (typical["n_cgd_ff_um_vgs3p3_vds1"] * section["m2_swing_v"]
+                                + typical["n_cgs_ff_um_vgs3p3_vds1"] * section["m2_source_swing_v"])
+    hand_ripple = rail_ohm * omega * coupling
+    print(f"G2 ripple {section['g2_ripple_f0_v']:.4f} V, hand {hand_ripple:.4f} V")
+    assert section["g2_ripple_f0_v"] == pytest.approx(hand_ripple, rel=0.2)

@@ -68,16 +68,15 @@ def transistors(schematic, name, nodes=None, prefix="", depth=0):
 
 
 def read_schematic(path, cell):
-    """Gate node and finger count of a cell's schematic."""
+    """Finger count on every gate node of a cell's schematic, by node name."""
     schematic = read_spice(path)
     found = transistors(schematic, cell)
     if not found:
         raise schematic.error(f".subckt {cell} has no {' or '.join(TRANSISTORS)} instance")
-    gates = sorted({gate for _, gate, _ in found})
-    if len(gates) > 1:
-        raise schematic.error(f".subckt {cell} has several gate nodes ({', '.join(gates)}); "
-                              f"the check holds one gate net a cell")
-    return gates[0], sum(count for _, _, count in found)
+    counts = {}
+    for _, gate, count in found:
+        counts[gate] = counts.get(gate, 0) + count
+    return dict(sorted(counts.items()))
 
 
 # layout
@@ -118,22 +117,23 @@ def read_layout(path, cell):
     return layout, regions, texts
 
 
-def gate_net(regions, texts, gate):
-    """Every conductor polygon joined in metal to a label of the gate net, by layer."""
-    net = {name: kdb.Region() for name in CONDUCTORS}
-    labels = set()
-    for name, conductor in TEXT_LAYERS.items():
-        labels |= {text.string for text in texts[name].each()}
-        named = texts[name].with_text(gate, False)
-        if not named.is_empty():
-            net[conductor] = (net[conductor] + regions[conductor].interacting(named)).merged()
-    if gate not in labels:
-        shown = ", ".join(sorted(labels)) or "none"
-        raise CheckError(f"the schematic's gate node {gate} is not a label in the layout (labels: {shown})")
-    if all(net[name].is_empty() for name in CONDUCTORS):
-        raise CheckError(f"label {gate} sits on no li, met1 or met2 shape")
+def label_nets(regions, texts):
+    """Every conductor polygon joined in metal to each label, by label text and layer."""
+    names = sorted({text.string for name in TEXT_LAYERS for text in texts[name].each()})
+    nets = {}
+    for label in names:
+        net = {name: kdb.Region() for name in CONDUCTORS}
+        for name, conductor in TEXT_LAYERS.items():
+            named = texts[name].with_text(label, False)
+            if not named.is_empty():
+                net[conductor] = (net[conductor] + regions[conductor].interacting(named)).merged()
 
-    # grow the net through every overlap until it stops changing
+        nets[label] = grow(regions, net)
+    return nets
+
+
+def grow(regions, net):
+    """Grow a net through every overlap of its conductors until it stops changing."""
     changed = True
     while changed:
         changed = False
@@ -144,6 +144,56 @@ def gate_net(regions, texts, gate):
                     net[target] = grown
                     changed = True
     return net
+
+
+def internal_net(regions, nets, gates, ports, unlabelled):
+    """Name the one unlabelled internal gate node after the net that every unlabelled gate contact shares.
+
+    An internal node carries no label, because a label in the top cell would make it a port. Only one such
+    node can be told from the rest, so a second one fails.
+    """
+    internal = [gate for gate in unlabelled if gate not in ports and gate not in nets]
+    if not internal:
+        return {}, []
+    if len(internal) > 1:
+        return {}, [f"the internal gate nodes {_names(internal)} have no labels, and the check can name only one"]
+    contacts = regions["licon"].overlapping(regions["poly"] - regions["diff"])
+    for net in nets.values():
+        contacts -= contacts.overlapping(net["licon"])
+    seeds = list(contacts.each())
+    if not seeds:
+        return {}, [f"no gate contact is left for the internal gate node {internal[0]}"]
+    net = {name: kdb.Region() for name in CONDUCTORS}
+    net["licon"] = kdb.Region(seeds[0])
+    net = grow(regions, net)
+    strays = contacts - contacts.overlapping(net["licon"])
+    if not strays.is_empty():
+        return {}, [f"the unlabelled gate contacts form more than one net, but the schematic has one internal "
+                    f"gate node ({internal[0]})"]
+    return {internal[0]: net}, []
+
+
+def shorted_gates(nets, gates):
+    """Errors for every two gate nodes whose labels are joined in metal."""
+    labelled = [gate for gate in gates if gate in nets]
+    errors = []
+    for index, first in enumerate(labelled):
+        for second in labelled[index + 1:]:
+            if any(not nets[first][name].interacting(nets[second][name]).is_empty() for name in CONDUCTORS):
+                errors.append(f"gate nets {first} and {second} are joined in metal")
+    return errors
+
+
+def unusable_labels(nets, gates):
+    """Errors for gate nodes that have no label, or whose label sits on no conductor."""
+    errors = {}
+    for gate in gates:
+        if gate not in nets:
+            shown = ", ".join(nets) or "none"
+            errors[gate] = f"the schematic's gate node {gate} is not a label in the layout (labels: {shown})"
+        elif all(nets[gate][name].is_empty() for name in CONDUCTORS):
+            errors[gate] = f"label {gate} sits on no li, met1 or met2 shape"
+    return errors
 
 
 def _touches(region, box):
@@ -179,15 +229,23 @@ def _plural(count, word):
     return f"{count} {word}{'s' if count != 1 else ''}"
 
 
-def check_fingers(regions, net, dbu, gate):
-    """Contact and join of both ends of every gate shape, in order of position; net is None when the gate net has no label."""
+def _reached(contacts, nets):
+    return [label for label, net in nets.items() if not contacts.overlapping(net["licon"]).is_empty()]
+
+
+def _names(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def check_fingers(regions, nets, dbu, gates, unlabelled=()):
+    """Contact and net of both ends of every gate shape, in order of position."""
     poly, diff = regions["poly"], regions["diff"]
     outside = poly - diff
     far = poly.bbox()
-    gate_contacts = net["licon"] if net is not None else kdb.Region()
-    gates = sorted((poly & diff).merged().each(), key=lambda shape: (shape.bbox().left, shape.bbox().bottom))
+    shapes = sorted((poly & diff).merged().each(), key=lambda shape: (shape.bbox().left, shape.bbox().bottom))
     fingers, errors = [], []
-    for index, shape in enumerate(gates):
+    for index, shape in enumerate(shapes):
         box = shape.bbox()
         centre = box.center()
         direction, columns = _ends(box, poly, diff, far)
@@ -200,6 +258,7 @@ def check_fingers(regions, net, dbu, gate):
             "width_um": round(along * dbu, 4),
             "length_um": round(across * dbu, 4),
             "direction": direction,
+            "gate_net": None,
             "ends": {},
             "both_ends": False,
         }
@@ -213,34 +272,67 @@ def check_fingers(regions, net, dbu, gate):
             errors.append(f"{place}: cannot tell which way the finger runs from its poly and diffusion")
             continue
 
-        # find the contacts on the finger's own poly beyond each end
+        # find the contacts on the finger's own poly beyond each end and the labels they reach
+        ends = finger["ends"]
         for end, column in columns.items():
             piece = (outside & kdb.Region(column)).interacting(kdb.Region(box))
             contacts = regions["licon"].overlapping(piece)
-            joined = not contacts.overlapping(gate_contacts).is_empty()
-            finger["ends"][end] = {"contacted": not contacts.is_empty(), "joined": joined, "contacts": contacts.count()}
+            ends[end] = {"contacted": not contacts.is_empty(), "joined": False, "contacts": contacts.count(),
+                         "nets": _reached(contacts, nets)}
 
-        # name the open ends, then the contacted ends whose metal misses the gate net
-        open_ends = [end for end, state in finger["ends"].items() if not state["contacted"]]
-        cut_ends = [end for end, state in finger["ends"].items() if state["contacted"] and not state["joined"]]
+        # take the finger's net from its ends when they agree on one label
+        reached = sorted({label for state in ends.values() for label in state["nets"]})
+        if len(reached) == 1:
+            finger["gate_net"] = reached[0]
+            for state in ends.values():
+                state["joined"] = state["nets"] == reached and reached[0] in gates
+
+        # name open ends, shorted or disagreeing ends, a net that is no gate node, then cut ends
+        open_ends = [end for end, state in ends.items() if not state["contacted"]]
+        cut_ends = [end for end, state in ends.items() if state["contacted"] and not state["nets"]]
+        crowded = [end for end, state in ends.items() if len(state["nets"]) > 1]
         if open_ends:
             errors.append(f"{place}: not contacted at both ends ({' and '.join(open_ends)} "
                           f"end{'s' if len(open_ends) > 1 else ''} open)")
-        if cut_ends and net is not None:
-            errors.append(f"{place}: not joined to the gate net {gate} "
-                          f"({' and '.join(cut_ends)} end contact{'s' if len(cut_ends) > 1 else ''} "
-                          f"not reaching it in metal)")
-        finger["both_ends"] = not open_ends and not cut_ends
+        if crowded:
+            shorted = sorted({label for end in crowded for label in ends[end]["nets"]})
+            errors.append(f"{place}: {' and '.join(crowded)} end{'s' if len(crowded) > 1 else ''} joined to "
+                          f"several labelled nets ({_names(shorted)})")
+        if len(reached) > 1 and not crowded:
+            found = " and ".join(f"{state['nets'][0]} at the {end} end" for end, state in ends.items() if state["nets"])
+            errors.append(f"{place}: ends joined to different nets ({found})")
+        if len(reached) == 1 and reached[0] not in gates:
+            errors.append(f"{place}: joined to {reached[0]}, which is not a gate node of the schematic "
+                          f"(gate nodes: {_names(gates)})")
+
+        # Ends that reach no label are left unblamed while a gate node has no usable label,
+        # because they may belong to that node and the missing label is already an error.
+        if cut_ends and (reached or not unlabelled):
+            cut = f"{' and '.join(cut_ends)} end contact{'s' if len(cut_ends) > 1 else ''}"
+            named = reached or list(gates)
+            if len(named) == 1 and named[0] in gates:
+                errors.append(f"{place}: not joined to the gate net {named[0]} ({cut} not reaching it in metal)")
+            else:
+                errors.append(f"{place}: not joined to the gate net ({cut} reaching no label in metal)")
+        finger["both_ends"] = all(state["joined"] for state in ends.values())
     return fingers, errors
+
+
+def empty_report(cell, errors=()):
+    return {"cell": cell, "gate_nets": [], "fingers_expected": None, "fingers_by_net": {}, "fingers": [],
+            "both_ends": False, "errors": list(errors)}
 
 
 def check(gds_path, schematic_path, cell):
     """Gate-strap report of one cell."""
-    report = {"cell": cell, "gate_net": None, "fingers_expected": None, "fingers": [], "both_ends": False, "errors": []}
+    report = empty_report(cell)
     errors = report["errors"]
     layout = None
     try:
-        report["gate_net"], report["fingers_expected"] = read_schematic(schematic_path, cell)
+        expected = read_schematic(schematic_path, cell)
+        ports = read_spice(schematic_path).subcircuit(cell).ports
+        report["gate_nets"] = list(expected)
+        report["fingers_expected"] = sum(expected.values())
     except SchematicError as error:
         errors.append(str(error))
     try:
@@ -256,31 +348,47 @@ def check(gds_path, schematic_path, cell):
     if (regions["poly"] & regions["diff"]).is_empty():
         errors.append("no gate shapes (poly over diffusion) in the layout")
         return report
-    try:
-        net = gate_net(regions, texts, report["gate_net"])
-    except CheckError as error:
-        errors.append(str(error))
-        net = None
-    report["fingers"], finger_errors = check_fingers(regions, net, dbu, report["gate_net"])
+    nets = label_nets(regions, texts)
+    unlabelled = unusable_labels(nets, expected)
+    named, naming_errors = internal_net(regions, nets, list(expected), ports, unlabelled)
+    for gate, net in named.items():
+        nets[gate] = net
+        unlabelled.pop(gate)
+    errors += naming_errors
+    errors += unlabelled.values()
+    errors += shorted_gates(nets, expected)
+    report["fingers"], finger_errors = check_fingers(regions, nets, dbu, list(expected), list(unlabelled))
+
+    # compare the finger count of the cell, then of every gate net
     if len(report["fingers"]) != report["fingers_expected"]:
         errors.append(f"the schematic has {report['fingers_expected']} fingers but the layout has "
                       f"{len(report['fingers'])} gate shapes")
     errors += finger_errors
+    for gate, count in expected.items():
+        found = sum(1 for finger in report["fingers"] if finger["gate_net"] == gate)
+        report["fingers_by_net"][gate] = {"expected": count, "found": found}
+        if found != count and gate not in unlabelled:
+            errors.append(f"the schematic has {_plural(count, 'finger')} on {gate} but the layout has {found}")
     report["both_ends"] = not errors and all(finger["both_ends"] for finger in report["fingers"])
     return report
 
 
 def summary(report):
     """Progress and failure lines of one report."""
-    cell, gate = report["cell"], report["gate_net"]
+    cell, gates = report["cell"], report["gate_nets"]
     fingers = report["fingers"]
     lines = []
     if report["both_ends"]:
-        lines.append(f"gate_straps: {cell}: {_plural(len(fingers), 'finger')}, both ends joined to {gate}")
+        if len(gates) == 1:
+            joined = gates[0]
+        else:
+            joined = _names(f"{gate} ({report['fingers_by_net'][gate]['found']})" for gate in gates)
+        lines.append(f"gate_straps: {cell}: {_plural(len(fingers), 'finger')}, both ends joined to {joined}")
         return lines
     if fingers:
         good = sum(1 for finger in fingers if finger["both_ends"])
-        lines.append(f"gate_straps: {cell}: {_plural(len(fingers), 'finger')}, {good} with both ends joined to {gate}")
+        lines.append(f"gate_straps: {cell}: {_plural(len(fingers), 'finger')}, {good} with both ends joined to "
+                     f"{_names(gates) if gates else 'a gate net'}")
     for error in report["errors"]:
         joiner = " " if error.startswith("finger ") else ": "
         lines.append(f"gate_straps: FAIL {cell}{joiner}{error}")
@@ -291,7 +399,7 @@ def summary(report):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m garst.checks.gate_straps",
-                                     description="Require both ends of every gate finger to be contacted and joined to the gate net.")
+                                     description="Require both ends of every gate finger to be contacted and joined to its gate net.")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--gds", required=True, help="folder of CELL.gds")
     parser.add_argument("--schematics", required=True, help="folder of CELL.spice")
@@ -309,8 +417,7 @@ def main(argv=None):
         try:
             report = check(Path(args.gds) / f"{cell}.gds", Path(args.schematics) / f"{cell}.spice", cell)
         except Exception as error:  # a crash must fail the cell, never skip it
-            report = {"cell": cell, "gate_net": None, "fingers_expected": None, "fingers": [], "both_ends": False,
-                      "errors": [f"check crashed ({type(error).__name__}: {error})"]}
+            report = empty_report(cell, [f"check crashed ({type(error).__name__}: {error})"])
         for line in summary(report):
             print(line, flush=True)
         try:

@@ -36,6 +36,7 @@ class Fet:
     bbox: tuple = None
     straps: dict = field(default_factory=dict)          # met2 source and drain straps by net
     ring: tuple = None                                   # outer edge of the body ring
+    gate_bars: list = field(default_factory=list)        # met1 gate straps, bottom then top
 
 
 def check_sizes(device, finger_width, fingers):
@@ -218,4 +219,5 @@ def draw_fet(name, device, finger_width, fingers, ports=("D", "G", "S", "B")):
     result.bbox = extent
     result.straps = strap_boxes
     result.ring = outer
+    result.gate_bars = bars
     return result

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from garst import tech
-from garst.primitives.fet import VIA_PITCH, _box, _label, _row, _squares, draw_fet
+from garst.primitives.fet import RING_WIDTH, VIA_PITCH, _box, _label, _row, _squares, draw_fet
 from garst.primitives.ring import draw_tap_ring
 from garst.tech import RULES
 
@@ -66,9 +66,8 @@ def draw_iso(name, finger_width, fingers, ports=("D", "G", "S", "DNW")):
     # tie the body ring to the source strap in met2 on both sides
     strap = fet.straps[source]
     via, enclosure = RULES["via.1a"], RULES["via.5a"]
-    ring_width = 0.41
     via_ys = _row(strap[1] + enclosure, strap[3] - enclosure, via, VIA_PITCH)
-    for left, right, reach in ((ring[0], ring[0] + ring_width, strap[0]), (ring[2] - ring_width, ring[2], strap[2])):
+    for left, right, reach in ((ring[0], ring[0] + RING_WIDTH, strap[0]), (ring[2] - RING_WIDTH, ring[2], strap[2])):
         _squares(cell, "via", via, [(left + right) / 2], via_ys)
         _box(cell, "met2", min(left, reach), strap[1], max(right, reach), strap[3])
 

@@ -8,6 +8,9 @@ CONTACT_MARGIN = 0.12
 
 def draw_tap_ring(cell, inner, width, implant, layers=("tap", "li", "met1")):
     """A closed ring of width around the inner box, in tap, li and met1, with contact rows and its implant."""
+    narrowest = RULES["licon.1"] + 2 * RULES["licon.7"]
+    if width < narrowest - 1e-9:
+        raise ValueError(f"tap ring width {width} um cannot hold its contacts; it must be at least {narrowest:.2f} um")
     x0, y0, x1, y1 = inner
     outer = (x0 - width, y0 - width, x1 + width, y1 + width)
     sides = [

@@ -14,6 +14,7 @@ RON_VDS = 0.05
 RON_VGS = (1.5, 2.0, 2.6, 3.0, 3.3)
 VTH_VGS, VTH_VDS = 1.0, 0.1
 CAP_VGS = (1.1, 3.3)
+DIODE_VGS = (0.9, 1.0, 1.1, 1.2, 1.4)
 CAP_VDS = (0.5, 1.0, 2.0, 3.3)
 TUB_REVERSE = (0.0, 1.0, 2.0, 3.3, 5.0, 7.0)
 STACK_VOUT = tuple(round(0.1 * step, 2) for step in range(1, 31))
@@ -59,6 +60,15 @@ def device_lines(polarity):
                 _instance(name, f"{name}d", f"{name}g", "0", "0", device)]
     control += [f"let {polarity}_vth_v = abs({_probe(name, device, 'vth')})", f'echo "{polarity}_vth_v = $&{polarity}_vth_v"']
     names.append(f"{polarity}_vth_v")
+
+    # diode-connected current, for the bias mirror
+    if polarity == "n":
+        for vgs in DIODE_VGS:
+            name = f"dio{polarity}{tag(vgs)}"
+            netlist += [f"v{name} {name}d 0 {vgs:g}", _instance(name, f"{name}d", f"{name}d", "0", "0", device)]
+            figure = f"{polarity}_diode_ua_um_vgs{tag(vgs)}"
+            control += [f"let {figure} = abs({_probe(name, device, 'id')})*1e6/{FIGURE_WIDTH:g}", f'echo "{figure} = $&{figure}"']
+            names.append(figure)
 
     # gate and drain junction capacitances
     for vgs in CAP_VGS:

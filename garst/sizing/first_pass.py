@@ -8,7 +8,7 @@ from garst import tech
 from garst.primitives.fet import draw_fet
 from garst.sizing import classf, devices
 from garst.sizing.kit import SizingError, pick_corners, read_corners
-from garst.sizing.network import (OUTPUT_GROUNDS, Element, Network, bond_wire_ohm, design_input, design_output,
+from garst.sizing.network import (OUTPUT_GROUNDS, Element, Network, bond_wire_ohm, capacitor, design_input, design_output,
                                   input_network, output_network, pad_farad, supply_network)
 
 FREQUENCY = 915e6
@@ -44,6 +44,16 @@ CHOKE_HENRY = 22e-9
 TANK_HENRY = 2.2e-9
 BLOCK_FARAD = 100e-12
 DECOUPLING_FARAD = 100e-12
+
+# bias mirror
+MIRROR_FINGER = 5.0
+MIRROR_FINGERS = 2
+ENABLE_WIDTHS = {"switch": 10.0, "pulldown": 5.0, "inverter_n": 2.0, "inverter_p": 4.0}
+BIAS_DECOUPLING_RATIO = 10.0
+
+# on-chip decoupling of VDDNOM, with the pad resonance put between f0 and 2f0
+VDDNOM_RESONANCE_RATIO = math.sqrt(2)
+G2_SHARE = 2 / 3
 
 # supply sequencing
 RAMP_SECONDS = 0.5e-6
@@ -201,7 +211,7 @@ def expected_peaks(vddh, knee, gate_swing):
         {"VSS": 0, "G1": M1_BIAS - gate_swing, "D1": d1_peak, "D2": d1_peak + share, "D3": d1_peak + 2 * share,
          "OUT": peak_out, "VDDNOM": VDDNOM, "G3": d1_peak + 2 * share, "G4": peak_out},
     ]
-    return peak_out, pair_peaks(states, TERMINALS)
+    return peak_out, pair_peaks(states, TERMINALS), states
 
 
 def pair_peaks(states, terminals):
@@ -219,6 +229,44 @@ def pair_peaks(states, terminals):
                     raise SizingError(f"{device}: node {missing[0]} has no voltage")
                 peaks[f"{device}_{one}{other}"] = max(abs(state[a] - state[b]) for state in states)
     return peaks
+
+
+def mirror_plan(figures, m1_width):
+    """Reference current, bias voltage and enable devices of the mirror that sets M1's gate."""
+    width = MIRROR_FINGER * MIRROR_FINGERS
+    ibias = round(interpolate(figures, "n_diode_ua_um_vgs", M1_BIAS, devices.DIODE_VGS) * width) * 1e-6
+    points = [(volts, figures[f"n_diode_ua_um_vgs{devices.tag(volts)}"]) for volts in devices.DIODE_VGS]
+    wanted = ibias * 1e6 / width
+    bias = None
+    for (low_v, low_i), (high_v, high_i) in zip(points, points[1:]):
+        if low_i <= wanted <= high_i:
+            bias = low_v + (wanted - low_i) * (high_v - low_v) / (high_i - low_i)
+    if bias is None:
+        raise SizingError(f"the mirror's current density {wanted:.3g} uA/um lies outside the swept diode curve")
+    switch_ohm = figures["n_ron_ohm_um_vgs3p3"] / ENABLE_WIDTHS["switch"]
+    return {"ibias_a": ibias, "reference_width_um": width, "reference_fingers": MIRROR_FINGERS,
+            "finger_width_um": MIRROR_FINGER, "bias_v": bias, "ratio": m1_width / width,
+            "m1_quiescent_a": ibias * m1_width / width, "switch_drop_v": ibias * switch_ohm,
+            "enable_widths_um": dict(ENABLE_WIDTHS),
+            "bias_decoupling_farad": BIAS_DECOUPLING_RATIO / (2 * math.pi * FREQUENCY * GATE_SHUNT_OHM)}
+
+
+def decoupling_plan(figures, width_um, states, supply):
+    """On-chip VDDNOM and G2 capacitance, and the ripple that M2's coupling leaves on G2."""
+    wire_count = PAD_COUNTS["vddnom"]
+    bond_henry = WIRE["henry"] / wire_count
+    total = 1 / ((2 * math.pi * VDDNOM_RESONANCE_RATIO * FREQUENCY) ** 2 * bond_henry)
+    trough, peak = states
+    swing_d2 = (peak["D2"] - trough["D2"]) / 2
+    swing_s2 = (peak["D1"] - trough["D1"]) / 2
+    coupling_farad = width_um * 1e-15 * (figures["n_cgd_ff_um_vgs3p3_vds1"] * swing_d2 + figures["n_cgs_ff_um_vgs3p3_vds1"] * swing_s2)
+    # hold the board side at AC ground, as the benches' ideal VDDNOM source does
+    rail = Network(supply.elements + [capacitor("ondie", "vddnom", "vss", total, FREQUENCY)], ("0", "vss", "vddh", "vddnom_board"))
+    ripple = {f"f{harmonic}_v": abs(rail.impedance(harmonic * FREQUENCY, "vddnom")) * 2 * math.pi * harmonic * FREQUENCY * coupling_farad
+              for harmonic in (1,)}
+    return {"total_farad": total, "g2_farad": total * G2_SHARE, "vddnom_farad": total * (1 - G2_SHARE),
+            "pad_resonance_hz": VDDNOM_RESONANCE_RATIO * FREQUENCY, "m2_swing_v": swing_d2, "m2_source_swing_v": swing_s2,
+            "g2_ripple_f0_v": ripple["f1_v"]}
 
 
 def supply_plan(corners, vddh, out_farad):
@@ -265,7 +313,9 @@ def sized(limits, folder):
     reference_pae = 100 * (reference["drain_watts"] * reference["network_efficiency"] - reference_input) / reference["supply_watts"]
 
     pout_watts = chosen["drain_watts"] * chosen["network_efficiency"]
-    peak_out, peaks = expected_peaks(vddh, chosen["knee_v"], swing)
+    peak_out, peaks, states = expected_peaks(vddh, chosen["knee_v"], swing)
+    supply = supply_network({"vss_wires": PAD_COUNTS["vss"], "vddnom_wires": PAD_COUNTS["vddnom"], "wire": wire(),
+                             "pad_farad": fixed_output()["pad_farad"], "decoupling_farad": DECOUPLING_FARAD}, FREQUENCY)
     out_net = output_network(chosen["output"], FREQUENCY)
     board_out = chosen["drain"]["total"] + fixed_output()["pad_farad"] * PAD_COUNTS["out"]
     fingers, tub_area, tub_perimeter = chosen["tub"]
@@ -313,9 +363,9 @@ def sized(limits, folder):
                            "match_order": chosen["output"]["match_order"], "element": elements_table(out_net)},
         "input_network": {"gate_farad": gate_c, "gate_ohm": GATE_SHUNT_OHM, "efficiency": entry_efficiency,
                           "element": elements_table(entry)},
-        "supply_network": {"element": elements_table(supply_network(
-            {"vss_wires": PAD_COUNTS["vss"], "vddnom_wires": PAD_COUNTS["vddnom"], "wire": wire(),
-             "pad_farad": fixed_output()["pad_farad"], "decoupling_farad": DECOUPLING_FARAD}, FREQUENCY))},
+        "supply_network": {"element": elements_table(supply)},
+        "mirror": mirror_plan(typical, chosen["width_um"]),
+        "decoupling": decoupling_plan(typical, chosen["width_um"], states, supply),
         "corner": {corner["name"]: {"process": corner["process"], "temp_c": corner["temp"],
                                     "vddh_scale": corner["vddh_scale"], **figures[corner["name"]]} for corner in corners},
     }

@@ -1,9 +1,9 @@
 """Gate-strap cases
 
 Generator of test inputs for the gate-strap check. Each function draws a cell
-with the transistor primitive, edits it as its case needs, and writes CELL.gds
-and CELL.spice into the folder that it is given. The files are made afresh by
-every test run and are not committed.
+with the transistor or matched-pair primitive, edits it as its case needs, and
+writes CELL.gds and CELL.spice into the folder that it is given. The files are
+made afresh by every test run and are not committed.
 """
 
 import math
@@ -13,10 +13,13 @@ import gdstk
 from garst import tech
 from garst.netlist import fet_subckt
 from garst.primitives.fet import draw_fet
+from garst.primitives.pair import NEAR_BAR, NEAR_LI, draw_matched_pair, pair_subckt
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 LI_GAP = tech.RULES["li.3"]
+PAIR_WIDTH = 5.0
+PAIR_FINGERS = 4
 
 
 def entry(name, device=NFET, width=10.0, fingers=4):
@@ -263,3 +266,116 @@ def nested_text(name, levels):
 def nested(folder, name, levels):
     """The clean 4-finger layout against a schematic that reaches its fingers through levels of calls."""
     return write(folder, draw(entry(name)).cell, nested_text(name, levels))
+
+
+# matched pairs
+
+def pair_text(name):
+    return f"* {name} schematic\n\n" + pair_subckt(name, PAIR_WIDTH, PAIR_FINGERS)
+
+
+def draw_pair(name):
+    return draw_matched_pair(name, PAIR_WIDTH, PAIR_FINGERS)
+
+
+def _pair_x(pair, finger):
+    x0, _, x1, _ = next(box for index, _, box in pair.gate_contacts if index == finger)
+    return (x0 + x1) / 2
+
+
+def _span(offsets, end):
+    """y range of a (near, far) offset pair beyond the top or bottom edge of the pair's diffusion."""
+    near, far = offsets
+    return (PAIR_WIDTH + near, PAIR_WIDTH + far) if end == "top" else (-far, -near)
+
+
+def _bar_y(bar, end):
+    bottom, top = _span(bar, end)
+    return (bottom + top) / 2
+
+
+def _square(cell, layer, x, y, size):
+    _rectangle(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def _gate_mcons(pair, finger, end):
+    """The mcons that join one end of a pair finger to its gate bar."""
+    x = _pair_x(pair, finger)
+    found = [polygon for polygon in pair.cell.polygons if _on(polygon, "mcon")
+             and _bbox(polygon)[0] < x < _bbox(polygon)[2]
+             and (_bbox(polygon)[1] > PAIR_WIDTH if end == "top" else _bbox(polygon)[3] < 0)]
+    assert found, f"no mcon on finger {finger} at the {end} end"
+    return found
+
+
+def clean_pair(folder, name):
+    return write(folder, draw_pair(name).cell, pair_text(name))
+
+
+def pair_missing_contact(folder, name, finger, end):
+    """Leave out the poly contact at one end of one finger of the pair."""
+    pair = draw_pair(name)
+    _, _, box = next(item for item in pair.gate_contacts if item[:2] == (finger, end))
+    found = [polygon for polygon in pair.cell.polygons if _on(polygon, "licon") and _bbox(polygon) == box]
+    assert len(found) == 1, f"poly contact of finger {finger} at the {end} end not found"
+    pair.cell.remove(*found)
+    return write(folder, pair.cell, pair_text(name))
+
+
+def pair_swapped_gate(folder, name, instance, gate):
+    """The clean pair against a schematic that puts one instance on the other device's gate."""
+    lines = pair_text(name).splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
+    assert len(found) == 1, f"instance {instance} not found"
+    words = lines[found[0]].split()
+    words[2] = gate
+    lines[found[0]] = " ".join(words)
+    return write(folder, draw_pair(name).cell, "\n".join(lines) + "\n")
+
+
+def pair_crossed_finger(folder, name, finger):
+    """Move the bottom end of an A finger from its far GA bar to the near GB bar that it passes under."""
+    pair = draw_pair(name)
+    pair.cell.remove(*_gate_mcons(pair, finger, "bottom"))
+    _square(pair.cell, "mcon", _pair_x(pair, finger), _bar_y(NEAR_BAR, "bottom"), tech.RULES["ct.1"])
+    return write(folder, pair.cell, pair_text(name))
+
+
+def pair_shorted_finger(folder, name, finger):
+    """Join the bottom end of an A finger to the near GB bar as well as to its own far GA bar."""
+    pair = draw_pair(name)
+
+    # keep the mcon to the far bar and add one under the near bar
+    _gate_mcons(pair, finger, "bottom")
+    _square(pair.cell, "mcon", _pair_x(pair, finger), _bar_y(NEAR_BAR, "bottom"), tech.RULES["ct.1"])
+    return write(folder, pair.cell, pair_text(name))
+
+
+def pair_dummy_cut(folder, name, finger, end):
+    """Cut the li that ties one end of a dummy to the body ring, keeping an island over its contact."""
+    pair = draw_pair(name)
+    x = _pair_x(pair, finger)
+    bottom, top = _span(NEAR_LI, end)
+    ties = [polygon for polygon in pair.cell.polygons if _on(polygon, "li")
+            and _bbox(polygon)[0] < x < _bbox(polygon)[2]
+            and abs(_bbox(polygon)[1] - bottom) < 1e-6 and abs(_bbox(polygon)[3] - top) < 1e-6]
+    assert len(ties) == 1, f"li tie of finger {finger} at the {end} end not found"
+    pair.cell.remove(*ties)
+    half = tech.RULES["licon.1"] / 2 + tech.RULES["li.5"]
+    _rectangle(pair.cell, "li", x - half, bottom, x + half, top)
+    return write(folder, pair.cell, pair_text(name))
+
+
+def pair_dummies_on(folder, name, node):
+    """The clean pair against a schematic whose dummy gates sit on another node."""
+    lines = [" ".join(line.split()[:2] + [node] + line.split()[3:]) if line.startswith("XDUM") else line
+             for line in pair_text(name).splitlines()]
+    return write(folder, draw_pair(name).cell, "\n".join(lines) + "\n")
+
+
+def pair_without_label(folder, name, net):
+    pair = draw_pair(name)
+    labels = [label for label in pair.cell.labels if label.text == net]
+    assert labels, f"no {net} label on the pair"
+    pair.cell.remove(*labels)
+    return write(folder, pair.cell, pair_text(name))

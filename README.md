@@ -35,6 +35,12 @@ Built files go to build/ and are never committed.
 | fet_p_w5_nf12 | sky130_fd_pr__pfet_g5v0d10v5 | 12 | 5 um | D G S B |
 | iso_n_w5_nf2 | sky130_fd_pr__nfet_g5v0d10v5 in an isolated p-well | 2 | 5 um | D G S DNW |
 | iso_n_w25_nf20 | sky130_fd_pr__nfet_g5v0d10v5 in an isolated p-well | 20 | 25 um | D G S DNW |
+| guard_ring_p_fet_n_w10_nf4 | fet_n_w10_nf4 inside a p+ substrate guard ring | 4 | 10 um | D G S B |
+| guard_ring_n_fet_n_w10_nf4 | fet_n_w10_nf4 inside an n+ n-well guard ring | 4 | 10 um | D G S B NW |
+| matched_pair | two sky130_fd_pr__nfet_g5v0d10v5 in A B B A order, a dummy at each end, in a p+ ring | 4 a device | 5 um | DA DB GA GB S B |
+| bias_mirror | reference, enable switch, pull-down and inverter, from the sizing table | 7 | 2 to 5 um | IBIAS BIAS_EN BIAS VDDNOM VSS |
+| decap_mim_g2 | 4 x 4 sky130_fd_pr__cap_mim_m3_1 units of 25 um, 20.24 pF | | | TOP BOT |
+| decap_mim_vddnom | 4 x 2 sky130_fd_pr__cap_mim_m3_1 units of 25 um, 10.12 pF | | | TOP BOT |
 
 The cells are listed in design/cells.toml. The transistor primitive (garst/primitives/fet.py) draws each finger's poly with a contact beyond both ends of the diffusion, joins the contacts in li and met1 at both ends, and ties the two gate straps together with met1 runs on both sides. Sources and drains are strapped in met2, and a contacted tap ring in li and met1 forms the body terminal. The pfet sits in its own n-well. The narrowest finger that the primitive draws is 1.09 um, because a narrower one leaves no room for separate source and drain straps with their vias, and a narrower request is refused with that reason (the kit's models start at 0.42 um). The isolated p-well primitive (garst/primitives/iso.py) places the same transistor, with its body ring tied to its source in met2, in a p-well closed by a contacted n-well ring over a deep n-well. The ring is the DNW port, so the stage can tie each tub as the stack design decides. The primitive reports the area and perimeter of the p-well to deep n-well junction and of the deep n-well to substrate junction, and the netlist writer puts both in the cell's schematic as `* tub` comment lines for the benches. The 20-finger cell uses the 25 um finger of the sizing table.
 
@@ -42,6 +48,21 @@ The cells are listed in design/cells.toml. The transistor primitive (garst/primi
 |---|---|---|---|
 | iso_n_w5_nf2 | 151.9 | 49.91 um2, 28.82 um | 98.10 um2, 40.02 um |
 | iso_n_w25_nf20 | 883.0 | 598.44 um2, 99.06 um | 744.97 um2, 110.26 um |
+
+The guard ring (garst/primitives/guard.py) closes a contacted p+ substrate ring or an n+ ring in its own n-well around a cell at the kit's high-voltage spacings. A p ring around an nfet taps the same substrate as the nfet's body, so it carries the body's port. The matched pair (garst/primitives/pair.py) puts the fingers of A and B in units of two around a shared drain, in A B B A order so that both devices have one centroid, with a dummy finger at each end whose gate is tied to the body. Each gate net has its own strap at both ends of every finger.
+
+The bias mirror (garst/primitives/mirror.py) sets the gate bias of M1 from IBIAS. IBIAS enters through the enable switch into the diode-connected reference, whose gate and drain are BIAS. With BIAS_EN low the switch opens, so the still connected IBIAS source draws no current, and the pull-down, driven by the inverter, holds BIAS at VSS. Its sizes come from the sizing table (IBIAS 162 uA into a 10 um reference, 1.10 V at tt, 350 times that width in M1). The decoupling arrays (garst/primitives/decap.py) hold enough cap_mim_m3_1 units of 25 um for the G2 and VDDNOM capacitance of the sizing table, with every top plate strapped in met4 and the bottom plates one met3 sheet.
+
+| cell | area (um2) |
+|---|---|
+| guard_ring_p_fet_n_w10_nf4 | 136.6 |
+| guard_ring_n_fet_n_w10_nf4 | 159.7 |
+| matched_pair | 108.5 |
+| bias_mirror | 172.6 |
+| decap_mim_g2 | 10979 |
+| decap_mim_vddnom | 5666 |
+
+The mirror has its own testbench (benches/mirror.sp) and its own rows beside the specification's, run on the extracted cell at every corner. With BIAS_EN high, a replica of the reference at 1 V of drain must carry IBIAS within 10 % (mirror_copy). With BIAS_EN low and IBIAS fed from a source on VDDNOM that runs out of headroom at the rail, the current from VDDNOM must stay under 1 uA (mirror_off_current).
 
 The schematic of each cell (cells/*.spice) comes from the netlist writer in garst/netlist, which works from the same entry but not from the layout, and gives each finger as its own instance with ad, as, pd and ps.
 
@@ -59,7 +80,7 @@ The first pass is described in the document "Sizing, first pass" in doc.
 
 ## Own layout checks
 
-Two checks that signoff does not make are the project's own, written in klayout.db. `garst.checks.gate_straps` requires every poly finger over diffusion to have a contact beyond each end that is joined in metal to the gate net named in the cell's schematic, and it writes a report a cell with each finger's two ends (build/checks/CELL.gate_straps.json), whose `both_ends` the pa bench will read. `garst.checks.isolation` takes every nfet_g5v0d10v5 whose bulk is not VSS from the cell's schematic, finds it by its gate shapes, and requires deep n-well under its whole active area and a p-well that the n-well ring separates from the substrate. Both fail on a missing or unreadable GDS or schematic, and both run in `make` and in the test suite.
+Two checks that signoff does not make are the project's own, written in klayout.db. `garst.checks.gate_straps` requires every poly finger over diffusion to have a contact beyond each end, both joined in metal to one gate net of the cell's schematic, and the finger count on each gate net to equal the schematic's. A gate net is found by its label, and an internal gate node that has no label (it would otherwise become a port) is found as the one net that the remaining gate contacts share. The check writes a report a cell with each finger's two ends and its gate net (build/checks/CELL.gate_straps.json), whose `both_ends` the pa bench will read. `garst.checks.isolation` takes every nfet_g5v0d10v5 whose bulk is not VSS from the cell's schematic, finds it by its gate shapes, and requires deep n-well under its whole active area and a p-well that the n-well ring separates from the substrate. Both fail on a missing or unreadable GDS or schematic, and both run in `make` and in the test suite.
 
 ## Sign-off
 

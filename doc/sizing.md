@@ -64,6 +64,12 @@ The input network is an L-match from the 50 ohm source to the gate of M1, with a
 
 Each pad is 80 um square with metal 1 at the bottom, 0.178 pF from the kit's Magic extraction figures (25.78 aF/um2 and 40.57 aF/um). Each bond wire is 1 mm of 25 um gold, 1 nH with 0.133 ohm from the skin depth at 915 MHz. OUT has 2 wires, VSS 4 (down-bonds) and VDDNOM 2, and the board decouples VDDNOM and VDDh with 100 pF each. The mutual inductance between wires is not modelled, and RFIN has no pad or bond wire in this pass.
 
+## Bias mirror and decoupling
+
+The bias mirror copies M1's gate bias from a diode-connected reference of 2 fingers of 5 um. The reference current is the diode figure at 1.1 V times its width, 162 uA (`mirror.ibias_a`), so the mirror gives 1.100 V at tt and M1, 350 times as wide, carries about 57 mA at rest. The enable switch of 10 um drops 35 mV at that current. The bias node needs 8.7 pF to ground for the 200 ohm gate feed to see an AC ground at f0, which the stage provides.
+
+The on-chip VDDNOM capacitance is chosen so that it resonates with the two VDDNOM bond wires (0.5 nH) at 1.29 GHz, the geometric mean of f0 and 2f0, which needs 30.3 pF (`decoupling.total_farad`). Two thirds of it (20.2 pF) sits at the gate of M2 and the rest at the pads. With the board side of the wires held at AC ground, as the benches' VDDNOM source holds it, M2's gate to drain and gate to source capacitance leave 0.29 V of ripple on G2 at f0, from the swings of its drain (2.0 V) and source (1.5 V) in the first-pass states. That is a large share of M2's gate drive, and the capacitance that would cut it much further (about 300 pF) does not fit on the die, so the second part of the sizing must take the ripple into the stack's stress and forward rows.
+
 ## Supply sequencing
 
 Both rails ramp in 0.5 us. The choke and the capacitance at OUT resonate at 449 MHz, so the ramp lasts 225 periods of that resonance. The power-good levels are 2.97 V for VDDNOM and 3.2 V for VDDh, 0.33 V and 0.4 V below the lowest corner rail (VDDNOM is 3.3 V at every corner, and VDDh falls to 3.6 V at ss_hot_low).
