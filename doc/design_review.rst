@@ -34,9 +34,12 @@ only tighten the specification.
      - high
      - The probe lists only kit devices, found by model name
        (sky130_fd_pr__*), and skips bare R and C elements.
-     - Not covered yet. Build step 5, the stage netlist and the ``pa`` bench
-       with the stress probe. Its test must ignore a 7 V wiring capacitor from
-       OUT to VSS and count a cap_mim_m3_1 unit on the same nodes.
+     - ``tests/test_analysis.py::test_probe_takes_the_mim_capacitor_and_skips_the_bare_one``
+       ignores a 7 V wiring capacitor from OUT to VSS and counts a
+       cap_mim_m3_1 on the same nodes. The ``pa`` bench lists its devices
+       with that probe, and its recheck re-reads the raw file with the same
+       device list. The post-layout run on an extracted netlist waits for
+       build step 10.
    * - R2, switched cascodes take almost none of the swing
      - Near the output peak the stack carries almost no current, so M3 and
        M4, diode-connected through their switches, drop a few hundred
@@ -123,8 +126,14 @@ only tighten the specification.
        current, coupling capacitors, bias). settle_db compares the measured
        window with one ending 16 cycles earlier, on Pout, both supply currents
        and the mean of V(OUT), and fails beyond 0.05 dB or 10 mV.
-     - Not covered yet. Build step 5, the ``pa`` bench with its settling test.
-       Its test holds the short and long forms within 0.05 dB and 10 mV at tt.
+     - ``tests/test_analysis.py::test_settling_limits`` fails a tail that
+       moves Pout by 0.07 dB between the windows. Run: the ``pa`` bench at tt
+       on the first-pass schematic in its short form (45 cycles, last 8,
+       ``signoff run``) and long form (150 cycles, last 20,
+       ``python -m garst.bench pa --long`` on the same header and netlist)
+       gave 15.5771 and 15.5746 dBm, 5.0162 and 5.0151 V of stress and
+       0.4700 and 0.4699 V forward, within 0.0025 dB and 1.1 mV. settle_db
+       was 0.030 dB (short) at tt and at most 0.030 dB over the five corners.
    * - R8, CI budget fails on two cores
      - Ten ``pa`` runs, five ``ramp`` runs and then faults that each get one
        core and run five corners in series come to about 65 minutes at
@@ -162,7 +171,9 @@ only tighten the specification.
        ``tests/test_networks.py::test_output_network_ac_matches_script`` hold
        the pads and bond wires of OUT, VSS and VDDNOM in the sizing table and
        in the network subcircuit cells/pa_networks.spice, with at least four
-       VSS down-bonds. The benches that include them come with build step 5.
+       VSS down-bonds. The ``pa`` and ``pdown`` benches include that
+       subcircuit with the die's VSS behind the four down-bonds
+       (``tests/test_bench.py::test_pa_bench_prints_every_figure``).
    * - R11, gate-resistance annotation ignores m
      - A device written with m = 2 gets one resistor for both copies, twice
        the per-finger value of the extracted netlist.
@@ -222,9 +233,12 @@ only tighten the specification.
        tub capacitance", hand_check_ok = 1).
        ``tests/test_sizing.py::test_tub_junction_against_hand`` holds the
        sizing's pw2dn and ps2dn, taken from the kit's ngspice parasitics
-       folder with that folder's corner multipliers. The bench side waits for
-       build step 5, and the tub annotation of extracted netlists for build
-       step 10.
+       folder with that folder's corner multipliers. The ``pa`` and
+       ``pdown`` benches add both junctions inside every isolated cell from
+       the tub figures in cells/pa_stage.spice, and fail on a cell with a
+       DNW port and no junctions
+       (``tests/test_bench.py::test_tub_without_junctions_fails``). The tub
+       annotation of extracted netlists waits for build step 10.
    * - S2, cross-coupled pair leaves the switch n-well undriven while the
        switch conducts
      - While D3 rises past G3 by less than a threshold, both pair devices are
@@ -282,7 +296,8 @@ only tighten the specification.
        parasitics folder with that folder's corner multipliers.
      - ``tests/test_sizing.py::test_tub_junction_against_hand`` holds the
        sizing's pw2dn and ps2dn from the parasitics folder with its corner
-       multipliers. The bench side waits for build step 5. The study decks
+       multipliers, and the ``pa`` and ``pdown`` benches load pw2dn, ps2dn and
+       ps2nw from that folder with the corner's multipliers. The study decks
        ``benches/studies/switch_well.sp`` and ``switch_well_alt.sp`` already
        take ps2nw from that folder at tt.
    * - F3, M4's drain-side switch on D3 fights the G3-side switch

@@ -66,6 +66,13 @@ def main(argv=None):
         networks = out / "cells" / "pa_networks.spice"
         networks.write_text(networks_text(stage))
         print(f"built pa_networks: {networks}")
+
+        # write the stage's schematic from the sizing table
+        from garst.netlist.stage import stage_text
+
+        schematic = out / "cells" / "pa_stage.spice"
+        schematic.write_text(stage_text(stage))
+        print(f"built pa_stage schematic: {schematic}")
     except (SizingError, ValueError) as error:
         print(f"build failed: {error}", file=sys.stderr)
         return 1

@@ -231,3 +231,51 @@ def test_file_is_read_and_named_in_errors(tmp_path):
         read_spice(path)
     print(caught.value)
     assert str(caught.value).startswith(f"schematic {path} line 2: ")
+
+
+# elements other than subcircuit calls
+
+def test_diodes_and_bare_elements_are_kept_inside_a_subcircuit():
+    subcircuit = parse(cell(FET_LINE, "Dtub S B sky130_fd_pr__model__parasitic__diode_pw2dn area=50 m=2",
+                            "Rwire D n1 0.5", "Cwire n1 S 2f", "Lbond S B 1n", "Vsense G n2 0")).subcircuit("cell")
+    found = {field: [(element.line, element.name) for element in getattr(subcircuit, field)]
+             for field in ("diodes", "bare", "others")}
+    print(found)
+    assert [instance.name for instance in subcircuit.instances] == ["XM0"]
+    assert found == {"diodes": [(3, "Dtub")], "bare": [(4, "Rwire"), (5, "Cwire"), (6, "Lbond")],
+                     "others": [(7, "Vsense")]}
+    assert subcircuit.diodes[0].diode() == ("S", "B", "sky130_fd_pr__model__parasitic__diode_pw2dn", 2)
+
+
+@pytest.mark.parametrize("line, cause", [
+    ("D1 A", "needs two nodes and a model"),
+    ("D1 A K area=2", "before its parameters"),
+    ("D1 A K dmod area=", "parameter cut off"),
+    ("D1 A K dmod m=1.5", "not a whole count"),
+])
+def test_garbled_diode_fails_when_read_and_not_before(line, cause):
+    diode = parse(cell(FET_LINE, line)).subcircuit("cell").diodes[0]
+    with pytest.raises(SchematicError, match=f"line 3: diode D1 .*{cause}") as caught:
+        diode.diode()
+    print(caught.value)
+
+
+def test_layout_checks_see_the_same_cell_with_diodes_and_parasitics(tmp_path):
+    from garst.checks import gate_straps, isolation
+
+    plain = tmp_path / "plain.spice"
+    plain.write_text(cell(FET_LINE.replace(" B ", " S "), ports="D G S"))
+    added = tmp_path / "added.spice"
+    added.write_text(cell(FET_LINE.replace(" B ", " S "), "Dtub S D sky130_fd_pr__model__parasitic__diode_pw2dn",
+                          "Rwire D n1 0.5", "Cwire n1 S 2f", ports="D G S"))
+    for check in (isolation.read_schematic, gate_straps.read_schematic):
+        before, after = check(plain, "cell"), check(added, "cell")
+        print(f"{check.__module__}: {before} and {after}")
+        assert before == after
+
+
+def test_directive_words_are_kept():
+    schematic = parse(".global vdd_board nokit\n" + cell(FET_LINE))
+    card = schematic.directives[0]
+    print(card)
+    assert (card.name, card.words) == (".global", ["vdd_board", "nokit"])

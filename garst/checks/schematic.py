@@ -27,6 +27,40 @@ class Located:
 @dataclass
 class Card(Located):
     name: str
+    words: list = field(default_factory=list)
+
+
+class Diode(NamedTuple):
+    anode: str
+    cathode: str
+    model: str
+    copies: int
+
+
+@dataclass
+class Element(Located):
+    name: str
+    words: list
+
+    def diode(self):
+        """Nodes, model and multiplier of a D element."""
+        if len(self.words) < 3:
+            raise self.error(f"diode {self.name} needs two nodes and a model")
+        anode, cathode, model = self.words[:3]
+        if "=" in anode + cathode + model:
+            raise self.error(f"diode {self.name} needs two nodes and a model before its parameters")
+        parameters = {}
+        for word in self.words[3:]:
+            key, equals, value = word.partition("=")
+            if equals:
+                if not key or not value:
+                    raise self.error(f"diode {self.name} has a parameter cut off ({word})")
+                parameters[key.lower()] = value
+        value = parameters.get("m", "1")
+        copies = float(value) if NUMBER.match(value) else math.nan
+        if not math.isfinite(copies) or copies < 1 or copies != int(copies):
+            raise self.error(f"diode {self.name} has m={value}, not a whole count")
+        return Diode(anode, cathode, model, int(copies))
 
 
 class Fet(NamedTuple):
@@ -79,6 +113,9 @@ class Subcircuit(Located):
     name: str
     ports: list
     instances: list = field(default_factory=list)
+    diodes: list = field(default_factory=list)
+    bare: list = field(default_factory=list)
+    others: list = field(default_factory=list)
 
 
 @dataclass
@@ -166,7 +203,7 @@ def parse_spice(text, source):
 
         # keep directives and stray elements for the checks to judge
         elif keyword.startswith("."):
-            schematic.directives.append(Card(schematic.source, number, words[0]))
+            schematic.directives.append(Card(schematic.source, number, words[0], words[1:]))
         elif keyword.startswith("m"):
             raise where.error(f"{words[0]} is an M element, and the kit's transistors are X instances")
         elif current is None:
@@ -178,6 +215,16 @@ def parse_spice(text, source):
                 raise where.error(f"instance {words[0]} is named twice")
             names.add(keyword)
             current.instances.append(_instance(schematic.source, number, words))
+
+        # keep the other elements unread, so that the layout checks refuse nothing new
+        else:
+            element = Element(schematic.source, number, words[0], words[1:])
+            if keyword.startswith("d"):
+                current.diodes.append(element)
+            elif keyword[0] in "rcl":
+                current.bare.append(element)
+            else:
+                current.others.append(element)
     if current is not None:
         raise current.error(f".subckt {current.name} has no .ends")
     return schematic

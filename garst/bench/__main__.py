@@ -1,0 +1,203 @@
+"""pa and pdown benches"""
+
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from garst.bench import deck
+from garst.bench.tubs import BenchError, annotate, model_lines, read_junctions
+from garst.sizing.kit import SizingError, parse_figures
+
+NGSPICE_MINUTES = 20
+STAGE_SCHEMATIC = Path("cells/pa_stage.spice")
+NETWORKS = Path("cells/pa_networks.spice")
+TABLE = Path("design/pa_stage.toml")
+SETTLE_DB, SETTLE_MV = 0.05, 10.0
+RECHECK = {"pout_dbm": 0.05, "pae_pct": 0.5, "stress_v": 0.005, "forward_v": 0.005}
+
+
+def environment():
+    """The corner that signoff gives the command."""
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"${', $'.join(missing)} not set; the bench runs under signoff")
+    values = {name: os.environ[name] for name in needed}
+    values["SIGNOFF_VDDH_SCALE"] = os.environ.get("SIGNOFF_VDDH_SCALE", "")
+    try:
+        values["vdd"] = float(values["SIGNOFF_VDD"])
+        values["vddh_scale"] = float(values["SIGNOFF_VDDH_SCALE"])
+    except ValueError:
+        raise BenchError("$SIGNOFF_VDD and $SIGNOFF_VDDH_SCALE must be numbers") from None
+    return values
+
+
+def table():
+    try:
+        return tomllib.loads(TABLE.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{TABLE} cannot be read ({error})") from None
+
+
+def prepare(env, folder):
+    """The netlist under test with its tub and well junctions, written into the run folder."""
+    junctions = read_junctions(STAGE_SCHEMATIC)
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    annotated, added = annotate(netlist, junctions)
+    path = folder / "dut.spice"
+    path.write_text(annotated)
+    print(f"bench: {len(added)} tub and well junctions added to the netlist under test")
+    return path
+
+
+def run_ngspice(folder, name, lines):
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=NGSPICE_MINUTES * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except FileNotFoundError:
+        raise BenchError("ngspice not found on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran past {NGSPICE_MINUTES} minutes") from None
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {folder / (name + '.log')}")
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"\s*error\b", line, re.I)]
+    if errors:
+        raise BenchError(f"ngspice reported {errors[0].strip()!r}")
+    return done.stdout, ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime
+
+
+def need(output, names):
+    figures = parse_figures(output, names)
+    return [figures[name] for name in names]
+
+
+def run_pa(env, folder, cycles=deck.CYCLES, measured=deck.MEASURED):
+    from garst.analysis.netlist import kit_devices, netlist_size
+    from garst.analysis import power
+
+    stage = table()
+    netlist = prepare(env, folder)
+    devices = kit_devices(netlist, "pa_stage", ports=list(deck.PORTS), global_nodes=("sub_tub",))
+    size = netlist_size(netlist, "pa_stage")
+    vddh = stage["vddh"]["nominal_v"] * env["vddh_scale"]
+    amplitude = deck.source_amplitude(stage["first_pass"]["input_dbm"])
+    saved = sorted({node for device in devices for node in device.terminals.values() if node != "0"} | {"load", "out"})
+    saved = [f"v({node})" for node in saved] + [f"i({source})" for source in deck.SUPPLIES]
+    lines = ["pa bench", *deck.circuit_lines(env["SIGNOFF_HEADER"], netlist, NETWORKS.resolve(), model_lines(env["SIGNOFF_PROCESS"]),
+                                             vddh, env["vdd"], stage["mirror"]["ibias_a"], amplitude, True),
+             *deck.pa_control(devices, env["vdd"], vddh, amplitude, "pa.raw", saved, cycles, measured)]
+    output, cpu = run_ngspice(folder, "pa", lines)
+
+    # pick the primary figures from what ngspice printed
+    h1, h3, h5, pdc_h, pdc_n, peak = need(output, ["load_h1", "load_h3", "load_h5", "pdc_vddh", "pdc_vddnom", "out_peak"])
+    pairs, junctions = deck.pairs(devices), deck.junctions(devices)
+    pair_values = need(output, [f"pair{index}" for index in range(len(pairs))])
+    junction_values = need(output, [f"junction{index}" for index in range(len(junctions))])
+    pout = power.pout_watts(h1, deck.R_LOAD)
+    pin = power.available_watts(amplitude, deck.R_SOURCE)
+    primary = {
+        "pout_dbm": power.dbm(pout),
+        "pae_pct": power.pae_pct(pout, pin, pdc_h + pdc_n),
+        "drain_eff_pct": power.drain_efficiency_pct(pout, pdc_h),
+        "h3_dbc": 20 * math.log10(h3 / h1),
+        "h5_dbc": 20 * math.log10(h5 / h1),
+        "swing_ratio": peak / env["vdd"],
+        "stress_v": max(pair_values),
+        "forward_v": max(junction_values),
+    }
+    worst_pair = pairs[pair_values.index(primary["stress_v"])][0]
+    worst_junction = junctions[junction_values.index(primary["forward_v"])][0]
+    (folder / "primary.json").write_text(json.dumps(primary, indent=1))
+    (folder / "pairs.txt").write_text("".join(f"{label} {value:.4f}\n" for (label, _), value in zip(pairs, pair_values)))
+    (folder / "junctions.txt").write_text("".join(f"{label} {value:.4f}\n" for (label, _), value in zip(junctions, junction_values)))
+
+    # settle and recheck from the raw file with the project's own code
+    settle = settled(folder / "pa.raw", measured)
+    recheck_errors = rechecked(folder, netlist, primary, amplitude, measured)
+    primary["settle_db"] = settle["settle_db"]
+
+    print(f"netlist: {size}")
+    print(f"worst pair {worst_pair}, worst junction {worst_junction}")
+    print(f"ngspice CPU time {cpu:.1f} s")
+    for name, value in primary.items():
+        print(f"{name} = {value:.6g}")
+    failures = []
+    if settle["moved"]:
+        failures.append(f"not settled: {settle['text']}")
+    failures += recheck_errors
+    return failures
+
+
+def settled(raw, measured):
+    from garst.analysis import settle
+    from garst.analysis.raw import read
+
+    time_axis, vectors = read(raw, ["load", "out", "i(vvddh)", "i(vvddnom)"])
+    result = settle.drift(time_axis, {"load": vectors["load"], "out": vectors["out"], "vddh": vectors["i(vvddh)"],
+                                      "vddnom": vectors["i(vvddnom)"]}, deck.FREQUENCY, measured, deck.EARLIER)
+    return result
+
+
+def rechecked(folder, netlist, primary, amplitude, measured):
+    from garst.analysis import recheck
+
+    return recheck.compare_run(folder / "pa.raw", netlist, "pa_stage", list(deck.PORTS), primary,
+                               load="load", r_load=deck.R_LOAD, source_amplitude=amplitude, r_source=deck.R_SOURCE,
+                               supplies=list(deck.SUPPLIES), frequency=deck.FREQUENCY, cycles=measured,
+                               deck=folder / "pa.sp")
+
+
+def run_pdown(env, folder):
+    stage = table()
+    netlist = prepare(env, folder)
+    vddh = stage["vddh"]["nominal_v"] * env["vddh_scale"]
+    lines = ["pdown bench", *deck.circuit_lines(env["SIGNOFF_HEADER"], netlist, NETWORKS.resolve(), model_lines(env["SIGNOFF_PROCESS"]),
+                                                vddh, env["vdd"], stage["mirror"]["ibias_a"], 0.0, False),
+             *deck.pdown_control()]
+    output, cpu = run_ngspice(folder, "pdown", lines)
+    current, vddh_ua, vddnom_ua, ibias_ua = need(output, ["current_ua", "vddh_ua", "vddnom_ua", "ibias_ua"])
+    print(f"VDDh {vddh_ua:.4g} uA, VDDNOM {vddnom_ua:.4g} uA, IBIAS {ibias_ua:.4g} uA; ngspice CPU time {cpu:.1f} s")
+    print(f"current_ua = {current:.6g}")
+    return []
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the pa or pdown bench for signoff.")
+    parser.add_argument("bench", choices=("pa", "pdown"))
+    parser.add_argument("--long", action="store_true", help="the datasheet's form: 150 cycles, the last 20 measured")
+    args = parser.parse_args(argv)
+    started = time.process_time()
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        folder.mkdir(parents=True, exist_ok=True)
+        print(f"bench {args.bench} at {env['SIGNOFF_CORNER']}", flush=True)
+        if args.bench == "pdown":
+            failures = run_pdown(env, folder)
+        elif args.long:
+            failures = run_pa(env, folder, deck.LONG_CYCLES, deck.LONG_MEASURED)
+        else:
+            failures = run_pa(env, folder)
+    except (BenchError, SizingError, OSError, KeyError, ValueError) as error:
+        print(f"bench {args.bench} failed: {error}", file=sys.stderr)
+        return 1
+    print(f"bench CPU time {time.process_time() - started:.1f} s")
+    for failure in failures:
+        print(f"bench {args.bench} failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,137 @@
+"""Deck of the pa and pdown benches"""
+
+import math
+
+FREQUENCY = 915e6
+CYCLES = 45
+MEASURED = 8
+LONG_CYCLES = 150
+LONG_MEASURED = 20
+EARLIER = 16
+POINTS_PER_CYCLE = 200
+R_LOAD = 25.0
+R_SOURCE = 50.0
+PORTS = ("rfin", "out", "vddnom", "bias_en", "ibias", "vss")
+SUPPLIES = ("vvddh", "vvddnom", "vibias")
+
+
+def source_amplitude(available_dbm):
+    """Open-circuit amplitude of a 50 ohm source whose available power is given."""
+    return math.sqrt(8 * R_SOURCE * 10 ** (available_dbm / 10) * 1e-3)
+
+
+def circuit_lines(header, netlist, networks, models, vddh, vdd, ibias, amplitude, enable):
+    """The stage between its networks, pads, supplies and sources."""
+    return [
+        f".include {header}",
+        *models,
+        ".global sub_tub",
+        f".include {netlist}",
+        f".include {networks}",
+        f"vvddh vddh 0 {vddh:.6g}",
+        f"vvddnom vddnom_board 0 {vdd:.6g}",
+        f"vibias ibias_supply 0 {vdd:.6g}",
+        "xpads vss vddnom vddnom_board vddh 0 pa_supply_pads",
+        "xout out vss vddh load 0 pa_output_network",
+        f"rload load 0 {R_LOAD:g}",
+        f"vsrc source_open 0 dc 0 sin(0 {amplitude:.6g} {FREQUENCY:g})",
+        f"rsrc source_open src {R_SOURCE:g}",
+        "xin src rfin 0 pa_input_network",
+        # the reference current runs out of headroom as its pin nears the rail, as a real source would
+        f"bibias ibias_supply ibias i = {ibias:.6g}*(1-exp(-max(v(ibias_supply)-v(ibias),0)/0.05))",
+        f"ven bias_en 0 {vdd if enable else 0:.6g}",
+        f"xdut {' '.join(PORTS)} pa_stage",
+        "vsubtie sub_tub vss 0",
+    ]
+
+
+def _v(node):
+    return f"v({node})"
+
+
+def measure_lines(name, expression, t0, t1):
+    """Largest and smallest of an expression over the window, and the larger magnitude as name."""
+    return [f"let {name}_expr = {expression}",
+            f"meas tran {name}_hi max {name}_expr from={t0:.6g} to={t1:.6g}",
+            f"meas tran {name}_lo min {name}_expr from={t0:.6g} to={t1:.6g}"]
+
+
+def harmonic_lines(name, node, order, t0, t1):
+    omega = f"2*pi*{order * FREQUENCY:g}"
+    return [f"let {name}_c = v({node})*cos({omega}*time)", f"let {name}_s = v({node})*sin({omega}*time)",
+            f"meas tran {name}_ci integ {name}_c from={t0:.6g} to={t1:.6g}",
+            f"meas tran {name}_si integ {name}_s from={t0:.6g} to={t1:.6g}",
+            f"let {name} = 2*sqrt({name}_ci^2+{name}_si^2)/{t1 - t0:.6g}",
+            f'echo "{name} = $&{name}"']
+
+
+def pa_control(devices, vdd, vddh, amplitude, raw, saved, cycles=CYCLES, measured=MEASURED):
+    """The transient and the primary figures: load harmonics, supply power, every pair and junction."""
+    period = 1 / FREQUENCY
+    t1, t0 = cycles * period, (cycles - measured) * period
+    lines = [".control", "set num_threads=1", "option klu", f"tran {period / POINTS_PER_CYCLE:.6g} {t1:.6g}",
+             f"write {raw} {' '.join(saved)}"]
+
+    # harmonics in the load and supply power
+    for order in (1, 3, 5):
+        lines += harmonic_lines(f"load_h{order}", "load", order, t0, t1)
+    for source in ("vvddh", "vvddnom", "vibias"):
+        lines += [f"meas tran {source}_avg avg i({source}) from={t0:.6g} to={t1:.6g}"]
+    lines += [f"let pdc_vddh = -{vddh:.6g}*vvddh_avg", f"let pdc_vddnom = -{vdd:.6g}*(vvddnom_avg+vibias_avg)",
+              'echo "pdc_vddh = $&pdc_vddh"', 'echo "pdc_vddnom = $&pdc_vddnom"',
+              f"meas tran out_peak max v(out) from={t0:.6g} to={t1:.6g}", 'echo "out_peak = $&out_peak"']
+
+    # every terminal pair and junction of every listed device
+    for index, (label, expression) in enumerate(pairs(devices)):
+        name = f"pair{index}"
+        lines += measure_lines(name, expression, t0, t1)
+        lines += [f"let {name} = (abs({name}_hi)+abs({name}_lo)+abs(abs({name}_hi)-abs({name}_lo)))/2",
+                  f'echo "{name} = $&{name}"']
+    for index, (label, expression) in enumerate(junctions(devices)):
+        name = f"junction{index}"
+        lines += measure_lines(name, expression, t0, t1)
+        lines += [f"let {name} = {name}_hi", f'echo "{name} = $&{name}"']
+    lines += [".endc", ".end"]
+    return lines
+
+
+def pairs(devices):
+    """(label, expression) of every terminal pair of every MOSFET, capacitor and resistor."""
+    found = []
+    for device in devices:
+        if device.kind == "diode":
+            continue
+        roles = list(device.terminals.items())
+        for first in range(len(roles)):
+            for second in range(first + 1, len(roles)):
+                (one, a), (other, b) = roles[first], roles[second]
+                if a != b:
+                    found.append((f"{device.path} {one}-{other}", f"{_v(a)}-{_v(b)}"))
+    return found
+
+
+def junctions(devices):
+    """(label, expression) of every forward direction: MOSFET body junctions and diodes."""
+    found = []
+    for device in devices:
+        terms = device.terminals
+        if device.kind == "nfet":
+            for end in ("d", "s"):
+                if terms["b"] != terms[end]:
+                    found.append((f"{device.path} b-{end}", f"{_v(terms['b'])}-{_v(terms[end])}"))
+        elif device.kind == "pfet":
+            for end in ("d", "s"):
+                if terms["b"] != terms[end]:
+                    found.append((f"{device.path} {end}-b", f"{_v(terms[end])}-{_v(terms['b'])}"))
+        elif device.kind == "diode":
+            found.append((f"{device.path} anode-cathode", f"{_v(terms['anode'])}-{_v(terms['cathode'])}"))
+    return found
+
+
+def pdown_control():
+    """The off-state operating point and the current from every supply."""
+    return [".control", "set num_threads=1", "op",
+            "let current_ua = -(i(vvddh)+i(vvddnom)+i(vibias))*1e6",
+            "let vddh_ua = -i(vvddh)*1e6", "let vddnom_ua = -i(vvddnom)*1e6", "let ibias_ua = -i(vibias)*1e6",
+            'echo "current_ua = $&current_ua"', 'echo "vddh_ua = $&vddh_ua"', 'echo "vddnom_ua = $&vddnom_ua"',
+            'echo "ibias_ua = $&ibias_ua"', ".endc", ".end"]

@@ -78,6 +78,31 @@ The sizing table design/pa_stage.toml holds the device figures per um of width a
 
 The first pass is described in the document "Sizing, first pass" in doc.
 
+## Stage and benches
+
+The stage's schematic cells/pa_stage.spice is written from the sizing table: M1 in the substrate, M2, M3 and M4 as one isolated cell each with its deep n-well on its own drain, the four gate switches with their n-wells on the cascode gate they drive, the 1 pF capacitor from OUT to G4, the bias mirror with its 200 ohm poly feed to RFIN and 8.8 pF on BIAS, and both decoupling arrays. Large devices are single kit instances with m, with the junctions of one finger. The tub and switch-well junctions are `* tub` and `* well` notes in the schematic.
+
+Two command benches run under signoff with the netlist under test (`python -m garst.bench pa` and `pdown`). Each adds the kit's pw2dn, ps2dn and ps2nw diodes from the notes inside the cells that they belong to, with the corner's multipliers, and fails on a cell with a DNW port and no tub. Each drives the stage through cells/pa_networks.spice with VDDh at the table's nominal value times the corner's scale, VDDNOM at the corner's value, and IBIAS from a source on VDDNOM that runs out of headroom at the rail.
+
+| bench | what it runs | figures |
+|---|---|---|
+| pa | a transient of 45 cycles from the DC operating point, the last 8 measured, with the table's available input power from a 50 ohm source | pout_dbm, pae_pct, drain_eff_pct, h3_dbc, h5_dbc, swing_ratio, stress_v, forward_v, settle_db |
+| pdown | the operating point with BIAS_EN low and no drive | current_ua, the sum of the VDDh, VDDNOM and IBIAS currents |
+
+The primary figures of the pa bench come from its ngspice control script: every terminal pair of every kit device (never a bare R or C) and every body, well and tub junction is measured over the window. `garst.analysis.recheck` then re-reads the raw file with its own code, and the bench fails when the two disagree by more than 0.05 dB, 0.5 percentage points or 5 mV, or when Pout, a supply current or the mean of V(OUT) moves by more than 0.05 dB or 10 mV against the window ending 16 cycles earlier. `python -m garst.bench pa --long` runs the datasheet's form of 150 cycles with the last 20 measured. Each run prints its netlist's size and its ngspice CPU time (2 s at tt).
+
+On the first-pass schematic the stage misses most rows, as its pending rows state. The figures below are from `signoff run signoff/pa_stage.toml`.
+
+| corner | Pout (dBm) | PAE (%) | stress (V) | forward (V) | swing ratio | pdown (uA) |
+|---|---|---|---|---|---|---|
+| tt | 15.58 | 9.85 | 5.02 | 0.470 | 1.66 | 0.003 |
+| ss_hot_low | 6.59 | -0.79 | 5.44 | 0.538 | 1.26 | 0.096 |
+| ss_cold_high | 14.53 | 7.53 | 5.56 | 0.369 | 1.78 | 0.0005 |
+| ff_cold_high | 19.18 | 19.56 | 4.78 | 0.433 | 1.96 | 0.0005 |
+| ff_hot_high | 17.35 | 13.11 | 4.66 | 0.391 | 1.82 | 0.393 |
+
+The worst pair at every corner is the VDDNOM decoupling array, so VDDNOM rings against VSS through the bond wires, and the worst junction is the VDDNOM p+ of the G3-to-VDDNOM switch.
+
 ## Own layout checks
 
 Two checks that signoff does not make are the project's own, written in klayout.db. `garst.checks.gate_straps` requires every poly finger over diffusion to have a contact beyond each end, both joined in metal to one gate net of the cell's schematic, and the finger count on each gate net to equal the schematic's. A gate net is found by its label, and an internal gate node that has no label (it would otherwise become a port) is found as the one net that the remaining gate contacts share. The check writes a report a cell with each finger's two ends and its gate net (build/checks/CELL.gate_straps.json), whose `both_ends` the pa bench will read. `garst.checks.isolation` takes every nfet_g5v0d10v5 whose bulk is not VSS from the cell's schematic, finds it by its gate shapes, and requires deep n-well under its whole active area and a p-well that the n-well ring separates from the substrate. Both fail on a missing or unreadable GDS or schematic, and both run in `make` and in the test suite.
