@@ -50,10 +50,15 @@ only tighten the specification.
        included, to 3.63 V and every junction to 0.4 V forward at all five
        corners, and the device ratios are chosen so that the swing is shared.
        The sizing table records each pair's expected peak.
-     - ``tests/test_sizing.py::test_table_is_current`` holds the sizing table
-       design/pa_stage.toml current, with each terminal pair's expected peak
-       from the first pass. VDDh stays provisional until build step 6 sets it
-       from the stress and forward-bias rows at every corner.
+     - Covered on the schematic. The second pass of ``make sizing`` runs the
+       stack of the study "Stack design" at every corner, records each
+       terminal pair's simulated peak over the corners (``stack.peak_v``) and
+       sweeps nominal VDDh for the window in which every row holds (3.3 V to
+       4.3 V, nominal 4.1 V).
+       ``tests/test_sizing.py::test_table_is_current`` holds the table current.
+       The worst pair at every corner is VDDNOM to VSS across the decoupling
+       (3.581 V at ff_cold_high), and the stack's own worst pairs stay below
+       it. The post-layout check waits for build step 10.
    * - R3, faults aimed at rows that still fail
      - A fault must turn a passing item into a failing one. Without a layout,
        spec:stress fails on the clean copy as well, so gate_switch_removed
@@ -172,7 +177,7 @@ only tighten the specification.
        the pads and bond wires of OUT, VSS and VDDNOM in the sizing table and
        in the network subcircuit cells/pa_networks.spice, with at least four
        VSS down-bonds. The ``pa`` and ``pdown`` benches include that
-       subcircuit with the die's VSS behind the four down-bonds
+       subcircuit with the die's VSS behind its 16 down-bonds
        (``tests/test_bench.py::test_pa_bench_prints_every_figure``).
    * - R11, gate-resistance annotation ignores m
      - A device written with m = 2 gets one resistor for both copies, twice
@@ -258,8 +263,11 @@ only tighten the specification.
        3.63 V.
      - Run: ``python3 benches/studies/run.py switch_well`` and
        ``switch_well_alt`` (study "Gate-switch n-well bias", tt only). On the
-       stage it is not covered yet. Build step 6 chooses the well drive at
-       every corner, and build step 7 signs off the switched-cascode cell.
+       real stack the study "Stack design" keeps both switch n-wells on the
+       gate they drive and adds 3.8 pF from G3 to VDDNOM and 2.5 pF from G4
+       to G3, which holds every junction to 0.228 V forward at all five
+       corners on the schematic. Build step 7 signs off the switched-cascode
+       cell.
    * - S3, IBIAS current in the off state not counted
      - With BIAS_EN low, a 200 uA reference can still flow from IBIAS through
        the mirror to VSS, and a ``pdown`` bench that sums only the VDDh and
@@ -284,9 +292,10 @@ only tighten the specification.
      - The patch removes both gate switches of M3 and ties G3 to VDDNOM, and
        gate_switch_removed targets spec:stress at all five corners. Its five
        runs fit the CI budget of case R8.
-     - Not covered yet. The fault is planted on spec:stress/schematic with
-       the switched-cascode cell of build step 7 and moves to the extracted
-       item in build step 11.
+     - The fault gate_switch_removed, a patch to the stage's netlist writer,
+       is caught by spec:stress/schematic in ``signoff run``: 4.186 V at
+       ss_cold_high, with three of the five corners over 3.63 V. It moves to
+       the extracted item in build step 11.
    * - F2, the kit's combined tub diodes cannot be simulated
      - The combined library's pw2dn subcircuit carries no current at 0.6 V
        forward and 88 A at 1.0 V on 2475 um2 (DC sweep at tt), and a
@@ -307,8 +316,11 @@ only tighten the specification.
      - medium
      - The switch has its gate on G3. The stack design study compares both
        nodes.
-     - Not covered yet. Build step 6, the stack design at all five corners,
-       with the cell signed off in build step 7.
+     - Run: study "Stack design", section "Gate drive". With the G4-to-OUT
+       switch gated from D3 the G3 junction of the G4-to-G3 switch is 0.59 V
+       to 0.97 V forward and Pout is 2.4 dB to 3.8 dB lower at all five
+       corners, so the stage keeps it on G3. The cell is signed off in build
+       step 7.
    * - F4, a single VSS bond wire costs the power rows
      - One 1 nH VSS bond wire lowered Pout by 4.5 dB to 5.6 dB and bounced
        VSS by 0.47 V.
@@ -318,14 +330,18 @@ only tighten the specification.
      - ``tests/test_sizing.py::test_vss_down_bonds_at_least_four`` and
        ``tests/test_networks.py::test_output_network_ac_matches_script`` hold
        the down-bonds and the pads and bond wires of OUT, VSS and VDDNOM in
-       the sizing table and in cells/pa_networks.spice. The benches that
-       include them come with build step 5.
+       the sizing table and in cells/pa_networks.spice. Run: study "Stack
+       design", section "Start point". Four VSS and two VDDNOM wires cost the
+       rebuilt feasibility point 2.2 dB to 4.4 dB and put up to 4.64 V
+       between VDDNOM and VSS, so the second pass uses 16 VSS down-bonds and
+       4 VDDNOM wires.
 
 Planted faults
 --------------
 
 Each fault is a patch in tests/faults/ that ``signoff run`` applies to a
-copy of the project before ``make build``. The table gives what catches it
+copy of the project before ``make build`` (``make netlists`` for
+gate_switch_removed, whose target reads the committed schematic). The table gives what catches it
 and what the other checks do with the same fault, from ``signoff run
 signoff/pa_stage.toml`` on a patched copy.
 
@@ -349,6 +365,11 @@ signoff/pa_stage.toml`` on a patched copy.
      - ``make check-straps`` (``not contacted at both ends``)
      - LVS passes, because the finger is still joined to G through its
        other end. DRC stays clean.
+   * - gate_switch_removed
+     - The stage's netlist writer leaves out both gate switches of M3 and
+       ties G3 to VDDNOM.
+     - spec:stress/schematic (4.186 V at ss_cold_high)
+     - The stage has no layout yet, so only its schematic rows see it.
    * - dnw_dropped
      - The isolated p-well primitive draws no deep n-well.
      - ``make check-isolation`` (``no deep n-well under``)

@@ -40,16 +40,16 @@ def environment():
     return values
 
 
-def table():
+def table(path=TABLE):
     try:
-        return tomllib.loads(TABLE.read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{TABLE} cannot be read ({error})") from None
+        raise BenchError(f"{path} cannot be read ({error})") from None
 
 
-def prepare(env, folder):
+def prepare(env, folder, schematic=STAGE_SCHEMATIC):
     """The netlist under test with its tub and well junctions, written into the run folder."""
-    junctions = read_junctions(STAGE_SCHEMATIC)
+    junctions = read_junctions(schematic)
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     annotated, added = annotate(netlist, junctions)
     path = folder / "dut.spice"
@@ -83,19 +83,22 @@ def need(output, names):
     return [figures[name] for name in names]
 
 
-def run_pa(env, folder, cycles=deck.CYCLES, measured=deck.MEASURED):
+def run_pa(env, folder, cycles=deck.CYCLES, measured=deck.MEASURED, stage=None, schematic=STAGE_SCHEMATIC,
+           networks=NETWORKS, input_dbm=None):
     from garst.analysis.netlist import kit_devices, netlist_size
     from garst.analysis import power
 
-    stage = table()
-    netlist = prepare(env, folder)
+    stage = table() if stage is None else stage
+    netlist = prepare(env, folder, schematic)
     devices = kit_devices(netlist, "pa_stage", ports=list(deck.PORTS), global_nodes=("sub_tub",))
     size = netlist_size(netlist, "pa_stage")
     vddh = stage["vddh"]["nominal_v"] * env["vddh_scale"]
-    amplitude = deck.source_amplitude(stage["first_pass"]["input_dbm"])
+    if input_dbm is None:
+        input_dbm = stage.get("stack", {}).get("input_dbm", stage["first_pass"]["input_dbm"])
+    amplitude = deck.source_amplitude(input_dbm)
     saved = sorted({node for device in devices for node in device.terminals.values() if node != "0"} | {"load", "out"})
     saved = [f"v({node})" for node in saved] + [f"i({source})" for source in deck.SUPPLIES]
-    lines = ["pa bench", *deck.circuit_lines(env["SIGNOFF_HEADER"], netlist, NETWORKS.resolve(), model_lines(env["SIGNOFF_PROCESS"]),
+    lines = ["pa bench", *deck.circuit_lines(env["SIGNOFF_HEADER"], netlist, Path(networks).resolve(), model_lines(env["SIGNOFF_PROCESS"]),
                                              vddh, env["vdd"], stage["mirror"]["ibias_a"], amplitude, True),
              *deck.pa_control(devices, env["vdd"], vddh, amplitude, "pa.raw", saved, cycles, measured)]
     output, cpu = run_ngspice(folder, "pa", lines)
@@ -133,6 +136,8 @@ def run_pa(env, folder, cycles=deck.CYCLES, measured=deck.MEASURED):
     print(f"ngspice CPU time {cpu:.1f} s")
     for name, value in primary.items():
         print(f"{name} = {value:.6g}")
+    primary["worst_pair"], primary["worst_junction"] = worst_pair, worst_junction
+    (folder / "figures.json").write_text(json.dumps(primary, indent=1))
     failures = []
     if settle["moved"]:
         failures.append(f"not settled: {settle['text']}")

@@ -54,8 +54,19 @@ def mim_units(farad, unit):
     return max(1, math.ceil(farad / (MIM_AREA_FARAD_PER_UM2 * (unit + MIM_SIDE_OFFSET_UM) ** 2) - 1e-9))
 
 
+DRIVES = ("plan", "sb4_on_d3", "no_drain_switches")
+
+
 def stage_text(stage):
     """The schematic of the whole stage, from the sizing table."""
+    options = stage.get("stack", {})
+    drive = options.get("drive", "plan")
+    if drive not in DRIVES:
+        raise SizingError(f"sizing table stack.drive {drive!r} is none of {', '.join(DRIVES)}")
+    coupling_unit = float(options.get("out_to_g4_unit_um", COUPLING_UNIT))
+    hold_units = int(options.get("g3_hold_units", 0))
+    damping = float(options.get("decoupling_damping_ohm", 0))
+    g4_hold_units = int(options.get("g4_hold_units", 0))
     from garst.primitives.fet import draw_fet
     from garst.primitives.iso import iso_tub
 
@@ -83,6 +94,8 @@ def stage_text(stage):
 
     lines.append(f".subckt pa_stage {' '.join(PORTS)}")
     for name, gate_node in (("SA3", "G3"), ("SB3", "G3"), ("SA4", "G4"), ("SB4", "G4")):
+        if drive == "no_drain_switches" and name in ("SB3", "SB4"):
+            continue
         area, perimeter = wells[name]
         lines.append(f"* well ps2nw anode=VSS cathode={gate_node} area={area:.6g} perim={perimeter:.6g} device=X{name}")
 
@@ -93,13 +106,23 @@ def stage_text(stage):
               f"XM4 OUT G4 D3 OUT {ISOLATED}"]
 
     # gate switches, their n-wells on the cascode gate they drive
-    lines += [device_line("XSA3", ("G3", "D3", "VDDNOM", "G3"), PFET, finger, counts["SA3"]),
-              device_line("XSB3", ("G3", "VDDNOM", "D3", "G3"), PFET, finger, counts["SB3"]),
-              device_line("XSA4", ("G4", "OUT", "G3", "G4"), PFET, finger, counts["SA4"]),
-              device_line("XSB4", ("G4", "G3", "OUT", "G4"), PFET, finger, counts["SB4"])]
+    switches = {"SA3": ("G3", "D3", "VDDNOM", "G3"), "SB3": ("G3", "VDDNOM", "D3", "G3"),
+                "SA4": ("G4", "OUT", "G3", "G4"), "SB4": ("G4", "G3", "OUT", "G4")}
+    if drive == "sb4_on_d3":
+        switches["SB4"] = ("G4", "D3", "OUT", "G4")
+    sa3_gate = options.get("sa3_gate", "D3")
+    if sa3_gate not in ("D3", "D2"):
+        raise SizingError(f"sizing table stack.sa3_gate {sa3_gate!r} is neither D3 nor D2")
+    switches["SA3"] = ("G3", sa3_gate, "VDDNOM", "G3")
+    if drive == "no_drain_switches":
+        del switches["SB3"], switches["SB4"]
+    lines += [device_line(f"X{name}", nodes, PFET, finger, counts[name]) for name, nodes in switches.items()]
 
-    # OUT to G4 capacitor, top plate on OUT
-    lines.append(f"XCG4 OUT G4 {MIM} W={COUPLING_UNIT:g} L={COUPLING_UNIT:g}")
+    # OUT to G4 capacitor, top plate on OUT, and G3's hold capacitance to VDDNOM
+    if coupling_unit > 0:
+        lines.append(f"XCG4 OUT G4 {MIM} W={coupling_unit:g} L={coupling_unit:g}")
+    lines += [f"XCG3H{index} G3 VDDNOM {MIM} W={BIAS_DECOUPLING_UNIT:g} L={BIAS_DECOUPLING_UNIT:g}" for index in range(hold_units)]
+    lines += [f"XCG4H{index} G4 G3 {MIM} W={BIAS_DECOUPLING_UNIT:g} L={BIAS_DECOUPLING_UNIT:g}" for index in range(g4_hold_units)]
 
     # bias mirror, gate feed and the bias node's AC ground
     units = mim_units(_number(stage, "mirror", "bias_decoupling_farad"), BIAS_DECOUPLING_UNIT)
@@ -108,5 +131,11 @@ def stage_text(stage):
     lines += [f"XCB{index} BIAS VSS {MIM} W={BIAS_DECOUPLING_UNIT:g} L={BIAS_DECOUPLING_UNIT:g}" for index in range(units)]
 
     # on-chip decoupling of VDDNOM, at the gate of M2 and at the pads
-    lines += ["XDG2 VDDNOM VSS decap_mim_g2", "XDVN VDDNOM VSS decap_mim_vddnom", ".ends pa_stage"]
+    # The pad-side array sits behind a poly resistor, when one is asked for, to damp the ring of the
+    # VDDNOM bond wires with the on-chip capacitance.
+    if damping > 0:
+        lines += [f"XRDAMP VDDNOM VDAMP {POLY_RESISTOR} W={FEED_WIDTH * 48.2 / damping:.4g} L={FEED_WIDTH:g}",
+                  "XDG2 VDDNOM VSS decap_mim_g2", "XDVN VDAMP VSS decap_mim_vddnom", ".ends pa_stage"]
+    else:
+        lines += ["XDG2 VDDNOM VSS decap_mim_g2", "XDVN VDDNOM VSS decap_mim_vddnom", ".ends pa_stage"]
     return "\n".join(lines) + "\n"

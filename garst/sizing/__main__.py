@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from garst.sizing import first_pass, table
+from garst.sizing import first_pass, stack, table
 from garst.sizing.kit import SizingError
 
 
@@ -14,9 +14,12 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/pa_stage.limits.toml")
     parser.add_argument("--out", default="design/pa_stage.toml")
     parser.add_argument("--runs", default="build/sizing")
+    parser.add_argument("--first-pass-only", action="store_true", help="leave out the stack runs of the second pass")
     args = parser.parse_args(argv)
     try:
         values = table.round_all(first_pass.sized(args.limits, args.runs))
+        if not args.first_pass_only:
+            values = table.round_all(stack.second_pass(values, args.limits, Path(args.runs) / "stack"))
         values["network_report"] = first_pass.network_report(values)
         text = table.write(values, Path(args.out))
         tomllib.loads(text)

@@ -264,7 +264,8 @@ def decoupling_plan(figures, width_um, states, supply):
     rail = Network(supply.elements + [capacitor("ondie", "vddnom", "vss", total, FREQUENCY)], ("0", "vss", "vddh", "vddnom_board"))
     ripple = {f"f{harmonic}_v": abs(rail.impedance(harmonic * FREQUENCY, "vddnom")) * 2 * math.pi * harmonic * FREQUENCY * coupling_farad
               for harmonic in (1,)}
-    return {"total_farad": total, "g2_farad": total * G2_SHARE, "vddnom_farad": total * (1 - G2_SHARE),
+    return {"total_farad": total, "g2_farad": total * G2_SHARE, "vddnom_farad": total * (1 - G2_SHARE), "vddnom_wires": wire_count,
+            "m2_width_um": width_um,
             "pad_resonance_hz": VDDNOM_RESONANCE_RATIO * FREQUENCY, "m2_swing_v": swing_d2, "m2_source_swing_v": swing_s2,
             "g2_ripple_f0_v": ripple["f1_v"]}
 
@@ -333,7 +334,7 @@ def sized(limits, folder):
         "tub": {"area_um2": tub_area, "perimeter_um": tub_perimeter, "margin_um": TUB_MARGIN},
         "bias": {"m1_gate_v": M1_BIAS, "m1_gate_swing_v": swing, "gate_shunt_ohm": GATE_SHUNT_OHM},
         "first_pass": {
-            "drain_ohm": chosen["drain_ohm"], "knee_v": chosen["knee_v"],
+            "drain_ohm": chosen["drain_ohm"], "width_um": chosen["width_um"], "vddh_v": vddh, "knee_v": chosen["knee_v"],
             "fundamental_v": classf.fundamental(vddh, chosen["knee_v"]),
             "peak_current_a": classf.peak_current(vddh, chosen["knee_v"], chosen["drain_ohm"]),
             "out_peak_v": peak_out, "drain_dbm": classf.dbm(chosen["drain_watts"]),

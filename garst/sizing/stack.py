@@ -1,0 +1,300 @@
+"""Stack design runs"""
+
+import argparse
+import copy
+import json
+import math
+import os
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from garst.bench import deck
+from garst.bench.__main__ import run_pa
+from garst.bench.tubs import BenchError
+from garst.netlist import read_entries, subckt
+from garst.netlist.networks import networks_text
+from garst.netlist.stage import stage_text
+from garst.sizing.kit import SizingError, kit_file, read_corners
+
+RESCAP = {"high": "high", "low": "low", None: "nom"}
+RESCAP_FILE = {"high": "high", "low": "low", None: "typical"}
+SUPPORT_CELLS = ("bias_mirror", "decap_mim_g2", "decap_mim_vddnom")
+
+
+def header_text(corner):
+    """The kit's continuous models at a corner's process, resistor and capacitor corner and temperature."""
+    process, res, cap = corner["process"], corner.get("res"), corner.get("cap")
+    continuous = ("libs.tech", "combined", "continuous")
+    lines = [f"* {corner['name']}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {kit_file(*continuous, f'parameters_fet_{process}.spice')}",
+             f".include {kit_file(*continuous, f'parameters_res_{RESCAP[res]}.spice')}",
+             f".include {kit_file(*continuous, f'parameters_cap_{RESCAP[cap]}.spice')}"]
+    lines += [f".include {kit_file(*continuous, f'models_{kind}.spice')}"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    rescap = f"res_{RESCAP_FILE[res]}__cap_{RESCAP_FILE[cap]}"
+    lines += [f".include {kit_file('libs.tech', 'combined', 'corners', f'{process}.spice')}",
+              f".include {kit_file('libs.tech', 'combined', 'corners', process, 'specialized_cells.spice')}",
+              f".include {kit_file('libs.tech', 'combined', 'rescap', f'{rescap}.spice')}",
+              f".include {kit_file('libs.tech', 'combined', 'rescap', f'{rescap}__lin.spice')}",
+              f".temp {corner['temp']:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def corners_with_rescap(limits):
+    """The limits' corners with their resistor and capacitor corners."""
+    table = tomllib.loads(Path(limits).read_text())
+    found = {entry["name"]: entry for entry in table["corner"]}
+    return [dict(corner, res=found[corner["name"]].get("res"), cap=found[corner["name"]].get("cap"))
+            for corner in read_corners(limits)]
+
+
+def evaluate(stage, corner, folder, input_dbm=None, root=Path(".")):
+    """Run the pa bench on the stage that a sizing table describes, at one corner, and return its figures."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = folder / "pa_stage.spice"
+    schematic.write_text(stage_text(stage))
+    entries = {entry["name"]: entry for entry in read_entries(root / "design" / "cells.toml")}
+    support = "".join(subckt(entries[name], stage) for name in SUPPORT_CELLS)
+    (folder / "cells.spice").write_text(schematic.read_text() + support)
+    (folder / "networks.spice").write_text(networks_text(stage))
+    (folder / "header.spice").write_text(header_text(corner))
+    env = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+           "SIGNOFF_DIR": str(folder), "SIGNOFF_PROCESS": corner["process"], "SIGNOFF_VDD": "3.3",
+           "SIGNOFF_CORNER": corner["name"], "vdd": 3.3, "vddh_scale": corner["vddh_scale"]}
+    failures = run_pa(env, folder, stage=stage, schematic=schematic, networks=folder / "networks.spice", input_dbm=input_dbm)
+    figures = json.loads((folder / "figures.json").read_text())
+    figures["failures"] = failures
+    return figures
+
+
+def sweep(stage, corners, folder, input_dbm=None, workers=4):
+    """The pa figures of one design at every corner, corners run side by side."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {corner["name"]: pool.submit(evaluate, stage, corner, Path(folder) / corner["name"], input_dbm)
+                for corner in corners}
+        return {name: run.result() for name, run in runs.items()}
+
+
+def apply(stage, settings):
+    """A copy of the sizing table with KEY.PATH=VALUE settings applied."""
+    result = copy.deepcopy(stage)
+    for setting in settings:
+        key, _, text = setting.partition("=")
+        node = result
+        parts = key.split(".")
+        for part in parts[:-1]:
+            node = node.setdefault(part, {})
+        try:
+            value = json.loads(text)
+        except json.JSONDecodeError:
+            value = text
+        node[parts[-1]] = value
+    return result
+
+
+def report(results):
+    """One line a corner: the rows' figures, the worst pair and the worst junction."""
+    lines = [f"{'corner':14} {'pout':>7} {'pae':>6} {'stress':>7} {'fwd':>6} {'peak':>6}  worst pair / worst junction"]
+    for name, figures in results.items():
+        lines.append(f"{name:14} {figures['pout_dbm']:7.2f} {figures['pae_pct']:6.1f} {figures['stress_v']:7.3f} "
+                     f"{figures['forward_v']:6.3f} {figures['swing_ratio'] * 3.3:6.2f}  {figures['worst_pair']} / "
+                     f"{figures['worst_junction']}" + (f"  FAILED: {'; '.join(figures['failures'])}" if figures["failures"] else ""))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the pa bench on a variant of the sizing table at every corner.")
+    parser.add_argument("--table", default="design/pa_stage.toml")
+    parser.add_argument("--limits", default="signoff/pa_stage.limits.toml")
+    parser.add_argument("--runs", default="build/stack/run")
+    parser.add_argument("--corner", action="append", help="a corner name; every corner when not given")
+    parser.add_argument("--input-dbm", type=float)
+    parser.add_argument("--redesign", default="{}", help="JSON of redesign() arguments: width, drain_ohm, out_wires, "
+                                                          "vss_wires, vddnom_wires, switch_ratios, decoupling_farad")
+    parser.add_argument("--set", action="append", default=[], help="KEY.PATH=VALUE in the sizing table, VALUE as JSON")
+    parser.add_argument("--vddh", type=float, nargs="*", help="nominal VDDh values to sweep")
+    args = parser.parse_args(argv)
+    try:
+        stage = tomllib.loads(Path(args.table).read_text())
+        changes = json.loads(args.redesign)
+        stage = apply(redesign(stage, **changes) if changes else stage, args.set)
+        corners = corners_with_rescap(args.limits)
+        if args.corner:
+            corners = [corner for corner in corners if corner["name"] in args.corner]
+        for volts in args.vddh or [stage["vddh"]["nominal_v"]]:
+            trial = apply(stage, [f"vddh.nominal_v={volts}"])
+            results = sweep(trial, corners, Path(args.runs) / f"vddh_{volts}", args.input_dbm)
+            print(f"VDDh {volts} V, rows {'hold' if holds(results) else 'fail'}, runs {'settled' if settled(results) else 'not settled'}")
+            print("\n".join(report(results)), flush=True)
+    except (BenchError, SizingError, OSError, KeyError, ValueError) as error:
+        print(f"stack: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+
+
+def redesign(stage, width=None, drain_ohm=None, out_wires=None, vss_wires=None, vddnom_wires=None,
+             switch_ratios=None, decoupling_farad=None):
+    """A copy of the sizing table with the stack, the networks and the pads made again for new values."""
+    from garst.sizing import first_pass as fp
+    from garst.sizing.network import (bond_wire_ohm, design_input, design_output, input_network, output_network,
+                                      pad_farad, supply_network)
+
+    result = copy.deepcopy(stage)
+    typical = result["corner"]["tt"]
+    finger = result["finger"]["width_um"]
+    width = width or result["widths_um"]["M1"]
+    drain_ohm = drain_ohm or result.get("stack", {}).get("drain_ohm", result["first_pass"]["drain_ohm"])
+    counts = dict(result["pads"]["count"])
+    counts.update({key: value for key, value in (("out", out_wires), ("vss", vss_wires), ("vddnom", vddnom_wires)) if value})
+    ratios = switch_ratios or {name: result["widths_um"][name] / result["widths_um"]["M3"] for name in ("SA3", "SB3", "SA4", "SB4")}
+    result["pads"]["count"] = counts
+
+    # stack and switch widths on whole fingers
+    whole = lambda value: max(1, round(value / finger)) * finger
+    result["widths_um"] = {"M1": whole(width), "M2": whole(width), "M3": whole(width), "M4": whole(width),
+                           **{name: whole(width * ratio) for name, ratio in ratios.items()}}
+
+    # output network for the new drain capacitance and OUT wires
+    wire = {"henry": result["pads"]["wire_henry"], "ohm": bond_wire_ohm(result["pads"]["wire_length_mm"],
+                                                                       result["pads"]["wire_diameter_um"], fp.FREQUENCY)}
+    pad = pad_farad(result["pads"]["side_um"], fp.MET1_AREA_AF_UM2, fp.MET1_PERIMETER_AF_UM)
+    fixed = dict(fp.fixed_output(), out_wires=counts["out"], wire=wire, pad_farad=pad)
+    tub = fp.tub_geometry(result["widths_um"]["M4"], finger)
+    drain = fp.drain_farad(typical, result["widths_um"]["M4"], result["widths_um"]["SB4"], tub, result["vddh"]["nominal_v"])
+    values = design_output(fixed, drain["total"], drain_ohm, fp.FREQUENCY)
+    result["output_network"] = {"drain_farad": drain["total"], "load_ohm": fp.LOAD_OHM,
+                                "match_order": values["match_order"],
+                                "element": fp.elements_table(output_network(values, fp.FREQUENCY))}
+    result.setdefault("stack", {})["drain_ohm"] = drain_ohm
+
+    # input network for the new gate
+    gate_c = fp.gate_farad(typical, result["widths_um"]["M1"])
+    entry = input_network(design_input(fp.BLOCK_FARAD, gate_c, fp.GATE_SHUNT_OHM, fp.SOURCE_OHM, fp.FREQUENCY),
+                          fp.FREQUENCY, gate_c, fp.GATE_SHUNT_OHM)
+    result["input_network"].update(gate_farad=gate_c, element=fp.elements_table(entry))
+
+    # pads, board decoupling and on-chip decoupling
+    supply = supply_network({"vss_wires": counts["vss"], "vddnom_wires": counts["vddnom"], "wire": wire, "pad_farad": pad,
+                             "decoupling_farad": fp.DECOUPLING_FARAD}, fp.FREQUENCY)
+    result["supply_network"] = {"element": fp.elements_table(supply)}
+    if decoupling_farad:
+        result["decoupling"].update(total_farad=decoupling_farad, g2_farad=decoupling_farad * fp.G2_SHARE,
+                                    vddnom_farad=decoupling_farad * (1 - fp.G2_SHARE))
+    result["mirror"]["ratio"] = result["widths_um"]["M1"] / result["mirror"]["reference_width_um"]
+    result["mirror"]["m1_quiescent_a"] = result["mirror"]["ibias_a"] * result["mirror"]["ratio"]
+    return result
+
+
+# the stack as the study "Stack design" chose it
+CHOSEN = {
+    "width_um": 1750.0, "drain_ohm": 35.0, "out_wires": 2, "vss_wires": 16, "vddnom_wires": 4,
+    "switch_ratios": {"SA3": 1.0, "SB3": 0.5, "SA4": 1.0, "SB4": 1.0},
+    "decoupling_farad": 30e-12,
+    "stack": {"drive": "plan", "sa3_gate": "D3", "g3_hold_units": 3, "g4_hold_units": 2, "decoupling_damping_ohm": 2.0,
+              "input_dbm": 5.0},
+    "vddh_v": 4.1,
+}
+WINDOW_STEP = 0.1
+WINDOW_SPAN = (3.1, 4.5)
+
+
+def holds(results, stress_limit=3.63, forward_limit=0.4):
+    """Whether every corner holds the stress, forward-bias, Pout and PAE rows of the specification."""
+    return all(figures["stress_v"] <= stress_limit and figures["forward_v"] <= forward_limit and figures["pout_dbm"] >= 16
+               and (name != "tt" or (figures["pout_dbm"] >= 18 and figures["pae_pct"] >= 15))
+               for name, figures in results.items())
+
+
+def settled(results):
+    return all(not figures["failures"] for figures in results.values())
+
+
+def span(values, inside):
+    """The run of consecutive values around inside."""
+    values = sorted(values)
+    if inside not in values:
+        return None
+    low = high = values.index(inside)
+    while low > 0 and round(values[low] - values[low - 1], 6) <= WINDOW_STEP + 1e-9:
+        low -= 1
+    while high < len(values) - 1 and round(values[high + 1] - values[high], 6) <= WINDOW_STEP + 1e-9:
+        high += 1
+    return [values[low], values[high]]
+
+
+def second_pass(stage, limits, runs, chosen=CHOSEN):
+    """The chosen stack with its figures at every corner, its pair peaks and the window of VDDh that holds."""
+    corners = corners_with_rescap(limits)
+    result = redesign(stage, width=chosen["width_um"], drain_ohm=chosen["drain_ohm"], out_wires=chosen["out_wires"],
+                      vss_wires=chosen["vss_wires"], vddnom_wires=chosen["vddnom_wires"],
+                      switch_ratios=chosen["switch_ratios"], decoupling_farad=chosen["decoupling_farad"])
+    result["stack"].update(chosen["stack"])
+    result["vddh"] = {"nominal_v": chosen["vddh_v"]}
+
+    # ramp and power-good levels for the chosen VDDh and the capacitance now at OUT
+    from garst.sizing import first_pass
+
+    pads = sum(entry["value"] for entry in result["output_network"]["element"] if entry["name"].startswith("padout"))
+    result["supply"] = first_pass.supply_plan(corners, chosen["vddh_v"], result["output_network"]["drain_farad"] + pads)
+
+    # run the chosen stack at every corner and keep each pair's peak over them
+    print("sizing: running the chosen stack at every corner", flush=True)
+    nominal = sweep(result, corners, Path(runs) / "nominal", chosen["stack"]["input_dbm"])
+    if not holds(nominal) or not settled(nominal):
+        raise SizingError("the chosen stack does not hold its rows at every corner; see " + str(Path(runs) / "nominal"))
+    peaks = {}
+    for name in nominal:
+        for line in (Path(runs) / "nominal" / name / "pairs.txt").read_text().splitlines():
+            device, pair, volts = line.rsplit(" ", 2)
+            key = f"{device.removeprefix('xdut.')} {pair}"
+            if key not in peaks or float(volts) > peaks[key][0]:
+                peaks[key] = (float(volts), name)
+    result["stack"]["corner"] = {name: {key: figures[key] for key in ("pout_dbm", "pae_pct", "drain_eff_pct", "stress_v",
+                                                                       "forward_v", "swing_ratio", "settle_db")}
+                                 | {"worst_pair": figures["worst_pair"], "worst_junction": figures["worst_junction"]}
+                                 for name, figures in nominal.items()}
+    result["stack"]["peak_v"] = {key: value for key, (value, _) in sorted(peaks.items())}
+    result["stack"]["peak_corner"] = {key: corner for key, (_, corner) in sorted(peaks.items())}
+
+    # find the window of nominal VDDh that holds every row at every corner, and where the runs settle
+    steps = round((WINDOW_SPAN[1] - WINDOW_SPAN[0]) / WINDOW_STEP)
+    voltages = [round(WINDOW_SPAN[0] + index * WINDOW_STEP, 3) for index in range(steps + 1)]
+    print(f"sizing: the chosen stack at every corner for VDDh from {voltages[0]} to {voltages[-1]} V", flush=True)
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+        jobs = {}
+        for volts in voltages:
+            trial = copy.deepcopy(result)
+            trial["vddh"]["nominal_v"] = volts
+            for corner in corners:
+                jobs[volts, corner["name"]] = pool.submit(evaluate, trial, corner, Path(runs) / f"vddh_{volts}" / corner["name"],
+                                                          chosen["stack"]["input_dbm"])
+        swept = {volts: {name: jobs[volts, name].result() for name in (corner["name"] for corner in corners)}
+                 for volts in voltages}
+    holding, unsettled, limits = [], [], {}
+    for volts, results in swept.items():
+        if holds(results):
+            holding.append(volts)
+        if not settled(results):
+            unsettled.append(volts)
+        worst = max(results.items(), key=lambda item: item[1]["stress_v"])
+        limits[f"{volts:.1f}"] = {"stress_v": worst[1]["stress_v"], "stress_corner": worst[0], "stress_pair": worst[1]["worst_pair"],
+                                  "forward_v": max(figures["forward_v"] for figures in results.values()),
+                                  "pout_least_dbm": min(figures["pout_dbm"] for figures in results.values())}
+    window = span(holding, chosen["vddh_v"])
+    if window is None:
+        raise SizingError(f"the chosen VDDh {chosen['vddh_v']} V lies outside the window that holds ({holding})")
+    result["vddh"]["window_v"] = window
+    result["vddh"]["window_step_v"] = WINDOW_STEP
+    result["vddh"]["unsettled_v"] = unsettled
+    result["stack"]["vddh_sweep"] = limits
+    return result
+
+
+if __name__ == "__main__":
+    sys.exit(main())

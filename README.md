@@ -76,11 +76,11 @@ The sizing table design/pa_stage.toml holds the device figures per um of width a
 | pa_input_network | SRC RFIN GND | L-match and coupling capacitor from the 50 ohm source to the gate of M1 |
 | pa_supply_pads | VSS VDDNOM VDDNOM_BOARD VDDH GND | VSS and VDDNOM bond wires and pads, and the board decoupling of both rails |
 
-The first pass is described in the document "Sizing, first pass" in doc.
+`make sizing` runs in two passes. The first sizes the stack from device figures and the class-F wave, and is described in the document "Sizing, first pass" in doc. The second replaces the first-pass stack with the one that the study "Stack design" chose, runs the pa bench on it at every corner, records each terminal pair's simulated peak over the corners (`stack.peak_v`), and sweeps nominal VDDh in steps of 0.1 V to find the window in which every steady-state row holds (`vddh.window_v`). `python -m garst.sizing.stack` runs the same bench on a variant of the table (`--set`, `--redesign`, `--vddh`) for studies.
 
 ## Stage and benches
 
-The stage's schematic cells/pa_stage.spice is written from the sizing table: M1 in the substrate, M2, M3 and M4 as one isolated cell each with its deep n-well on its own drain, the four gate switches with their n-wells on the cascode gate they drive, the 1 pF capacitor from OUT to G4, the bias mirror with its 200 ohm poly feed to RFIN and 8.8 pF on BIAS, and both decoupling arrays. Large devices are single kit instances with m, with the junctions of one finger. The tub and switch-well junctions are `* tub` and `* well` notes in the schematic.
+The stage's schematic cells/pa_stage.spice is written from the sizing table: M1 in the substrate, M2, M3 and M4 as one isolated cell each with its deep n-well on its own drain, the four gate switches with their n-wells on the cascode gate they drive, the capacitors at the switched gates (1.0 pF from OUT to G4, 3.8 pF from G3 to VDDNOM, 2.5 pF from G4 to G3), the bias mirror with its 200 ohm poly feed to RFIN and 8.8 pF on BIAS, and both decoupling arrays, the pad-side one behind a poly resistor of about 2 ohm. Large devices are single kit instances with m, with the junctions of one finger. The tub and switch-well junctions are `* tub` and `* well` notes in the schematic. The stack, its drive and VDDh come from the study "Stack design" in doc/studies.
 
 Two command benches run under signoff with the netlist under test (`python -m garst.bench pa` and `pdown`). Each adds the kit's pw2dn, ps2dn and ps2nw diodes from the notes inside the cells that they belong to, with the corner's multipliers, and fails on a cell with a DNW port and no tub. Each drives the stage through cells/pa_networks.spice with VDDh at the table's nominal value times the corner's scale, VDDNOM at the corner's value, and IBIAS from a source on VDDNOM that runs out of headroom at the rail.
 
@@ -89,19 +89,19 @@ Two command benches run under signoff with the netlist under test (`python -m ga
 | pa | a transient of 45 cycles from the DC operating point, the last 8 measured, with the table's available input power from a 50 ohm source | pout_dbm, pae_pct, drain_eff_pct, h3_dbc, h5_dbc, swing_ratio, stress_v, forward_v, settle_db |
 | pdown | the operating point with BIAS_EN low and no drive | current_ua, the sum of the VDDh, VDDNOM and IBIAS currents |
 
-The primary figures of the pa bench come from its ngspice control script: every terminal pair of every kit device (never a bare R or C) and every body, well and tub junction is measured over the window. `garst.analysis.recheck` then re-reads the raw file with its own code, and the bench fails when the two disagree by more than 0.05 dB, 0.5 percentage points or 5 mV, or when Pout, a supply current or the mean of V(OUT) moves by more than 0.05 dB or 10 mV against the window ending 16 cycles earlier. `python -m garst.bench pa --long` runs the datasheet's form of 150 cycles with the last 20 measured. Each run prints its netlist's size and its ngspice CPU time (2 s at tt).
+The primary figures of the pa bench come from its ngspice control script: every terminal pair of every kit device (never a bare R or C) and every body, well and tub junction is measured over the window. `garst.analysis.recheck` then re-reads the raw file with its own code, and the bench fails when the two disagree by more than 0.05 dB, 0.5 percentage points or 5 mV, or when Pout, a supply current or the mean of V(OUT) moves by more than 0.05 dB or 10 mV against the window ending 16 cycles earlier. `python -m garst.bench pa --long` runs the datasheet's form of 150 cycles with the last 20 measured. Each run prints its netlist's size and its ngspice CPU time (1.3 s at tt, with 532 MOSFET fingers written as 15 instances).
 
-On the first-pass schematic the stage misses most rows, as its pending rows state. The figures below are from `signoff run signoff/pa_stage.toml`.
+On the schematic every steady-state row holds at all five corners at the nominal VDDh of 4.1 V (window 3.3 V to 4.3 V) and an available input power of 5 dBm. The figures below are from `signoff run signoff/pa_stage.toml`, and `make sizing` gives the same.
 
 | corner | Pout (dBm) | PAE (%) | stress (V) | forward (V) | swing ratio | pdown (uA) |
 |---|---|---|---|---|---|---|
-| tt | 15.58 | 9.85 | 5.02 | 0.470 | 1.66 | 0.003 |
-| ss_hot_low | 6.59 | -0.79 | 5.44 | 0.538 | 1.26 | 0.096 |
-| ss_cold_high | 14.53 | 7.53 | 5.56 | 0.369 | 1.78 | 0.0005 |
-| ff_cold_high | 19.18 | 19.56 | 4.78 | 0.433 | 1.96 | 0.0005 |
-| ff_hot_high | 17.35 | 13.11 | 4.66 | 0.391 | 1.82 | 0.393 |
+| tt | 19.91 | 32.9 | 3.510 | 0.181 | 1.99 | 0.0014 |
+| ss_hot_low | 17.99 | 26.3 | 3.493 | 0.228 | 1.70 | 0.049 |
+| ss_cold_high | 21.62 | 38.2 | 3.544 | 0.178 | 2.25 | 0.0003 |
+| ff_cold_high | 21.27 | 36.6 | 3.581 | 0.204 | 2.24 | 0.0003 |
+| ff_hot_high | 18.83 | 25.6 | 3.547 | 0.111 | 2.00 | 0.199 |
 
-The worst pair at every corner is the VDDNOM decoupling array, so VDDNOM rings against VSS through the bond wires, and the worst junction is the VDDNOM p+ of the G3-to-VDDNOM switch.
+The worst pair at every corner is VDDNOM to VSS across the decoupling arrays, so the ripple between the die's supplies sets the stress row, and the stage needs its 16 VSS down-bonds and 4 VDDNOM wires. The rows stay open in signoff/pending until the stage has a layout.
 
 ## Own layout checks
 

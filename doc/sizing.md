@@ -1,6 +1,6 @@
 # Sizing, first pass
 
-The first pass sizes the switched-cascode class-F stage at 915 MHz into 25 ohm at the typical corner, with VDDh held at the 4.0 V of the feasibility point. It gives every later step one table of device figures, widths and network values, design/pa_stage.toml, which `make sizing` writes and a test regenerates. Every figure below comes from the run of `make sizing` that wrote the committed table, and each can be read there under the key named. VDDh is provisional (`vddh.provisional = true`), because the second part of the sizing sets it from the stress and forward-bias rows at every corner.
+The first pass sizes the switched-cascode class-F stage at 915 MHz into 25 ohm at the typical corner, with VDDh held at the 4.0 V of the feasibility point. Its stack, pads and VDDh are then replaced by the second pass of `make sizing`, which runs the stack that the study "Stack design" chose at every corner. The first-pass figures below stay in the table's `first_pass`, `expected_peak_v` and `feasibility` sections for comparison. It gives every later step one table of device figures, widths and network values, design/pa_stage.toml, which `make sizing` writes and a test regenerates. Every figure below comes from the run of `make sizing` that wrote the committed table, and each can be read there under the key named. VDDh is provisional (`vddh.provisional = true`), because the second part of the sizing sets it from the stress and forward-bias rows at every corner.
 
 ## Device figures
 
@@ -62,7 +62,7 @@ Every inductor has a Q of 50 and every capacitor a Q of 300 at f0, as in the pap
 
 The input network is an L-match from the 50 ohm source to the gate of M1, with a 100 pF coupling capacitor so that the gate keeps its on-chip bias. The gate is modelled as its capacitance at bias (5.43 pF, with the gate to drain part doubled) in parallel with a 200 ohm bias feed resistor, which sets the real part and must be built into the bias mirror. The network shows 50.0 ohm at f0 and passes 88.3 % of the available power to the gate.
 
-Each pad is 80 um square with metal 1 at the bottom, 0.178 pF from the kit's Magic extraction figures (25.78 aF/um2 and 40.57 aF/um). Each bond wire is 1 mm of 25 um gold, 1 nH with 0.133 ohm from the skin depth at 915 MHz. OUT has 2 wires, VSS 4 (down-bonds) and VDDNOM 2, and the board decouples VDDNOM and VDDh with 100 pF each. The mutual inductance between wires is not modelled, and RFIN has no pad or bond wire in this pass.
+Each pad is 80 um square with metal 1 at the bottom, 0.178 pF from the kit's Magic extraction figures (25.78 aF/um2 and 40.57 aF/um). Each bond wire is 1 mm of 25 um gold, 1 nH with 0.133 ohm from the skin depth at 915 MHz. The first pass gave OUT 2 wires, VSS 4 (down-bonds) and VDDNOM 2, and the second pass raises VSS to 16 and VDDNOM to 4, because the stress row is set by the ripple between the die's VDDNOM and VSS. The board decouples VDDNOM and VDDh with 100 pF each. The mutual inductance between wires is not modelled, and RFIN has no pad or bond wire in this pass.
 
 ## Bias mirror and decoupling
 
@@ -72,8 +72,8 @@ The on-chip VDDNOM capacitance is chosen so that it resonates with the two VDDNO
 
 ## Supply sequencing
 
-Both rails ramp in 0.5 us. The choke and the capacitance at OUT resonate at 449 MHz, so the ramp lasts 225 periods of that resonance. The power-good levels are 2.97 V for VDDNOM and 3.2 V for VDDh, 0.33 V and 0.4 V below the lowest corner rail (VDDNOM is 3.3 V at every corner, and VDDh falls to 3.6 V at ss_hot_low).
+Both rails ramp in 0.5 us. With the second pass's stack the choke and the capacitance at OUT resonate at 559 MHz, so the ramp lasts 279 periods of that resonance. The power-good levels are 2.97 V for VDDNOM and 3.28 V for VDDh (0.8 times the nominal 4.1 V), 0.33 V and 0.41 V below the lowest corner rail (VDDNOM is 3.3 V at every corner, and VDDh falls to 3.69 V at ss_hot_low). The second pass writes these figures again for its own VDDh and output network.
 
 ## What the first pass leaves out
 
-Only tt sets the widths, and the other corners' figures are recorded for the second part. VDDh, the gate drive of the switches and their n-well tie are not designed. The tub is the transistor's drawn extent with a 1.5 um margin, until the isolated p-well primitive reports its own. Every part of the drain capacitance is counted as if its far node were AC ground, which overstates the capacitance of the p-well junction and the switch.
+Only tt sets the first-pass widths, and the second pass replaces them. The tub is the transistor's drawn extent with a 1.5 um margin, until the isolated p-well primitive reports its own. Every part of the drain capacitance is counted as if its far node were AC ground, which overstates the capacitance of the p-well junction and the switch.
