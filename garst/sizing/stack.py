@@ -266,7 +266,7 @@ def second_pass(stage, limits, runs, chosen=CHOSEN):
     steps = round((WINDOW_SPAN[1] - WINDOW_SPAN[0]) / WINDOW_STEP)
     voltages = [round(WINDOW_SPAN[0] + index * WINDOW_STEP, 3) for index in range(steps + 1)]
     print(f"sizing: the chosen stack at every corner for VDDh from {voltages[0]} to {voltages[-1]} V", flush=True)
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         jobs = {}
         for volts in voltages:
             trial = copy.deepcopy(result)
