@@ -9,7 +9,7 @@ STAMP := $(VENV)/.installed
 
 # cells that the own layout checks hold
 STRAPPED_CELLS := $(shell sed -n 's/^name = "\([^"]*\)"/\1/p' design/cells.toml | grep -v '^decap_')
-ISOLATED_CELLS := $(shell sed -n 's/^name = "\(iso_[^"]*\)"/\1/p' design/cells.toml)
+ISOLATED_CELLS := $(shell sed -n 's/^name = "\(\(iso\|switched_cascode\)_[^"]*\)"/\1/p' design/cells.toml)
 
 all: build checks signoff
 

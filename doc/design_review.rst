@@ -201,8 +201,10 @@ only tighten the specification.
        cross-coupled pair first planned for the well does not hold (case S2).
      - Run: ``python3 benches/studies/run.py switch_well`` and
        ``switch_well_alt`` (study "Gate-switch n-well bias") show the case at
-       tt. On the stage it is not covered yet. Build step 5 brings forward_v
-       in the ``pa`` bench, and build step 8 the ramp row.
+       tt. On the stage the ``pa`` bench prints forward_v over every body, well
+       and tub junction, which holds 0.4 V at all five corners on the
+       schematic (0.228 V at worst), and the cells' own rows hold it after
+       extraction. The ramp row comes with build step 8.
    * - R13, two steps do not fit a three-hour issue
      - The whole-stage step draws, checks and simulates about 900 fingers in
        three tubs, with a signoff run of 25 to 45 minutes, which leaves only
@@ -266,8 +268,10 @@ only tighten the specification.
        real stack the study "Stack design" keeps both switch n-wells on the
        gate they drive and adds 3.8 pF from G3 to VDDNOM and 2.5 pF from G4
        to G3, which holds every junction to 0.228 V forward at all five
-       corners on the schematic. Build step 7 signs off the switched-cascode
-       cell.
+       corners on the schematic. The switched-cascode cells switched_cascode_m3
+       and switched_cascode_m4 carry that tie and hold their own rows at all
+       five corners after "rc" extraction (0.290 V forward at worst, section
+       "Switched-cascode cell after extraction").
    * - S3, IBIAS current in the off state not counted
      - With BIAS_EN low, a 200 uA reference can still flow from IBIAS through
        the mirror to VSS, and a ``pdown`` bench that sums only the VDDh and
@@ -319,8 +323,8 @@ only tighten the specification.
      - Run: study "Stack design", section "Gate drive". With the G4-to-OUT
        switch gated from D3 the G3 junction of the G4-to-G3 switch is 0.59 V
        to 0.97 V forward and Pout is 2.4 dB to 3.8 dB lower at all five
-       corners, so the stage keeps it on G3. The cell is signed off in build
-       step 7.
+       corners, so the stage keeps it on G3, and the M4 cell is drawn and
+       signed off that way.
    * - F4, a single VSS bond wire costs the power rows
      - One 1 nH VSS bond wire lowered Pout by 4.5 dB to 5.6 dB and bounced
        VSS by 0.47 V.
@@ -378,3 +382,49 @@ signoff/pa_stage.toml`` on a patched copy.
        ``untied_substrate`` node, and the S to DNW capacitor becomes the
        n-well ring to substrate capacitance (13.2 fF against 8.1 fF with the
        tub, on iso_n_w5_nf2). Only the own check shows the fault.
+
+Switched-cascode cell after extraction
+--------------------------------------
+
+The cascode bench drives each switched-cascode cell with one period of the
+stage's node voltages at tt (tests/cases/cascode_drive.csv, written by
+tests/cases/cascode_drive.py from the ``pa`` bench), feeds its source through
+a stand-in for the device below it, and measures the cell's own devices with
+the ``pa`` bench's probe, its tub and switch-well junctions included. At tt
+the schematic run (``python -m garst.bench cascode`` on the cells' schematics in cells) and the
+"rc" extraction in ``signoff run`` give the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Forward bias, schematic
+     - Forward bias, extracted
+     - Stress, schematic
+     - Stress, extracted
+   * - switched_cascode_m3
+     - 0.189 V, REF side of switch A
+     - 0.243 V, a source finger of the cascode against its p-well
+     - 2.623 V, gate of switch A to its REF side
+     - 2.611 V, the same pair
+   * - switched_cascode_m4
+     - 0.079 V, REF side of switch A
+     - 0.101 V, a source finger of the cascode against its p-well
+     - 2.042 V, gate to source of the cascode
+     - 2.057 V, the same pair
+
+The extracted cell holds its rows at all five corners, with 0.290 V of
+forward bias and 2.611 V of stress at worst for M3 (ff_cold_high and
+ff_hot_high) and 0.127 V and 2.087 V for M4 (ff_cold_high and
+ss_cold_high). The forward bias rises by 0.054 V (M3) and 0.022 V (M4)
+after extraction and moves to the cascode's own source junction. The
+extraction adds 9824 (M3) and 11491 (M4) resistors, and the p-well of each
+tub sits at the potential of its tap ring, which the cell ties to the source
+at the ring's sides. When the cascode carries the stack's peak current the
+drop along the source straps lifts some source fingers above that ring, and
+the extracted netlist, which gives the ring and each finger's source their
+own nodes, shows it as a forward bias that the schematic cannot have. The
+switch junctions that set the schematic figure change by less than that.
+Stress changes by 12 mV to 15 mV on the same pairs, because the drain is
+driven by an ideal source and the pairs move only by the drops in the
+wiring.

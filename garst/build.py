@@ -38,6 +38,11 @@ def draw(entry, stage=None):
 
         drawn = draw_decap(*decap_size(entry, stage))
         return getattr(drawn, "cell", drawn)
+    if primitive == "switched_cascode":
+        from garst.primitives.cascode import draw_switched_cascode
+
+        drawn = draw_switched_cascode(name, entry["variant"], stage)
+        return getattr(drawn, "cell", drawn)
     raise SizingError(f"cell {name!r}: no layout generator for primitive {primitive!r}")
 
 

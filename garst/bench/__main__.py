@@ -180,7 +180,8 @@ def run_pdown(env, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the pa or pdown bench for signoff.")
-    parser.add_argument("bench", choices=("pa", "pdown"))
+    parser.add_argument("bench", choices=("pa", "pdown", "cascode"))
+    parser.add_argument("--variant", choices=("m3", "m4"), help="the switched-cascode cell of the cascode bench")
     parser.add_argument("--long", action="store_true", help="the datasheet's form: 150 cycles, the last 20 measured")
     args = parser.parse_args(argv)
     started = time.process_time()
@@ -191,6 +192,10 @@ def main(argv=None):
         print(f"bench {args.bench} at {env['SIGNOFF_CORNER']}", flush=True)
         if args.bench == "pdown":
             failures = run_pdown(env, folder)
+        elif args.bench == "cascode":
+            from garst.bench.cascode import run_cascode
+
+            failures = run_cascode(env, folder, args.variant, run_ngspice, need, prepare, table)
         elif args.long:
             failures = run_pa(env, folder, deck.LONG_CYCLES, deck.LONG_MEASURED)
         else:

@@ -81,7 +81,14 @@ def pa_control(devices, vdd, vddh, amplitude, raw, saved, cycles=CYCLES, measure
               'echo "pdc_vddh = $&pdc_vddh"', 'echo "pdc_vddnom = $&pdc_vddnom"',
               f"meas tran out_peak max v(out) from={t0:.6g} to={t1:.6g}", 'echo "out_peak = $&out_peak"']
 
-    # every terminal pair and junction of every listed device
+    lines += probe_lines(devices, t0, t1)
+    lines += [".endc", ".end"]
+    return lines
+
+
+def probe_lines(devices, t0, t1):
+    """The largest |V| of every terminal pair and the largest forward bias of every junction over the window."""
+    lines = []
     for index, (label, expression) in enumerate(pairs(devices)):
         name = f"pair{index}"
         lines += measure_lines(name, expression, t0, t1)
@@ -91,7 +98,6 @@ def pa_control(devices, vdd, vddh, amplitude, raw, saved, cycles=CYCLES, measure
         name = f"junction{index}"
         lines += measure_lines(name, expression, t0, t1)
         lines += [f"let {name} = {name}_hi", f'echo "{name} = $&{name}"']
-    lines += [".endc", ".end"]
     return lines
 
 

@@ -152,6 +152,13 @@ def decap_size(entry, stage):
     return name, unit, size.columns, size.rows
 
 
+def _cascode(entry, stage):
+    from garst.netlist.cascode import cascode_subckt
+
+    label = f"cell {entry.get('name')}"
+    return cascode_subckt(_field(entry, "name", str, label), _field(entry, "variant", str, label), _needs(stage, entry))
+
+
 def _needs(stage, entry):
     if stage is None:
         raise SizingError(f"cell {entry.get('name')!r}: its sizes come from design/pa_stage.toml, which was not given")
@@ -164,7 +171,7 @@ def subckt(entry, stage=None):
         raise SizingError(f"sizing entry must be a table, got {entry!r}")
     primitive = entry.get("primitive")
     writers = {"fet": lambda entry, stage: fet_subckt(entry), "iso": lambda entry, stage: iso_subckt(entry),
-               "guard": _guard, "pair": _pair, "bias_mirror": _mirror, "decap": _decap}
+               "guard": _guard, "pair": _pair, "bias_mirror": _mirror, "decap": _decap, "switched_cascode": _cascode}
     if primitive not in writers:
         raise SizingError(f"cell {entry.get('name')!r}: unknown primitive {primitive!r}")
     try:

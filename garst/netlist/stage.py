@@ -57,6 +57,13 @@ def mim_units(farad, unit):
 DRIVES = ("plan", "sb4_on_d3", "no_drain_switches")
 
 
+def whole(options, key):
+    value = options.get(key, 0)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise SizingError(f"sizing table stack.{key} must be a whole number of units, got {value!r}")
+    return value
+
+
 def stage_text(stage):
     """The schematic of the whole stage, from the sizing table."""
     options = stage.get("stack", {})
@@ -64,9 +71,8 @@ def stage_text(stage):
     if drive not in DRIVES:
         raise SizingError(f"sizing table stack.drive {drive!r} is none of {', '.join(DRIVES)}")
     coupling_unit = float(options.get("out_to_g4_unit_um", COUPLING_UNIT))
-    hold_units = int(options.get("g3_hold_units", 0))
+    hold_units, g4_hold_units = (whole(options, key) for key in ("g3_hold_units", "g4_hold_units"))
     damping = float(options.get("decoupling_damping_ohm", 0))
-    g4_hold_units = int(options.get("g4_hold_units", 0))
     from garst.primitives.fet import draw_fet
     from garst.primitives.iso import iso_tub
 

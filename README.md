@@ -41,6 +41,8 @@ Built files go to build/ and are never committed.
 | bias_mirror | reference, enable switch, pull-down and inverter, from the sizing table | 7 | 2 to 5 um | IBIAS BIAS_EN BIAS VDDNOM VSS |
 | decap_mim_g2 | 4 x 4 sky130_fd_pr__cap_mim_m3_1 units of 25 um, 20.24 pF | | | TOP BOT |
 | decap_mim_vddnom | 4 x 2 sky130_fd_pr__cap_mim_m3_1 units of 25 um, 10.12 pF | | | TOP BOT |
+| switched_cascode_m3 | M3 in its isolated p-well with its two gate switches and 3.8 pF from G to REF | 70, 70 and 35 | 25 um | D G S REF DNW |
+| switched_cascode_m4 | M4 in its isolated p-well with its two gate switches, 2.5 pF from G to REF and 1.0 pF from D to G | 70, 70 and 70 | 25 um | D G S REF DNW |
 
 The cells are listed in design/cells.toml. The transistor primitive (garst/primitives/fet.py) draws each finger's poly with a contact beyond both ends of the diffusion, joins the contacts in li and met1 at both ends, and ties the two gate straps together with met1 runs on both sides. Sources and drains are strapped in met2, and a contacted tap ring in li and met1 forms the body terminal. The pfet sits in its own n-well. The narrowest finger that the primitive draws is 1.09 um, because a narrower one leaves no room for separate source and drain straps with their vias, and a narrower request is refused with that reason (the kit's models start at 0.42 um). The isolated p-well primitive (garst/primitives/iso.py) places the same transistor, with its body ring tied to its source in met2, in a p-well closed by a contacted n-well ring over a deep n-well. The ring is the DNW port, so the stage can tie each tub as the stack design decides. The primitive reports the area and perimeter of the p-well to deep n-well junction and of the deep n-well to substrate junction, and the netlist writer puts both in the cell's schematic as `* tub` comment lines for the benches. The 20-finger cell uses the 25 um finger of the sizing table.
 
@@ -61,6 +63,10 @@ The bias mirror (garst/primitives/mirror.py) sets the gate bias of M1 from IBIAS
 | bias_mirror | 172.6 |
 | decap_mim_g2 | 10979 |
 | decap_mim_vddnom | 5666 |
+| switched_cascode_m3 | 9848 |
+| switched_cascode_m4 | 9958 |
+
+The switched-cascode cell (garst/primitives/cascode.py) is the isolated cascode with its two pfet gate switches, as the study "Stack design" left them. Switch A joins G to REF with its gate on D, switch B joins G to D with its gate on REF, and both switch n-wells sit on G. In the stage REF is VDDNOM for M3 and G3 for M4. The cells are extracted with "rc". Their own bench (`python -m garst.bench cascode --variant m3` or `m4`) drives D, REF and the device below the cell with one period of the stage's node voltages at tt, and their own rows hold every junction of the cell to 0.4 V forward and every pair to 3.63 V at all five corners.
 
 The mirror has its own testbench (benches/mirror.sp) and its own rows beside the specification's, run on the extracted cell at every corner. With BIAS_EN high, a replica of the reference at 1 V of drain must carry IBIAS within 10 % (mirror_copy). With BIAS_EN low and IBIAS fed from a source on VDDNOM that runs out of headroom at the rail, the current from VDDNOM must stay under 1 uA (mirror_off_current).
 
