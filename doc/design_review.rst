@@ -151,9 +151,13 @@ only tighten the specification.
        (taskset) once the stage exists. Case F1 raised the switch fault to
        five runs, which the budget still holds.
      - Partly covered. ``.ci/run`` calls ``make build``, which runs no
-       signoff, before ``make test`` and ``signoff run``. The 2 CPU-minute cap
-       is measured with the post-layout benches of build step 10, and the
-       two-core timing comes with build step 11.
+       signoff, before ``make test`` and ``signoff run``. Run: ``taskset -c
+       0,1 bash .ci/run`` on a clean clone took 11.5 minutes (make build
+       22 s, make test 2 min 32 s, ``signoff run`` 8 min 35 s, most of it the
+       ten "rc" runs of the switched-cascode cells at 67 s to 107 s of ngspice
+       CPU each). A schematic ``pa`` run takes 1.3 s of ngspice CPU. The
+       2 CPU-minute cap of the post-layout ``pa`` run is measured with build
+       step 10, and the timing of the whole stage with build step 11.
    * - R9, ramp bench steps the whole sequence at the RF step
      - ngspice takes TMAX equal to TSTEP, so a step fine enough for 915 MHz
        over a 2 us sequence takes about 100 minutes, past the bench time-out.

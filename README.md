@@ -115,4 +115,6 @@ Two checks that signoff does not make are the project's own, written in klayout.
 
 ## Sign-off
 
+On two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) CI takes 11.5 minutes: 22 s for `make build`, 2 min 32 s for `make test` and 8 min 35 s for `signoff run`, most of it the ten "rc" runs of the switched-cascode cells.
+
 signoff/pa_stage.toml includes the locked specification signoff/pa_stage.limits.toml and lists the cells. The rows of the stage fail until its benches and layout exist, and they are listed in signoff/pending with their reasons. The project's design review table is the document "Design review" in doc. It holds the cases of both reviews of the plan and of its feasibility run, each with the test or run that covers it. The studies behind those cases are in doc/studies. Their decks are in benches/studies, and you run each through `python3 benches/studies/run.py NAME`.
