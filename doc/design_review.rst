@@ -407,8 +407,8 @@ the schematic run (``python -m garst.bench cascode`` on the cells' schematics in
      - Stress, schematic
      - Stress, extracted
    * - switched_cascode_m3
-     - 0.189 V, REF side of switch A
-     - 0.243 V, a source finger of the cascode against its p-well
+     - 0.181 V, REF side of switch A
+     - 0.241 V, a source finger of the cascode against its p-well
      - 2.623 V, gate of switch A to its REF side
      - 2.611 V, the same pair
    * - switched_cascode_m4
@@ -420,7 +420,7 @@ the schematic run (``python -m garst.bench cascode`` on the cells' schematics in
 The extracted cell holds its rows at all five corners, with 0.290 V of
 forward bias and 2.611 V of stress at worst for M3 (ff_cold_high and
 ff_hot_high) and 0.127 V and 2.087 V for M4 (ff_cold_high and
-ss_cold_high). The forward bias rises by 0.054 V (M3) and 0.022 V (M4)
+ss_cold_high). The forward bias rises by 0.060 V (M3) and 0.022 V (M4)
 after extraction and moves to the cascode's own source junction. The
 extraction adds 9824 (M3) and 11491 (M4) resistors, and the p-well of each
 tub sits at the potential of its tap ring, which the cell ties to the source

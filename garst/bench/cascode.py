@@ -6,6 +6,7 @@ from pathlib import Path
 
 from garst.bench import deck
 from garst.bench.tubs import BenchError, model_lines
+from garst.netlist.stage import BIAS_DECOUPLING_UNIT, MIM, NFET, PFET, device_line, whole
 
 DRIVE = Path("tests/cases/cascode_drive.csv")
 CYCLES = 12
@@ -51,15 +52,11 @@ def pwl(name, node, phases, values, period):
 
 def gate_load_lines(stage, waves, phases, period, finger):
     """M4's two switches and its hold capacitance, which load G3 in the stage, driven from the stage's G4 and OUT."""
-    shares = deck_junctions(finger)
-    junction = f"ad={shares['ad']:.4g} as={shares['as']:.4g} pd={shares['pd']:.4g} ps={shares['ps']:.4g}"
-    units = int(stage.get("stack", {}).get("g4_hold_units", 0))
+    units = whole(stage.get("stack", {}), "g4_hold_units")
     return [pwl("vg4", "g4", phases, waves["g4"], period), pwl("vout", "out", phases, waves["out"], period),
-            f"xloadsa4 g4 out gate g4 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W={finger:g} "
-            f"m={round(stage['widths_um']['SA4'] / finger)} {junction}",
-            f"xloadsb4 g4 gate out g4 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W={finger:g} "
-            f"m={round(stage['widths_um']['SB4'] / finger)} {junction}"] + \
-           [f"xloadcg4h{index} g4 gate sky130_fd_pr__cap_mim_m3_1 W=25 L=25" for index in range(units)]
+            device_line("xloadsa4", ("g4", "out", "gate", "g4"), PFET, finger, round(stage["widths_um"]["SA4"] / finger)),
+            device_line("xloadsb4", ("g4", "gate", "out", "g4"), PFET, finger, round(stage["widths_um"]["SB4"] / finger))] + \
+           [f"xloadcg4h{index} g4 gate {MIM} W={BIAS_DECOUPLING_UNIT:g} L={BIAS_DECOUPLING_UNIT:g}" for index in range(units)]
 
 
 def circuit_lines(header, netlist, models, cell, variant, waves, width_um, fingers, stage):
@@ -67,7 +64,6 @@ def circuit_lines(header, netlist, models, cell, variant, waves, width_um, finge
     nodes = NODES[variant]
     period = 1 / deck.FREQUENCY
     phases = waves["phase"]
-    shares = deck_junctions(width_um)
     loads = gate_load_lines(stage, waves, phases, period, width_um) if variant == "m3" else []
     return [*loads, 
         f".include {header}", *models, ".global sub_tub", f".include {netlist}",
@@ -77,17 +73,9 @@ def circuit_lines(header, netlist, models, cell, variant, waves, width_um, finge
         pwl("vbelowsource", "below_source", phases, waves[nodes["below_source"]], period),
         pwl("vsub", "sub_tub", phases, waves["vss"], period),
         # the device below stands in for the next cascode of the stack, its body on its source
-        f"xbelow source below_gate below_source below_source sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={width_um:g} "
-        f"m={fingers} ad={shares['ad']:.4g} as={shares['as']:.4g} pd={shares['pd']:.4g} ps={shares['ps']:.4g}",
+        device_line("xbelow", ("source", "below_gate", "below_source", "below_source"), NFET, width_um, fingers),
         f"xdut drain gate source ref drain {cell}",
     ]
-
-
-def deck_junctions(width_um):
-    from garst.netlist.spice import junctions
-
-    values = junctions(width_um, 2)
-    return {key: sum(value[key] for value in values) / 2 for key in ("ad", "as", "pd", "ps")}
 
 
 def control_lines(devices, raw, saved):

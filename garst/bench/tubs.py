@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from garst.sizing.kit import SizingError, kit_file, tub_multipliers
+from garst.sizing.kit import tub_model_lines
 
 NOTE = re.compile(r"^\*\s+(tub|well)\s+(pw2dn|ps2dn|ps2nw)\s+anode=(\S+)\s+cathode=(\S+)\s+area=(\S+)\s+perim=(\S+)(?:\s+device=(\S+))?\s*$")
 SUBSTRATE = "sub_tub"
@@ -108,15 +108,4 @@ def _internal(text, subcircuit, node):
 
 def model_lines(process):
     """The tub and well diode models with the corner's multipliers, from the kit's ngspice folder."""
-    multipliers = tub_multipliers(process)
-    text = kit_file("libs.tech", "ngspice", "corners", process, "nonfet.spice").read_text()
-    match = [re.search(rf"\+\s*sky130_fd_pr__model__parasitic__diode_ps2nw__{part}_mult\s*=\s*([-+0-9.eE]+)", text)
-             for part in ("ajunction", "pjunction")]
-    if not all(match):
-        raise SizingError(f"corner {process}: ps2nw multipliers not found in the kit's corner file")
-    multipliers["sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult"] = float(match[0].group(1))
-    multipliers["sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult"] = float(match[1].group(1))
-    lines = [f".param {key}={value:g}" for key, value in multipliers.items()]
-    lines += [f".include {kit_file('libs.tech', 'ngspice', 'parasitics', f'sky130_fd_pr__model__parasitic__diode_{model}.model.spice')}"
-              for model in MODELS]
-    return lines
+    return tub_model_lines(process, MODELS)

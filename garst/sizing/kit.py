@@ -42,11 +42,11 @@ def tub_model(kind):
     return kit_file("libs.tech", "ngspice", "parasitics", f"sky130_fd_pr__model__parasitic__diode_{kind}.model.spice")
 
 
-def tub_multipliers(process):
-    """Area and perimeter multipliers of pw2dn and ps2dn for one process corner, from the kit's corner file."""
+def tub_multipliers(process, kinds=TUB_MODELS):
+    """Area and perimeter multipliers of the junction models for one process corner, from the kit's corner file."""
     text = kit_file("libs.tech", "ngspice", "corners", process, "nonfet.spice").read_text()
     found = {}
-    for kind in TUB_MODELS:
+    for kind in kinds:
         for part in ("ajunction", "pjunction"):
             key = f"sky130_fd_pr__model__parasitic__diode_{kind}__{part}_mult"
             match = re.search(rf"\+\s*{key}\s*=\s*([-+0-9.eE]+)", text)
@@ -56,10 +56,10 @@ def tub_multipliers(process):
     return found
 
 
-def tub_model_lines(process):
-    """Deck lines that load both tub junction models with the corner's multipliers."""
-    lines = [f".param {key}={value:g}" for key, value in tub_multipliers(process).items()]
-    lines += [f".include {tub_model(kind)}" for kind in TUB_MODELS]
+def tub_model_lines(process, kinds=TUB_MODELS):
+    """Deck lines that load the junction models with the corner's multipliers."""
+    lines = [f".param {key}={value:g}" for key, value in tub_multipliers(process, kinds).items()]
+    lines += [f".include {tub_model(kind)}" for kind in kinds]
     return lines
 
 
