@@ -274,7 +274,7 @@ only tighten the specification.
        to G3, which holds every junction to 0.228 V forward at all five
        corners on the schematic. The switched-cascode cells switched_cascode_m3
        and switched_cascode_m4 carry that tie and hold their own rows at all
-       five corners after "rc" extraction (0.290 V forward at worst, section
+       five corners after "rc" extraction (0.288 V forward at worst, section
        "Switched-cascode cell after extraction").
    * - S3, IBIAS current in the off state not counted
      - With BIAS_EN low, a 200 uA reference can still flow from IBIAS through
@@ -417,7 +417,7 @@ the schematic run (``python -m garst.bench cascode`` on the cells' schematics in
      - 2.042 V, gate to source of the cascode
      - 2.057 V, the same pair
 
-The extracted cell holds its rows at all five corners, with 0.290 V of
+The extracted cell holds its rows at all five corners, with 0.288 V of
 forward bias and 2.611 V of stress at worst for M3 (ff_cold_high and
 ff_hot_high) and 0.127 V and 2.087 V for M4 (ff_cold_high and
 ss_cold_high). The forward bias rises by 0.060 V (M3) and 0.022 V (M4)
