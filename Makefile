@@ -28,9 +28,10 @@ $(STAMP): requirements.txt pyproject.toml
 build: setup
 	$(PY) -m garst.build --sizing design/cells.toml --out build
 
-# Size the stage and its networks into the committed table
+# Size the stage and its networks into the committed table, then take the cascode bench's drive from it
 sizing: setup
 	$(PY) -m garst.sizing --limits signoff/pa_stage.limits.toml --out design/pa_stage.toml --runs build/sizing
+	$(PY) -m garst.bench.drive
 
 # Run the own layout checks on what is built
 checks: check-straps check-isolation

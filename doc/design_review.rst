@@ -2,8 +2,9 @@ Design review
 =============
 
 This table holds every case raised against the stage plan: R1 to R13 by the
-design review, S1 to S3 by its second review and F1 to F4 by the schematic
-feasibility run. Each row gives the failing case, its severity, the fix that
+design review, S1 to S3 by its second review, F1 to F4 by the schematic
+feasibility run, F5 to F9 by the third review, and G1 to G5 by a reviewer who
+had no part in the plan. Each row gives the failing case, its severity, the fix that
 the plan now carries, and the test or run that covers it. A severity is high
 where the case lets a wrong design pass or makes the stage fail its rows,
 medium where it costs a check, a fault or the CI budget, and low where it
@@ -39,7 +40,8 @@ only tighten the specification.
        cap_mim_m3_1 on the same nodes. The ``pa`` bench lists its devices
        with that probe, and its recheck re-reads the raw file with the same
        device list. The post-layout run on an extracted netlist waits for
-       build step 10.
+       build step 12 (the post-layout netlist form) and 13 (the stage's
+       layout).
    * - R2, switched cascodes take almost none of the swing
      - Near the output peak the stack carries almost no current, so M3 and
        M4, diode-connected through their switches, drop a few hundred
@@ -47,18 +49,18 @@ only tighten the specification.
        5.1 V on a gate switch.
      - high
      - VDDh is the largest value that holds every terminal pair, switches
-       included, to 3.63 V and every junction to 0.4 V forward at all five
-       corners, and the device ratios are chosen so that the swing is shared.
+       included, to 3.63 V and every junction to 0.4 V forward at every
+       corner, and the device ratios are chosen so that the swing is shared.
        The sizing table records each pair's expected peak.
      - Covered on the schematic. The second pass of ``make sizing`` runs the
        stack of the study "Stack design" at every corner, records each
        terminal pair's simulated peak over the corners (``stack.peak_v``) and
-       sweeps nominal VDDh for the window in which every row holds (3.3 V to
-       4.3 V, nominal 4.1 V).
+       sweeps nominal VDDh for the window in which every row holds at all
+       seven corners (3.5 V to 4.3 V, nominal 4.1 V).
        ``tests/test_sizing.py::test_table_is_current`` holds the table current.
        The worst pair at every corner is VDDNOM to VSS across the decoupling
-       (3.581 V at ff_cold_high), and the stack's own worst pairs stay below
-       it. The post-layout check waits for build step 10.
+       (3.626 V at fs_cold_low), and the stack's own worst pairs stay below
+       it. The post-layout check waits for build step 13.
    * - R3, faults aimed at rows that still fail
      - A fault must turn a passing item into a failing one. Without a layout,
        spec:stress fails on the clean copy as well, so gate_switch_removed
@@ -71,10 +73,13 @@ only tighten the specification.
        its target cannot pass. Each patch changes the layout generator and the
        netlist writer together. Case F1 moved gate_switch_removed from
        stress_tt to the all-corner stress row.
-     - Not covered yet. No fault is planted, so signoff/pending holds only a
-       garst:fault row for each of the five. Each fault is planted on its
-       schematic item with the part that it guards, and build step 11 moves
-       every fault to its extracted item.
+     - Covered for four of the five faults, each planted with the part that
+       it guards and caught in ``signoff run`` (section "Planted faults"):
+       gate_switch_removed on spec:stress/schematic (4.187 V at
+       ss_cold_high), finger_strap_open on lvs, finger_strap_one_end and
+       dnw_dropped on the own layout checks. vddh_first keeps its pending
+       row garst:fault:vddh_first until the ``ramp`` bench of build step 11
+       exists. Build step 14 moves every fault to its extracted item.
    * - R4, vddh_first may not break the ramp row
      - With VDDNOM at 0 V and the bias off, the switches make M3 and M4
        diodes, so the worst pair sees VDDh less a few hundred millivolts. At a
@@ -89,8 +94,11 @@ only tighten the specification.
        shortened to force a catch.
      - ``tests/test_sizing.py::test_ramp_slow_against_choke_resonance`` holds
        the ramp time in the sizing table, with its ratio to the choke's
-       resonance stated. The fault itself waits for build step 8, the
-       sequencer and the ``ramp`` bench.
+       resonance stated. The fault itself waits for build step 11, the
+       sequencer and the ``ramp`` bench. The third review found that
+       vddh_first breaks the ramp row by physics (the G3-to-D3 switch sees
+       4.11 V from gate to source at ss_cold_high with VDDNOM at 0 V), so the
+       case is no longer marginal.
    * - R5, ramp row passes when the sequence never runs
      - At ss_hot_low VDDh is 0.9 times nominal. A power-good level near 90 %
        never asserts, the sequencer waits, BIAS_EN and the RF drive never
@@ -103,7 +111,7 @@ only tighten the specification.
        never reaches power-good must fail.
      - ``tests/test_sizing.py::test_power_good_below_lowest_rail`` holds the
        levels below the lowest corner rail, with the margin stated.
-       sequence_done and the case without power-good wait for build step 8.
+       sequence_done and the case without power-good wait for build step 11.
    * - R6, isolation check skips the faulty device
      - A tub without its deep n-well puts its p-well tap in the substrate,
        which M1's guard ring ties to VSS. A check that picks the devices whose
@@ -122,7 +130,7 @@ only tighten the specification.
        ``make check-isolation`` runs it on iso_n_w5_nf2 and iso_n_w25_nf20.
        The fault dnw_dropped is caught by it in ``signoff run``. The stage's
        schematic is hierarchical, which the check does not read yet, so the
-       stage itself waits for build step 5.
+       stage itself waits for its flattened layout in build step 13.
    * - R7, settling test cannot see a slow tail
      - In the trial Pout moved 0.07 dB between 50 ns and 120 ns. Two windows
        4.4 ns apart see about 0.014 dB of a 20 ns tail and pass.
@@ -131,14 +139,17 @@ only tighten the specification.
        current, coupling capacitors, bias). settle_db compares the measured
        window with one ending 16 cycles earlier, on Pout, both supply currents
        and the mean of V(OUT), and fails beyond 0.05 dB or 10 mV.
-     - ``tests/test_analysis.py::test_settling_limits`` fails a tail that
-       moves Pout by 0.07 dB between the windows. Run: the ``pa`` bench at tt
-       on the first-pass schematic in its short form (45 cycles, last 8,
-       ``signoff run``) and long form (150 cycles, last 20,
-       ``python -m garst.bench pa --long`` on the same header and netlist)
-       gave 15.5771 and 15.5746 dBm, 5.0162 and 5.0151 V of stress and
-       0.4700 and 0.4699 V forward, within 0.0025 dB and 1.1 mV. settle_db
-       was 0.030 dB (short) at tt and at most 0.030 dB over the five corners.
+     - ``tests/test_settle.py`` moves Pout, the mean of V(OUT) and a
+       supply's power just past and just inside each limit, in both
+       directions (case F5 for the supplies). Run: the ``pa`` bench on the
+       committed schematic in its short form (45 cycles, last 8) and its
+       long form (150 cycles, last 20, the bench's ``run_pa`` with
+       ``LONG_CYCLES`` on the same header and netlist) gave 19.9032 and
+       19.9007 dBm, 3.51012 and 3.51014 V of stress and 0.1805 and 0.1804 V
+       forward at tt, and 19.7389 and 19.7262 dBm, 3.62575 and 3.62581 V and
+       0.2807 and 0.2802 V at fs_cold_low, within 0.013 dB and 0.6 mV.
+       settle_db was at most 0.0032 dB over the seven corners in ``make
+       sizing``.
    * - R8, CI budget fails on two cores
      - Ten ``pa`` runs, five ``ramp`` runs and then faults that each get one
        core and run five corners in series come to about 65 minutes at
@@ -157,7 +168,7 @@ only tighten the specification.
        ten "rc" runs of the switched-cascode cells at 67 s to 107 s of ngspice
        CPU each). A schematic ``pa`` run takes 1.3 s of ngspice CPU. The
        2 CPU-minute cap of the post-layout ``pa`` run is measured with build
-       step 10, and the timing of the whole stage with build step 11.
+       step 13, and the timing of the whole stage with build step 14.
    * - R9, ramp bench steps the whole sequence at the RF step
      - ngspice takes TMAX equal to TSTEP, so a step fine enough for 915 MHz
        over a 2 us sequence takes about 100 minutes, past the bench time-out.
@@ -167,7 +178,7 @@ only tighten the specification.
        with at least 100 points a cycle, so its breakpoints force fine steps
        in the RF windows only. The bench is compared once at tt with a run at
        a TMAX of a hundredth of a cycle, within 5 mV.
-     - Not covered yet. Build step 8, the sequencer and the ``ramp`` bench
+     - Not covered yet. Build step 11, the sequencer and the ``ramp`` bench
        with its comparison at tt.
    * - R10, ground return not modelled
      - VSS carries about 80 mA DC and the stack's on-resistance is about
@@ -180,20 +191,27 @@ only tighten the specification.
        ``tests/test_networks.py::test_output_network_ac_matches_script`` hold
        the pads and bond wires of OUT, VSS and VDDNOM in the sizing table and
        in the network subcircuit cells/pa_networks.spice, with at least four
-       VSS down-bonds. The ``pa`` and ``pdown`` benches include that
-       subcircuit with the die's VSS behind its 16 down-bonds
-       (``tests/test_bench.py::test_pa_bench_prints_every_figure``).
+       VSS down-bonds.
+       ``tests/test_bench.py::test_bench_deck_returns_vss_through_the_down_bonds``
+       holds the bench deck to the network include, the pads instance and
+       the stage on the die's VSS, with nothing else on that node but the
+       output network and the 0 V substrate tie, and every VSS down-bond of
+       the table from the die's VSS to the board's ground. The coupling
+       between parallel wires is case G1.
    * - R11, gate-resistance annotation ignores m
      - A device written with m = 2 gets one resistor for both copies, twice
        the per-finger value of the extracted netlist.
      - medium
      - Each gate gets a series resistor of R_sheet W_finger / (k L nf m), with
        the finger width read from each instance.
-     - Partly covered. The netlist writer gives each finger its own instance
-       and writes no m, and ``tests/test_netlist.py::test_every_instance_has_junctions``
-       holds one instance per finger with L, W, ad, as, pd and ps. The
+     - Partly covered. The cell schematics give each finger its own
+       instance and write no m, and
+       ``tests/test_netlist.py::test_every_instance_has_junctions`` holds
+       one instance per finger with L, W, ad, as, pd and ps. The stage's own
+       schematic writes each large device as one kit instance with m (never
+       m on an own subcircuit), which the annotation must divide. The
        annotation and its test of one small extracted cell against its
-       schematic come with build step 10.
+       schematic come with build step 12.
    * - R12, no fixed n-well tie keeps a gate switch reverse biased
      - The switch from G3 to D3 sees D3 run from 0.2 V to about 6.9 V while
        G3 sits near 3.3 V, so any fixed n-well tie forward-biases one of its
@@ -206,9 +224,9 @@ only tighten the specification.
      - Run: ``python3 benches/studies/run.py switch_well`` and
        ``switch_well_alt`` (study "Gate-switch n-well bias") show the case at
        tt. On the stage the ``pa`` bench prints forward_v over every body, well
-       and tub junction, which holds 0.4 V at all five corners on the
-       schematic (0.228 V at worst), and the cells' own rows hold it after
-       extraction. The ramp row comes with build step 8.
+       and tub junction, which holds 0.4 V at all seven corners on the
+       schematic (0.281 V at worst, fs_cold_low), and the cells' own rows
+       hold it after extraction. The ramp row comes with build step 11.
    * - R13, two steps do not fit a three-hour issue
      - The whole-stage step draws, checks and simulates about 900 fingers in
        three tubs, with a signoff run of 25 to 45 minutes, which leaves only
@@ -218,12 +236,12 @@ only tighten the specification.
        extraction with the annotation and the post-layout benches, then the
        faults. Primitives are signed off at unit sizes first and resized
        after the sizing step.
-     - Covered for the primitives apart from the switched-cascode cell.
-       Build steps 1, 3 and 4 sign off four transistor cells, two isolated
-       cells (one of 20 fingers of 25 um), two guard rings, the matched pair,
-       the bias mirror and two decoupling arrays with ``signoff run
-       signoff/pa_stage.toml`` (drc, lvs and pex), in 16 s of wall time on
-       this machine. The split of the stage is build steps 9, 10 and 11.
+     - Covered for the primitives. ``signoff run signoff/pa_stage.toml``
+       signs off four transistor cells, two isolated cells (one of 20
+       fingers of 25 um), two guard rings, the matched pair, the bias
+       mirror, two decoupling arrays and the two switched-cascode cells
+       (drc 24 s, lvs 10 s, pex 33 s of wall time on eight cores). The split
+       of the stage is build steps 12, 13 and 14.
    * - S1, tub junctions in no post-layout run
      - The p-well to deep n-well junction of a 5000 um2 tub puts 0.87 pF to
        2.02 pF on the source node over 6.6 V to 0 V of reverse bias, 0.7 to
@@ -248,8 +266,10 @@ only tighten the specification.
        ``pdown`` benches add both junctions inside every isolated cell from
        the tub figures in cells/pa_stage.spice, and fail on a cell with a
        DNW port and no junctions
-       (``tests/test_bench.py::test_tub_without_junctions_fails``). The tub
-       annotation of extracted netlists waits for build step 10.
+       (``tests/test_bench.py::test_tub_without_junctions_fails``). The
+       reverse ratio is printed as junction_reverse_ratio (case F9). The tub
+       annotation of extracted netlists from the GDS waits for build step
+       12.
    * - S2, cross-coupled pair leaves the switch n-well undriven while the
        switch conducts
      - While D3 rises past G3 by less than a threshold, both pair devices are
@@ -262,7 +282,7 @@ only tighten the specification.
        of "Garst architecture").
      - high
      - The well drive is a design quantity of the stack design step, chosen
-       over all five corners on the real stack before the cell is laid out.
+       over every corner on the real stack before the cell is laid out.
        Its knobs are the two switch widths, any capacitance at G3 and the
        nodes that drive the switch gates. M4's drain-side switch needs a gate
        node that rises with the swing, because OUT exceeds VDDNOM by more than
@@ -271,10 +291,10 @@ only tighten the specification.
        ``switch_well_alt`` (study "Gate-switch n-well bias", tt only). On the
        real stack the study "Stack design" keeps both switch n-wells on the
        gate they drive and adds 3.8 pF from G3 to VDDNOM and 2.5 pF from G4
-       to G3, which holds every junction to 0.228 V forward at all five
+       to G3, which holds every junction to 0.281 V forward at all seven
        corners on the schematic. The switched-cascode cells switched_cascode_m3
        and switched_cascode_m4 carry that tie and hold their own rows at all
-       five corners after "rc" extraction (0.288 V forward at worst, section
+       seven corners after "rc" extraction (0.288 V forward at worst, section
        "Switched-cascode cell after extraction").
    * - S3, IBIAS current in the off state not counted
      - With BIAS_EN low, a 200 uA reference can still flow from IBIAS through
@@ -288,9 +308,10 @@ only tighten the specification.
        in series with IBIAS when BIAS_EN is low, and its own row
        mirror_off_current holds the current from VDDNOM, with IBIAS fed from
        a compliance-limited source on VDDNOM, to 1 uA on the extracted cell
-       at all five corners in ``signoff run`` (worst 0.0025 uA at
-       ff_hot_high). The ``pdown`` bench of the whole stage comes with build
-       step 5.
+       at all seven corners in ``signoff run`` (worst 0.0025 uA at
+       ff_hot_high). The ``pdown`` bench of the whole stage counts the IBIAS
+       current and gives 0.199 uA at worst (ff_hot_high) on the schematic.
+       Its post-layout run waits for build step 13.
    * - F1, switch fault not caught at tt
      - With M3's drain-side switch removed, M3's own gate capacitance lifts
        G3, and stress stays at 3.21 V at tt and 3.52 V at worst over the five
@@ -298,12 +319,12 @@ only tighten the specification.
        ff_cold_high. A fault on the tt-only row stress_tt catches neither.
      - medium
      - The patch removes both gate switches of M3 and ties G3 to VDDNOM, and
-       gate_switch_removed targets spec:stress at all five corners. Its five
+       gate_switch_removed targets spec:stress at every corner. Its seven
        runs fit the CI budget of case R8.
      - The fault gate_switch_removed, a patch to the stage's netlist writer,
-       is caught by spec:stress/schematic in ``signoff run``: 4.186 V at
-       ss_cold_high, with three of the five corners over 3.63 V. It moves to
-       the extracted item in build step 11.
+       is caught by spec:stress/schematic in ``signoff run``: 4.187 V at
+       ss_cold_high, with three of the seven corners over 3.63 V. It moves to
+       the extracted item in build step 14.
    * - F2, the kit's combined tub diodes cannot be simulated
      - The combined library's pw2dn subcircuit carries no current at 0.6 V
        forward and 88 A at 1.0 V on 2475 um2 (DC sweep at tt), and a
@@ -327,7 +348,7 @@ only tighten the specification.
      - Run: study "Stack design", section "Gate drive". With the G4-to-OUT
        switch gated from D3 the G3 junction of the G4-to-G3 switch is 0.59 V
        to 0.97 V forward and Pout is 2.4 dB to 3.8 dB lower at all five
-       corners, so the stage keeps it on G3, and the M4 cell is drawn and
+       corners of the specification of the time, so the stage keeps it on G3, and the M4 cell is drawn and
        signed off that way.
    * - F4, a single VSS bond wire costs the power rows
      - One 1 nH VSS bond wire lowered Pout by 4.5 dB to 5.6 dB and bounced
@@ -343,6 +364,138 @@ only tighten the specification.
        rebuilt feasibility point 2.2 dB to 4.4 dB and put up to 4.64 V
        between VDDNOM and VSS, so the second pass uses 16 VSS down-bonds and
        4 VDDNOM wires.
+   * - F5, the settling test scores a near-zero supply current in dB
+     - At fs, 27 C and VDDh x1.1 the mean VDDNOM current is -21 uA and moves
+       by 3.3 uA over 16 cycles, which scores 1.49 dB while Pout moves
+       0.005 dB. The same artefact marked VDDh 3.8 V and 3.9 V unsettled at
+       ff_cold_high.
+     - high
+     - Each supply is judged by the change of its mean power against the
+       total DC power of the measured window, within 1.16 % (0.05 dB of the
+       total). Pout keeps its 0.05 dB and V(OUT) its 10 mV.
+     - ``tests/test_settle.py``: a supply of -21 uA moving by 3.3 uA passes,
+       the VDDh supply moving by 0.06 dB, -0.06 dB or -0.07 dB fails, a
+       supply that changes sign on a current of the VDDh supply's size fails,
+       a missing supply wave or a supply without a voltage fails, and each
+       quantity is tried just inside and just past its limit in both
+       directions. Run: ``make sizing`` at seven corners. At 3.8 V and 3.9 V
+       the old score gave VDDNOM 0.060 dB and 0.277 dB at ff_cold_high (mean
+       -265 uA and +57 uA) where its power moves by 0.002 % of the total,
+       so those points were the test's artefact. Every point from 3.1 V to
+       4.5 V settles, and the window is 3.5 V to 4.3 V (study "Stack
+       design", section "Ceiling and VDDh").
+   * - F6, the worst stress and the least Pout lie outside the five corners
+     - Stress 3.626 V at fs, -40 C, VDDh x0.9, res and cap low, and Pout
+       17.55 dBm at ss, 105 C, VDDh x0.9, res and cap low, against 3.581 V
+       and 17.99 dBm at the five corners.
+     - high
+     - Both points are corners of the specification (fs_cold_low and
+       ss_hot_low_rclow), and every bench, own row and table runs at seven
+       corners.
+     - ``signoff run``: every row prints at seven corners. On the schematic
+       stress is 3.6258 V at fs_cold_low (4.2 mV of margin) and Pout
+       17.54 dBm at ss_hot_low_rclow. ``make sizing`` records both corners in
+       ``stack.corner`` and the VDDh sweep, and
+       ``tests/test_stack.py::test_table_records_the_second_pass`` holds the
+       table's corners to those of the limits file.
+   * - F7, the feasibility deck overstated the switch well
+     - The reference deck gave each switch n-well the perimeter of one strip
+       as long as the whole switch (3011 um where the drawn well has
+       164 um), and its sidewall held G3 up (0.192 V forward against the
+       project's 0.491 V on the same point).
+     - medium
+     - The project's figure stands. The drawn switch well is a design
+       quantity of the cascode cell.
+     - Covered by case F8: the notes give the drawn well and a test holds
+       them to the GDS.
+   * - F8, switch well notes do not match the drawn well
+     - The cascode cell draws one n-well under both switches, while its
+       schematic noted two (2677 um2 and 303 um against 3502 um2 and 237 um
+       drawn for the M3 cell).
+     - high
+     - The notes give the wells as drawn, with the figures taken from the
+       primitive's own geometry. Every drawn n-well to the substrate is
+       noted (the pfet cells, the n guard ring, the mirror), and so is the
+       tub's n-well ring where it reaches past the deep n-well.
+     - ``tests/test_well_notes.py`` draws every cell of design/cells.toml,
+       measures each n-well, isolated p-well and deep n-well on its GDS by
+       net, and holds the notes to them within 1 %, with as many notes as
+       drawn junctions of each kind. It fails on a note 1.1 % off either
+       way, a missing, duplicated or unreadable note, a note on the wrong
+       net, and a tub outline whose overhang is not noted. The bench reads
+       the notes of every cell that the netlist defines. Run: with every
+       note change of this case and the cascode drive written again from
+       the changed stage, forward_v at tt moved from 0.2413 V to 0.2412 V
+       (M3 cell, extracted), from 0.1010 V to 0.1014 V (M4 cell, extracted)
+       and from 0.1811 V to 0.1805 V (stage, schematic).
+   * - F9, reverse voltage of the tub and well diodes held by nothing
+     - The G4 switch well reaches 7.66 V of reverse bias at ff_cold_high and
+       M4's tub 7.44 V, which no figure reported. The kit's models give
+       breakdown voltages of 16.38 V to 16.95 V.
+     - medium
+     - The ``pa`` bench and both cascode benches print
+       junction_reverse_ratio, the largest reverse voltage of a tub or well
+       diode over the bv of its model in the kit's parasitics folder. Own
+       rows cascode_m3_reverse and cascode_m4_reverse hold the cells to 0.8.
+       The stage prints it through the stretch row junction_reverse, and a
+       goal holds its schematic figure to 0.8, because a binding row on a
+       stage without a layout would need a pending row that the locked list
+       does not have.
+     - ``tests/test_reverse.py``: one pw2dn diode at 7.5 V of reverse bias
+       in ngspice gives 7.5 V and 0.4579 (7.5 / 16.38), a model card without
+       bv, with bv twice or with bv not a number fails, and the worst ratio
+       is picked in either order. The recheck recomputes the ratio from the
+       raw file within 0.001. Run: ``signoff run`` gives 0.455 at worst for
+       the stage (the G4 switch well at 7.67 V, ff_cold_high), 0.349 for the
+       M3 cell and 0.409 for the M4 cell, all at or under 0.8.
+   * - G1, bond wires without coupling, wiring to the pads missing
+     - Sixteen 1 mm VSS wires at 100 um pitch couple at k = 0.36 between
+       neighbours and act as 156 pH, not 62.5 pH. With that coupling the
+       schematic reaches 3.80 V to 4.27 V of stress at five corners, worst
+       on the VDDNOM decoupling.
+     - high
+     - The sizing table holds a pad plan with wire geometry, the benches
+       write the coupling matrix and the on-chip runs to the pads, and the
+       supply and package step chooses the pads, the VDDNOM feed and the
+       decoupling at seven corners before the layout.
+     - Not covered yet. Build step 10. Until then every stress figure here
+       is optimistic about the ripple between the die's supplies.
+   * - G2, the full "rc" netlist is ten times over the CPU budget
+     - The "rc" extraction of the M3 cascode cell has 9824 resistors for 175
+       fingers, and its 12-cycle bench took 84.3 s of ngspice CPU, about
+       16 CPU-minutes for a 45-cycle ``pa`` run of the stage.
+     - high
+     - The post-layout netlist form is decided on the cascode cell before
+       the floorplan and compared with a fine-spread reference within
+       0.1 dB and 10 mV, with its CPU time measured.
+     - Not covered yet. Build step 12. ``signoff run`` still runs the
+       cascode cells' "rc" netlists at seven corners (84 s and 126 s of
+       ngspice CPU at tt for M3 and M4).
+   * - G3, the first RF cycles after an abrupt enable break the stress and
+       forward rows
+     - From the bench's start state, cycles 1 and 2 reach 3.733 V at
+       fs_cold_low and forward bias 0.493 V at ff_hot_high. An envelope
+       ramped over 20 cycles gives 3.6295 V at fs_cold_low.
+     - high
+     - The sequencer ramps the RF envelope over a number of cycles held in
+       the sizing table, chosen with margin, and the datasheet states it.
+     - Not covered yet. Build step 11.
+   * - G4, the BIAS_EN edge lifts the floating IBIAS node
+     - A 1 ns BIAS_EN edge puts 3.895 V at tt and 4.142 V at fs_cold_low on
+       the drain-to-body pair of the mirror's enable switch.
+     - high
+     - The benches model the IBIAS pad, and the mirror holds IBIAS with
+       capacitance of its own, tested at the dac_bridge's edge in the
+       ``ramp`` bench.
+     - Not covered yet. Build steps 10 (the pad) and 11 (the edge).
+   * - G5, wires sized against current density rated at 90 C
+     - The kit's current-density figures are given at 90 C. At 105 C
+       Black's equation allows 0.57 to 0.64 of them, so wires sized at the
+       rated figure run 1.6 to 1.8 times over.
+     - medium
+     - Each high-current wire is sized for the largest ratio of current to
+       derated density over the corners, and the datasheet gives the table.
+     - Not covered yet. Build step 13.
 
 Planted faults
 --------------
@@ -376,7 +529,7 @@ signoff/pa_stage.toml`` on a patched copy.
    * - gate_switch_removed
      - The stage's netlist writer leaves out both gate switches of M3 and
        ties G3 to VDDNOM.
-     - spec:stress/schematic (4.186 V at ss_cold_high)
+     - spec:stress/schematic (4.187 V at ss_cold_high)
      - The stage has no layout yet, so only its schematic rows see it.
    * - dnw_dropped
      - The isolated p-well primitive draws no deep n-well.
@@ -391,12 +544,13 @@ Switched-cascode cell after extraction
 --------------------------------------
 
 The cascode bench drives each switched-cascode cell with one period of the
-stage's node voltages at tt (tests/cases/cascode_drive.csv, written by
-tests/cases/cascode_drive.py from the ``pa`` bench), feeds its source through
-a stand-in for the device below it, and measures the cell's own devices with
-the ``pa`` bench's probe, its tub and switch-well junctions included. At tt
-the schematic run (``python -m garst.bench cascode`` on the cells' schematics in cells) and the
-"rc" extraction in ``signoff run`` give the following.
+stage's node voltages at tt (garst/bench/cascode_drive.csv, written by
+``python -m garst.bench.drive`` from the ``pa`` bench and refreshed by ``make
+sizing``), feeds its source through a stand-in for the device below it, and
+measures the cell's own devices with the ``pa`` bench's probe, its tub and
+switch-well junctions included. At tt the schematic run (``signoff sim
+signoff/pa_stage.toml cascode_m3 --corner tt --schematic``, and the same for
+m4) and the "rc" extraction in ``signoff run`` give the following.
 
 .. list-table::
    :header-rows: 1
@@ -406,29 +560,33 @@ the schematic run (``python -m garst.bench cascode`` on the cells' schematics in
      - Forward bias, extracted
      - Stress, schematic
      - Stress, extracted
+     - Reverse ratio
    * - switched_cascode_m3
      - 0.181 V, REF side of switch A
-     - 0.241 V, a source finger of the cascode against its p-well
-     - 2.623 V, gate of switch A to its REF side
-     - 2.611 V, the same pair
+     - 0.241 V, a cascode finger against its p-well
+     - 2.635 V, gate of switch A to its REF side
+     - 2.623 V
+     - 0.349, the tub's n-well overhang at 5.88 V
    * - switched_cascode_m4
-     - 0.079 V, REF side of switch A
-     - 0.101 V, a source finger of the cascode against its p-well
-     - 2.042 V, gate to source of the cascode
-     - 2.057 V, the same pair
+     - 0.083 V, REF side of switch A
+     - 0.101 V, a cascode finger against its p-well
+     - 2.040 V, gate to source of the cascode
+     - 2.055 V
+     - 0.408, the switch n-well at 6.87 V
 
-The extracted cell holds its rows at all five corners, with 0.288 V of
-forward bias and 2.611 V of stress at worst for M3 (ff_cold_high and
-ff_hot_high) and 0.127 V and 2.087 V for M4 (ff_cold_high and
-ss_cold_high). The forward bias rises by 0.060 V (M3) and 0.022 V (M4)
-after extraction and moves to the cascode's own source junction. The
-extraction adds 9824 (M3) and 11491 (M4) resistors, and the p-well of each
-tub sits at the potential of its tap ring, which the cell ties to the source
-at the ring's sides. When the cascode carries the stack's peak current the
-drop along the source straps lifts some source fingers above that ring, and
-the extracted netlist, which gives the ring and each finger's source their
-own nodes, shows it as a forward bias that the schematic cannot have. The
-switch junctions that set the schematic figure change by less than that.
-Stress changes by 12 mV to 15 mV on the same pairs, because the drain is
-driven by an ideal source and the pairs move only by the drops in the
-wiring.
+The extracted cells hold their rows at all seven corners, with 0.288 V of
+forward bias (ff_cold_high) and 2.624 V of stress (fs_cold_low) at worst for
+M3, and 0.127 V (ff_cold_high) and 2.086 V (ss_cold_high) for M4. The
+reverse ratio is 0.349 for M3 at every corner, because the drive is the
+stage's waveform at tt whatever the corner, and at most 0.409 for M4. The
+forward bias rises by 0.060 V (M3) and 0.018 V (M4) after extraction and
+moves to the cascode's own junctions. The extraction adds 9822 (M3) and
+11489 (M4) resistors, and the p-well of each tub sits at the potential of its
+tap ring, which the cell ties to the source at the ring's sides. When the
+cascode carries the stack's peak current the drop along the source straps
+lifts some source fingers above that ring, and the extracted netlist, which
+gives the ring and each finger's source their own nodes, shows it as a
+forward bias that the schematic cannot have. Stress changes by 12 mV to
+15 mV, because the drain is driven by an ideal source and the pairs move only
+by the drops in the wiring. How the extracted figure depends on where the
+coupling capacitance sits on a net is case G2's, for build step 12.

@@ -2,14 +2,25 @@
 
 import argparse
 import sys
+from datetime import datetime
 from pathlib import Path
 
 import gdstk
 
 from garst.netlist import SizingError, read_entries, subckt
+from garst.netlist.decap import decap_size
 from garst.netlist.networks import networks_text, read_stage
+from garst.netlist.stage import stage_text
+from garst.primitives.cascode import draw_switched_cascode
+from garst.primitives.decap import draw_decap
 from garst.primitives.fet import draw_fet
+from garst.primitives.guard import draw_guarded_fet
 from garst.primitives.iso import draw_iso
+from garst.primitives.mirror import draw_bias_mirror
+from garst.primitives.pair import draw_matched_pair
+
+# a fixed date in every GDS, so that the same sources give the same bytes
+GDS_TIMESTAMP = datetime(2000, 1, 1)
 
 
 def draw(entry, stage=None):
@@ -20,27 +31,16 @@ def draw(entry, stage=None):
     if primitive == "iso":
         return draw_iso(name, float(entry["finger_width_um"]), entry["fingers"]).cell
     if primitive == "guard":
-        from garst.primitives.guard import draw_guarded_fet
-
         return draw_guarded_fet(name, entry["device"], float(entry["finger_width_um"]), entry["fingers"], entry["ring"]).cell
     if primitive == "pair":
-        from garst.primitives.pair import draw_matched_pair
-
         return draw_matched_pair(name, float(entry["finger_width_um"]), entry["fingers_per_device"]).cell
     if primitive == "bias_mirror":
-        from garst.primitives.mirror import draw_bias_mirror
-
         drawn = draw_bias_mirror(name, stage)
         return getattr(drawn, "cell", drawn)
     if primitive == "decap":
-        from garst.netlist.spice import decap_size
-        from garst.primitives.decap import draw_decap
-
         drawn = draw_decap(*decap_size(entry, stage))
         return getattr(drawn, "cell", drawn)
     if primitive == "switched_cascode":
-        from garst.primitives.cascode import draw_switched_cascode
-
         drawn = draw_switched_cascode(name, entry["variant"], stage)
         return getattr(drawn, "cell", drawn)
     raise SizingError(f"cell {name!r}: no layout generator for primitive {primitive!r}")
@@ -63,7 +63,7 @@ def main(argv=None):
             cell = draw(entry, stage)
             library = gdstk.Library(unit=1e-6, precision=1e-9)
             library.add(cell)
-            library.write_gds(out / "gds" / f"{entry['name']}.gds")
+            library.write_gds(out / "gds" / f"{entry['name']}.gds", timestamp=GDS_TIMESTAMP)
             (out / "cells" / f"{entry['name']}.spice").write_text(text)
             print(f"built {entry['name']}: {out / 'gds' / (entry['name'] + '.gds')}, {out / 'cells' / (entry['name'] + '.spice')}")
 
@@ -73,8 +73,6 @@ def main(argv=None):
         print(f"built pa_networks: {networks}")
 
         # write the stage's schematic from the sizing table
-        from garst.netlist.stage import stage_text
-
         schematic = out / "cells" / "pa_stage.spice"
         schematic.write_text(stage_text(stage))
         print(f"built pa_stage schematic: {schematic}")

@@ -48,11 +48,16 @@ RULES = {
     "diff/tap.9": 0.34,         # n+ diffusion to n-well spacing
     "diff/tap.11": 0.13,        # p+ tap to n-well spacing
     "diff/tap.17": 0.33,        # n-well enclosure of HV p+ diffusion
+    "diff/tap.18": 0.43,        # HV n+ diffusion to n-well spacing
     "diff/tap.19": 0.33,        # n-well enclosure of HV n+ tap
+    "diff/tap.20": 0.43,        # HV p+ tap to n-well spacing
     "nwell.1": 0.84,
+    "nwell.8": 2.0,             # HV n-well to n-well spacing
     "hvi.1": 0.60,
     "nsd.5a": 0.125,            # implant enclosure of diffusion
     "nsd.1": 0.38,              # implant width
+    "nsd.2": 0.38,              # n+ implant spacing
+    "psd.2": 0.38,              # p+ implant spacing
     # poly
     "poly.1a": 0.15,
     "poly.2": 0.21,
@@ -99,6 +104,11 @@ RULES = {
 POLY_SHEET_OHM = 48.2
 
 # devices that the transistor primitive draws, and their polarity
+# kit devices of the stage
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
 DEVICES = {
     "sky130_fd_pr__nfet_g5v0d10v5": "n",
     "sky130_fd_pr__pfet_g5v0d10v5": "p",

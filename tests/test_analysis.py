@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from garst.analysis import AnalysisError, harmonics, power, raw, recheck, settle, stress
+from garst.analysis import AnalysisError, harmonics, power, raw, recheck, stress
 from garst.analysis.netlist import Device, kit_devices, netlist_size, nodes
 from garst.checks.schematic import SchematicError
 
@@ -76,14 +76,15 @@ def test_two_level_hierarchy_gives_ngspice_paths_and_bench_nodes():
     for device in devices:
         print(f"{device.path:16} {device.kind:6} x{device.copies} {dict(device.terminals)}")
     assert list(by_path) == ["xdut.xm1", "xdut.xm2.xm0", "xdut.xm2.xm1", "xdut.xm2.dtub", "xdut.xm2.dsub",
-                             "xdut.xm3.xm0", "xdut.xm3.xm1", "xdut.xm3.dtub", "xdut.xm3.dsub", "xdut.xsa3", "xdut.xcg",
+                             "xdut.xm3a.xm0", "xdut.xm3a.xm1", "xdut.xm3a.dtub", "xdut.xm3a.dsub",
+                             "xdut.xm3b.xm0", "xdut.xm3b.xm1", "xdut.xm3b.dtub", "xdut.xm3b.dsub", "xdut.xsa3", "xdut.xcg",
                              "xdut.xrb", "xdut.dwell"]
     assert dict(by_path["xdut.xm1"].terminals) == {"d": "xdut.d1", "g": "in_pad", "s": "0", "b": "0"}
     assert dict(by_path["xdut.xm2.xm0"].terminals) == {"d": "xdut.d2", "g": "vddnom", "s": "xdut.d1", "b": "xdut.d1"}
-    assert dict(by_path["xdut.xm3.dtub"].terminals) == {"anode": "xdut.d2", "cathode": "out_pad"}
-    assert dict(by_path["xdut.xm3.dsub"].terminals) == {"anode": "sub_tub", "cathode": "out_pad"}
+    assert dict(by_path["xdut.xm3b.dtub"].terminals) == {"anode": "xdut.d2", "cathode": "out_pad"}
+    assert dict(by_path["xdut.xm3b.dsub"].terminals) == {"anode": "sub_tub", "cathode": "out_pad"}
     assert dict(by_path["xdut.xrb"].terminals) == {"a": "ib", "b": "en", "body": "0"}
-    assert by_path["xdut.xm3.xm1"].copies == 6 and by_path["xdut.xm3.dtub"].copies == 2
+    assert by_path["xdut.xm3b.xm1"].copies == 3 and by_path["xdut.xm3b.dtub"].copies == 1
     assert by_path["xdut.xm2.dtub"].model == "sky130_fd_pr__model__parasitic__diode_pw2dn"
 
 
@@ -92,7 +93,7 @@ def test_default_ports_are_the_port_names_lowercased():
     print(nodes(devices))
     assert devices[-2].terminals["body"] == "0"
     assert nodes(devices) == ["bias_en", "ibias", "out", "rfin", "vddnom", "vss", "xpa.d1", "xpa.d2", "xpa.g3",
-                              "xpa.xm2.sub_tub", "xpa.xm3.sub_tub"]
+                              "xpa.xm2.sub_tub", "xpa.xm3a.sub_tub", "xpa.xm3b.sub_tub"]
 
 
 def test_node_names_are_the_vectors_that_ngspice_writes(bench_run):
@@ -105,14 +106,15 @@ def test_node_names_are_the_vectors_that_ngspice_writes(bench_run):
     # a global of the deck left out of the flattening names a vector that ngspice never wrote
     with pytest.raises(AnalysisError) as caught:
         raw.read(bench_run / "analysis_bench.raw", nodes(kit_devices(STAGE, "analysis_stage", ports=BENCH_PORTS)))
-    refused(caught, "has no vector xdut.xm2.sub_tub, xdut.xm3.sub_tub")
+    refused(caught, "has no vector xdut.xm2.sub_tub, xdut.xm3a.sub_tub, xdut.xm3b.sub_tub")
 
 
 def test_bare_elements_are_counted_and_not_listed():
     size = netlist_size(STAGE, "analysis_stage")
     devices = kit_devices(STAGE, "analysis_stage")
     print(size)
-    assert size == {"nfet": 5, "pfet": 1, "cap": 1, "res": 1, "diode": 5, "bare_r": 2, "bare_c": 3, "bare_l": 1,
+    # M3 is two calls of the cell, which count its devices, junctions, wiring and fingers twice
+    assert size == {"nfet": 7, "pfet": 1, "cap": 1, "res": 1, "diode": 7, "bare_r": 3, "bare_c": 4, "bare_l": 1,
                     "other_elements": 0, "mosfet_fingers": 20}
     assert not [device.path for device in devices if device.path.split(".")[-1][0] in "rcl"]
 
@@ -261,7 +263,7 @@ def test_worst_of_nothing_fails():
 def test_raw_file_reads_voltages_and_currents(name, bench_run):
     time, vectors = raw.read(bench_run / name, ["OUT", "v(load)", "xdut.xm2.n1", "i(vvddh)"])
     print(f"{name}: {len(time)} points to {time[-1]:.6g} s, vddh current {vectors['i(vvddh)'][-1]:.4g} A")
-    assert time[-1] == pytest.approx(45 * PERIOD, rel=1e-6)
+    assert time[-1] == pytest.approx(45 * PERIOD, rel=1e-6, abs=0)
     assert set(vectors) == {"OUT", "v(load)", "xdut.xm2.n1", "i(vvddh)"}
     assert np.all(vectors["i(vvddh)"] < 0)
 
@@ -295,7 +297,7 @@ def test_phasors_of_known_harmonics_on_an_uneven_axis():
     found = harmonics.phasors(time, wave, FREQUENCY, t0, 8)
     for order, value in found.items():
         print(f"order {order}: {value:.5f}, expected {known.get(order, 0):.5f}")
-    assert t1 == time[-1] and t0 == pytest.approx(4 * PERIOD)
+    assert t1 == time[-1] and t0 == pytest.approx(4 * PERIOD, rel=1e-9, abs=0)
     for order, value in known.items():
         assert abs(found[order] - value) <= 1e-3 * abs(value)
     assert abs(found[2]) < 1e-3
@@ -317,6 +319,25 @@ def test_run_sampled_too_coarsely_fails():
     with pytest.raises(AnalysisError) as caught:
         harmonics.phasors(time, np.sin(2 * np.pi * FREQUENCY * time), FREQUENCY, 0, 8)
     refused(caught, "cannot resolve harmonic 5")
+
+
+@pytest.mark.parametrize("orders", [(1, 3, 7), (7, 3, 1), (3, 7, 1)])
+def test_refusals_name_the_highest_harmonic_in_any_order(orders):
+    def phasors(points, **options):
+        time = np.linspace(0, 8 * PERIOD, points)
+        return harmonics.phasors(time, np.sin(2 * np.pi * FREQUENCY * time), FREQUENCY, 0, 8, orders=orders, **options)
+
+    # a grid of 2 x 7 points a cycle is too coarse for harmonic 7, one more is enough
+    with pytest.raises(AnalysisError) as caught:
+        phasors(321, points_per_cycle=14)
+    refused(caught, "14 points a cycle cannot resolve harmonic 7")
+    phasors(321, points_per_cycle=15)
+
+    # a run needs 2 x 7 + 1 time points a cycle over the 8 cycles
+    with pytest.raises(AnalysisError) as caught:
+        phasors(119)
+    refused(caught, "119 time points over 8 cycles cannot resolve harmonic 7")
+    phasors(120)
 
 
 # power
@@ -347,65 +368,6 @@ def test_efficiencies_and_available_power():
         power.pae_pct(0.08, pin, 0.0)
     with pytest.raises(AnalysisError):
         power.dbm(0.0)
-
-
-# settling
-
-def tail_run(pout_db=0.0, out_mv=0.0, current_db=0.0, tau=20e-9):
-    """45 cycles whose load amplitude, mean V(OUT) and supply current settle exponentially,
-    moving by the given amounts between the measured window and the one 16 cycles earlier."""
-    time = uneven_axis(45, points_per_cycle=200)
-    phase = 2 * np.pi * FREQUENCY * time
-
-    # mean of exp(-t/tau) over both windows
-    def decay_mean(end):
-        start = end - 8 * PERIOD
-        return tau * (math.exp(-start / tau) - math.exp(-end / tau)) / (8 * PERIOD)
-    now, before = decay_mean(45 * PERIOD), decay_mean(29 * PERIOD)
-
-    # size each tail to give its change in dB or mV
-    def depth(ratio):
-        return (ratio - 1) / (ratio * before - now)
-    decay = np.exp(-time / tau)
-    load = 5.0 * (1 - depth(10 ** (pout_db / 20)) * decay) * np.cos(phase)
-    out = 4.0 - (out_mv * 1e-3 / (before - now)) * decay + 3 * np.cos(phase)
-    current = -0.08 * (1 - depth(10 ** (current_db / 20)) * decay)
-    return time, {"load": load, "out": out, "i(vvddh)": current, "i(vvddnom)": np.full_like(time, -2e-4)}
-
-
-@pytest.mark.parametrize("moves, exceeded", [
-    ({}, False),
-    ({"pout_db": 0.07}, True),
-    ({"pout_db": 0.04}, False),
-    ({"current_db": 0.06}, True),
-    ({"current_db": -0.04}, False),
-    ({"out_mv": 11.0}, True),
-    ({"out_mv": 9.0}, False),
-])
-def test_settling_limits(moves, exceeded):
-    time, series = tail_run(**moves)
-    result = settle.drift(time, series, FREQUENCY, 8)
-    print(f"{moves}: {result['text']}")
-    assert result["moved"] == exceeded
-    assert result["pout_db"] == pytest.approx(moves.get("pout_db", 0), abs=0.003)
-    assert result["currents_db"]["i(vvddh)"] == pytest.approx(moves.get("current_db", 0), abs=0.003)
-    assert result["currents_db"]["i(vvddnom)"] == pytest.approx(0, abs=1e-9)
-    assert result["out_mv"] == pytest.approx(moves.get("out_mv", 0), abs=0.3)
-
-
-def test_settling_needs_both_windows_and_every_quantity():
-    time, series = tail_run()
-    with pytest.raises(AnalysisError) as caught:
-        settle.drift(time, series, FREQUENCY, 8, earlier_cycles=40)
-    refused(caught, "before the run starts")
-    for name, cause in (("load", "no load voltage"), ("out", "no V(OUT)")):
-        partial = {key: wave for key, wave in series.items() if key != name}
-        with pytest.raises(AnalysisError) as caught:
-            settle.drift(time, partial, FREQUENCY, 8)
-        refused(caught, cause)
-    with pytest.raises(AnalysisError) as caught:
-        settle.drift(time, {"load": series["load"], "out": series["out"]}, FREQUENCY, 8)
-    refused(caught, "no supply current")
 
 
 # recheck

@@ -1,16 +1,21 @@
 """pa and pdown testbench drivers"""
 
+import copy
 import math
 import os
+import re
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
 from garst.analysis.netlist import Device
+from garst.bench import __main__ as bench
 from garst.bench import deck
 from garst.bench.tubs import BenchError, annotate, read_junctions
-from garst.sizing.kit import mosfet_library
+from garst.sizing.kit import SizingError, mosfet_library
+from tests.cases import sizing_tables
 
 CELL = """.subckt iso D G S DNW
 XM D G S S sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=25 m=4
@@ -116,6 +121,7 @@ def run_bench(root, tmp_path, bench):
 def test_pa_bench_prints_every_figure(root, tmp_path):
     done = run_bench(root, tmp_path, "pa")
     print(done.stdout, done.stderr)
+    assert done.returncode == 0, done.stderr
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines() if " = " in line}
     for name in ("pout_dbm", "pae_pct", "drain_eff_pct", "h3_dbc", "h5_dbc", "swing_ratio", "stress_v", "forward_v", "settle_db"):
         assert name in figures, name
@@ -139,3 +145,86 @@ def _number(word):
         return True
     except ValueError:
         return False
+
+
+# sizing table of the benches
+
+class Reached(Exception):
+    """Raised in place of the netlist's annotation, which a refused table must come before."""
+
+
+@pytest.fixture
+def pdown(monkeypatch, tmp_path, capsys):
+    def prepare(env, folder, schematic=None):
+        raise Reached("the table was read")
+
+    def run(text):
+        if text is not None:
+            (tmp_path / "design").mkdir(exist_ok=True)
+            (tmp_path / "design" / "pa_stage.toml").write_text(text)
+        code = bench.main(["pdown"])
+        error = capsys.readouterr().err
+        print(f"pdown bench exit {code}: {error}")
+        return code, error
+
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": str(tmp_path / "run"),
+                   "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDDH_SCALE": "1.0"}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(bench, "prepare", prepare)
+    return run
+
+
+def test_pdown_bench_reads_the_committed_table(pdown, root):
+    with pytest.raises(Reached):
+        pdown((root / "design" / "pa_stage.toml").read_text())
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: sizing_tables.without_key(text, "vddh", "nominal_v"), "design/pa_stage.toml has no key vddh.nominal_v"),
+    (lambda text: sizing_tables.without_key(text, "mirror", "ibias_a"), "design/pa_stage.toml has no key mirror.ibias_a"),
+    (lambda text: sizing_tables.cut_before(text, "mirror"), "design/pa_stage.toml has no section [mirror]"),
+    (lambda text: sizing_tables.cut_before(text, "finger"), "design/pa_stage.toml has no section [finger]"),
+    (lambda text: sizing_tables.cut_inside(text, "vddh", "window_v"), "design/pa_stage.toml is not valid TOML (Unclosed array (at line "),
+    (sizing_tables.cut_in_the_last_number, "design/pa_stage.toml ends mid-line"),
+    (lambda text: None, "design/pa_stage.toml cannot be read (No such file or directory)"),
+], ids=["no vddh.nominal_v", "no mirror.ibias_a", "cut before mirror", "cut before finger", "cut in a list",
+        "cut in the last number", "absent"])
+def test_pdown_bench_names_the_fault_of_its_table(pdown, root, garble, message):
+    code, error = pdown(garble((root / "design" / "pa_stage.toml").read_text()))
+    assert code == 1 and f"bench pdown failed: {message}" in error
+
+
+def test_table_names_a_missing_key_of_a_list_entry_and_keeps_doing_so_in_a_copy(tmp_path, root):
+    path = tmp_path / "pa_stage.toml"
+    path.write_text((root / "design" / "pa_stage.toml").read_text())
+    copied = copy.deepcopy(bench.table(path))
+    del copied["output_network"]["element"][2]["value"]
+    with pytest.raises(SizingError, match=rf"^{re.escape(str(path))} has no key output_network.element\[2\].value$"):
+        copied["output_network"]["element"][2]["value"]
+    assert copied.get("nokit", "absent") == "absent" and "vddh" in copied
+
+
+def test_bench_deck_returns_vss_through_the_down_bonds(root):
+    networks = root / "cells" / "pa_networks.spice"
+    lines = deck.circuit_lines("header.spice", "dut.spice", networks, [], 4.1, 3.3, 1.6e-4, 1.0, True)
+    print("\n".join(lines))
+    assert f".include {networks}" in lines
+    assert [line for line in lines if line.endswith(" pa_supply_pads")] == ["xpads vss vddnom vddnom_board vddh 0 pa_supply_pads"]
+    assert [line for line in lines if line.endswith(" pa_stage")] == [f"xdut {' '.join(deck.PORTS)} pa_stage"]
+
+    # nothing but the pads, the output network and the 0 V substrate tie touches the die's VSS
+    on_vss = sorted(line.split()[0] for line in lines if not line.startswith(".") and "vss" in line.split()[1:])
+    assert on_vss == ["vsubtie", "xdut", "xout", "xpads"]
+
+    # every VSS down-bond of the sizing table runs from the die's VSS to the board's ground
+    text = networks.read_text()
+    pads = text[text.index(".subckt pa_supply_pads"):]
+    pads = pads[:pads.index(".ends")]
+    wires = re.findall(r"^Lbondvss(\d+) VSS (\S+) ", pads, re.MULTILINE)
+    count = tomllib.loads((root / "design" / "pa_stage.toml").read_text())["pads"]["count"]["vss"]
+    print(f"{len(wires)} VSS down-bonds in pa_supply_pads, {count} in the sizing table")
+    assert len(wires) == count >= 4
+    for index, node in wires:
+        assert re.search(rf"^Rbondvss{index} {node} GND ", pads, re.MULTILINE)

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from garst.bench.cascode import pwl, read_drive
+from garst.bench.cascode import DRIVE, pwl, read_drive
 from garst.bench.tubs import BenchError
 from garst.netlist.cascode import cascode_capacitors, cascode_subckt
 from garst.netlist.spice import SizingError
@@ -35,7 +35,7 @@ def test_schematic_follows_the_table(stage, variant, switch_drain, coupling):
     assert count(text, "XM") == stage["widths_um"]["M3"] / finger
     assert count(text, "XSB") == stage["widths_um"][switch_drain] / finger
     assert count(text, "XCH") == holds and count(text, "XCDG") == coupling
-    assert count(text, "* tub ") == 2 and count(text, "* well ps2nw anode=VSS cathode=G ") == 2
+    assert count(text, "* tub ") == 2 and count(text, "* well ps2nw anode=VSS cathode=G ") == 1
     assert all(line.split()[1:5] == ["G", "D", "REF", "G"] for line in text.splitlines() if line.startswith("XSA"))
     assert " m=" not in text
 
@@ -66,7 +66,7 @@ def test_stack_not_a_table_refused(stage):
 
 
 def test_drive_file_reads(root):
-    waves = read_drive(root / "tests" / "cases" / "cascode_drive.csv")
+    waves = read_drive(DRIVE)
     print(f"{len(waves['phase'])} points, OUT from {min(waves['out']):.2f} to {max(waves['out']):.2f} V")
     assert len(waves["phase"]) == 200 and max(waves["out"]) > max(waves["d3"])
 
@@ -78,7 +78,7 @@ def test_drive_file_reads(root):
 ])
 def test_garbled_drive_file_fails(root, tmp_path, edit, message):
     path = tmp_path / "drive.csv"
-    path.write_text(edit((root / "tests" / "cases" / "cascode_drive.csv").read_text()))
+    path.write_text(edit(DRIVE.read_text()))
     with pytest.raises(BenchError, match=message):
         read_drive(path)
 
@@ -94,13 +94,12 @@ def test_source_repeats_a_closed_period():
 
 
 def test_drive_is_current(root, tmp_path):
-    sys.path.insert(0, str(root / "tests" / "cases"))
-    import cascode_drive
+    from garst.bench import drive
 
     out = tmp_path / "drive.csv"
-    cascode_drive.main(out, tmp_path / "run")
-    assert out.read_text() == (root / "tests" / "cases" / "cascode_drive.csv").read_text(), \
-        "tests/cases/cascode_drive.csv is stale: run python tests/cases/cascode_drive.py"
+    drive.main(out, tmp_path / "run")
+    assert out.read_text() == DRIVE.read_text(), \
+        "garst/bench/cascode_drive.csv is stale: run .venv/bin/python -m garst.bench.drive"
 
 
 def test_bench_on_the_m3_schematic(root, tmp_path):

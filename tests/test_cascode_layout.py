@@ -9,7 +9,7 @@ import pytest
 from garst import tech
 from garst.netlist import SizingError
 from garst.netlist.cascode import PORTS, cascode_subckt
-from garst.primitives.cascode import draw_switched_cascode
+from garst.primitives.cascode import cascode_well, draw_switched_cascode, switch_well
 from tests.layout import regions
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -127,6 +127,26 @@ def test_mim_units_beyond_the_hold_units(layers, stage, variant):
     print(f"{variant}: {len(plates)} capm plates of {sides} um, {holds} hold units")
     assert len(plates) == holds + COUPLING_UNITS[variant]
     assert sides == expected
+
+
+@pytest.mark.parametrize("reference, drain", [(4, 2), (2, 4)])
+def test_well_figures_are_the_drawn_well(stage, tmp_path, reference, drain):
+    table = small_table(stage, 5.0)
+    table["widths_um"]["SA3"], table["widths_um"]["SB3"] = 5.0 * reference, 5.0 * drain
+    print(f"drawing m3 with {reference} and {drain} switch fingers")
+    drawn = draw_switched_cascode("cascode_well_m3", "m3", table)
+    found, dbu = regions(drawn.cell, tmp_path)
+    wells = found["nwell"].not_interacting(found["dnwell"])
+    print(f"well {drawn.well}, drawn {wells.area() * dbu ** 2:.4f} um2 and {wells.perimeter() * dbu:.4f} um")
+    assert wells.count() == 1
+    assert drawn.well == cascode_well("m3", table)
+    assert drawn.well["area_um2"] == pytest.approx(wells.area() * dbu ** 2, abs=1e-3)
+    assert drawn.well["perimeter_um"] == pytest.approx(wells.perimeter() * dbu, abs=1e-3)
+
+
+def test_switch_well_without_switches_refused():
+    with pytest.raises(ValueError, match="no gate switch under the n-well"):
+        switch_well([])
 
 
 def test_unknown_variant_refused(stage):

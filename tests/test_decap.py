@@ -2,19 +2,18 @@
 
 import math
 import tomllib
-import os
 import re
 
 import gdstk
 import klayout.db as kdb
 import pytest
 
+from garst.netlist.decap import decap_size, decap_subckt
 from garst.primitives import decap
 from garst.primitives.decap import (
     CapacitanceError,
     DecapSize,
     ac_deck,
-    decap_subckt,
     decap_units,
     draw_decap,
     read_capacitance,
@@ -65,7 +64,7 @@ def test_unit_count_for_vddnom():
     # 2 fF/um2 on 25.15 um per side is 1.265045 pF, so 10.085 pF needs 7.97 units
     hand = 2.0e-15 * 25.15 * 25.15
     print(f"unit {unit_farad(25.0):.6e} F against {hand:.6e} F by hand")
-    assert unit_farad(25.0) == pytest.approx(hand, rel=1e-9)
+    assert unit_farad(25.0) == pytest.approx(hand, rel=1e-9, abs=0)
     assert decap_units(10.085e-12, 25.0) == DecapSize(8, 4, 2)
     assert decap_units(20.17e-12, 25.0) == DecapSize(16, 4, 4)
 
@@ -75,6 +74,12 @@ def test_unit_count_rounds_up_past_a_whole_number():
     assert decap_units(exact, 25.0).units == 8
     assert decap_units(exact * 1.0001, 25.0).units == 9
     print(f"9 units drawn as {decap_units(exact * 1.0001, 25.0)}")
+
+
+def test_smallest_capacitance_takes_one_unit():
+    assert decap_units(1e-18, 25.0) == DecapSize(1, 1, 1)
+    assert decap_units(1e-30, 1.0) == DecapSize(1, 1, 1)
+    print(f"1 aF on 25 um units: {decap_units(1e-18, 25.0)}")
 
 
 @pytest.mark.parametrize("units, columns, rows", [(1, 1, 1), (2, 2, 1), (3, 2, 2), (13, 5, 3), (25, 5, 5)])
@@ -217,7 +222,6 @@ def test_bad_ports_refused():
 
 def write_schematic(tmp_path, root):
     from garst.netlist import read_entries
-    from garst.netlist.spice import decap_size
 
     stage = tomllib.loads((root / "design" / "pa_stage.toml").read_text())
     entry = next(entry for entry in read_entries(root / "design" / "cells.toml") if entry["name"] == "decap_mim_vddnom")
@@ -232,26 +236,36 @@ def test_schematic_capacitance_matches_hand(tmp_path, root):
     hand = columns * rows * unit_farad(unit)
 
     # run the deck from the kit named by $PDK_ROOT and $PDK
-    deck = ac_deck(netlist, "decap_mim_vddnom", tmp_path / "ac", os.environ)
+    deck = ac_deck(netlist, "decap_mim_vddnom", tmp_path / "ac")
     print(f"running ngspice -b {deck.name}")
     simulated = run_ac(deck)
     print(f"hand {hand:.6e} F, simulated {simulated:.6e} F, {100 * (simulated / hand - 1):+.4f} %")
     assert math.isclose(simulated, hand, rel_tol=0.02)
 
 
-def test_missing_pdk_root_fails(tmp_path, root):
+def test_missing_pdk_root_fails(tmp_path, root, monkeypatch):
     netlist = write_schematic(tmp_path, root)[0]
-    environ = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(CapacitanceError, match=r"\$PDK_ROOT is not set"):
-        ac_deck(netlist, "decap_mim_vddnom", tmp_path / "ac", environ)
+        ac_deck(netlist, "decap_mim_vddnom", tmp_path / "ac")
     print("deck refused without $PDK_ROOT")
 
 
-def test_missing_kit_fails(tmp_path, root):
+def test_missing_kit_fails(tmp_path, root, monkeypatch):
     netlist = write_schematic(tmp_path, root)[0]
-    environ = {"PDK_ROOT": str(tmp_path), "PDK": "nokit"}
-    with pytest.raises(CapacitanceError, match="kit file missing: .*nokit"):
-        ac_deck(netlist, "decap_mim_vddnom", tmp_path / "ac", environ)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(CapacitanceError, match="kit 'nokit' not found under \\$PDK_ROOT"):
+        ac_deck(netlist, "decap_mim_vddnom", tmp_path / "ac")
+
+
+def test_missing_model_library_fails(tmp_path, root, monkeypatch):
+    netlist = write_schematic(tmp_path, root)[0]
+    (tmp_path / "emptykit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "emptykit")
+    with pytest.raises(CapacitanceError, match="kit file missing: .*sky130.lib.spice"):
+        ac_deck(netlist, "decap_mim_vddnom", tmp_path / "ac")
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
@@ -260,7 +274,7 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     empty = tmp_path / "empty_path"
     empty.mkdir()
     monkeypatch.setenv("PATH", str(empty))
-    with pytest.raises(CapacitanceError, match="ngspice is not on PATH"):
+    with pytest.raises(CapacitanceError, match="ngspice not found on PATH"):
         run_ac(deck)
 
 
@@ -271,16 +285,17 @@ def test_deck_without_figure_fails(tmp_path):
         run_ac(deck)
 
 
-def test_missing_cell_or_port_fails(tmp_path):
+def test_missing_cell_or_port_fails(tmp_path, monkeypatch):
     netlist = tmp_path / "other.spice"
     netlist.write_text(".subckt other A B\nC1 A B 1p\n.ends other\n")
-    environ = {"PDK_ROOT": str(tmp_path), "PDK": "nokit"}
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(CapacitanceError, match="holds no subcircuit decap_mim_vddnom"):
-        ac_deck(netlist, "decap_mim_vddnom", tmp_path / "ac", environ)
+        ac_deck(netlist, "decap_mim_vddnom", tmp_path / "ac")
     with pytest.raises(CapacitanceError, match="has ports A B, not TOP and BOT"):
-        ac_deck(netlist, "other", tmp_path / "ac", environ)
+        ac_deck(netlist, "other", tmp_path / "ac")
     with pytest.raises(CapacitanceError, match="cannot be read"):
-        ac_deck(tmp_path / "absent.spice", "other", tmp_path / "ac", environ)
+        ac_deck(tmp_path / "absent.spice", "other", tmp_path / "ac")
 
 
 @pytest.mark.parametrize("output, message", [

@@ -1,10 +1,12 @@
 """Transistor primitive"""
 
+import math
+
 import klayout.db as kdb
 import pytest
 
 from garst import tech
-from garst.primitives.fet import draw_fet
+from garst.primitives.fet import check_sizes, draw_fet
 from tests.layout import regions
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -111,6 +113,27 @@ def test_width_not_a_number_refused():
         draw_fet("dut", NFET, "10", 2)
 
 
+@pytest.mark.parametrize("width, message", [
+    (math.inf, "finger width must be a finite number in um, got inf"),
+    (-math.inf, "finger width must be a finite number in um, got -inf"),
+    (math.nan, "finger width must be a number in um, got nan"),
+    (1e308, "finger width 1e[+]308 um is too large for the 0.005 um grid"),
+])
+def test_width_not_finite_refused(width, message):
+    for make in (lambda: check_sizes(NFET, width, 2), lambda: draw_fet("dut", NFET, width, 2)):
+        with pytest.raises(ValueError, match=message) as error:
+            make()
+    print(f"width {width!r} refused: {error.value}")
+
+
+@pytest.mark.parametrize("fingers", [math.inf, -math.inf, math.nan])
+def test_finger_count_not_finite_refused(fingers):
+    for make in (lambda: check_sizes(NFET, 10.0, fingers), lambda: draw_fet("dut", NFET, 10.0, fingers)):
+        with pytest.raises(ValueError, match=f"finger count must be a whole number, got {fingers!r}") as error:
+            make()
+    print(f"finger count {fingers!r} refused: {error.value}")
+
+
 @pytest.mark.parametrize("device", ["nokit__nfet_g5v0d10v5", "sky130_fd_pr__nfet_nokit", ""])
 def test_unknown_device_refused(device):
     with pytest.raises(ValueError, match="unknown device"):
@@ -119,13 +142,34 @@ def test_unknown_device_refused(device):
 
 @pytest.mark.parametrize("device, well", [(NFET, False), (PFET, True)])
 def test_body_ring_and_wells(device, well, tmp_path):
-    layers, _ = regions(draw_fet("dut", device, 10.0, 4).cell, tmp_path)
+    from garst.primitives.fet import RING_WIDTH
+
+    fet = draw_fet("dut", device, 10.0, 4)
+    layers, dbu = regions(fet.cell, tmp_path)
+    x0, y0, x1, y1 = (round(value / dbu) for value in fet.ring)
+    width = round(RING_WIDTH / dbu)
+    holes = list(layers["tap"].holes().each())
+    print(f"tap ring outer {fet.ring}, {len(holes)} hole(s), {layers['tap'].area() * dbu * dbu:.4f} um2 of tap")
     assert layers["tap"].count() == 1
-    assert layers["tap"].holes() is not None
+    assert layers["tap"].bbox() == kdb.Box(x0, y0, x1, y1)
+    assert len(holes) == 1
+    assert holes[0].bbox() == kdb.Box(x0 + width, y0 + width, x1 - width, y1 - width)
+    assert layers["tap"].area() == (x1 - x0) * (y1 - y0) - (x1 - x0 - 2 * width) * (y1 - y0 - 2 * width)
     assert (not layers["nwell"].is_empty()) == well
     assert (layers["diff"] + layers["tap"] - layers["hvi"]).is_empty()
     if well:
         assert (layers["diff"] + layers["tap"] - layers["nwell"]).is_empty()
+
+
+@pytest.mark.parametrize("width, fingers", [(10.0, 4), (5.0, 12), (1.09, 1)])
+def test_well_figures_match_the_drawn_well(width, fingers, tmp_path):
+    fet = draw_fet("dut", PFET, width, fingers)
+    layers, dbu = regions(fet.cell, tmp_path)
+    area, perimeter = layers["nwell"].area() * dbu ** 2, layers["nwell"].perimeter() * dbu
+    print(f"{fingers} fingers of {width} um: well {fet.well}, drawn {area:.4f} um2 and {perimeter:.4f} um")
+    assert fet.well["area_um2"] == pytest.approx(area, abs=1e-3)
+    assert fet.well["perimeter_um"] == pytest.approx(perimeter, abs=1e-3)
+    assert draw_fet("dut", NFET, width, fingers).well is None
 
 
 def test_drawing_offsets_meet_rules():

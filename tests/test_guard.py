@@ -6,8 +6,8 @@ import pytest
 
 from garst import tech
 from garst.netlist import SizingError, fet_subckt
-from garst.primitives.guard import (SMALLEST_WIDTH, TAP_GAPS, draw_guard_ring, draw_guarded_fet,
-                                    drawn_extent, guard_subckt)
+from garst.netlist.guard import guard_subckt
+from garst.primitives.guard import SMALLEST_WIDTH, TAP_GAPS, draw_guard_ring, draw_guarded_fet, drawn_extent, guard_wells
 from tests.layout import regions
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -246,9 +246,35 @@ def test_schematics():
         text = guard_subckt(entry(kind))
         print(text)
         lines = text.splitlines()
+        notes = [line for line in lines if line.startswith("* well ")]
         assert lines[0] == header
-        assert lines[1:-1] == plain[1:-1]
+        assert [line for line in lines[1:-1] if line not in notes] == plain[1:-1]
         assert all("NW" not in line.split() for line in lines[1:])
+        assert len(notes) == (kind == "n")
+    assert notes == ["* well ps2nw anode=B cathode=NW area=48.257 perim=90.2"]
+
+
+def test_pfet_schematic_notes_its_well_from_the_ring():
+    text = guard_subckt(dict(entry("p", PFET), name="guard_ring_p_fet_p_w10_nf4"))
+    print(text)
+    notes = [line for line in text.splitlines() if line.startswith("* well ")]
+    assert text.splitlines()[0].endswith(" D G S B SUB")
+    assert notes == ["* well ps2nw anode=SUB cathode=B area=90.6444 perim=40.02 device=XM"]
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ring_well_figures_match_the_drawn_well(kind, tmp_path):
+    guarded = draw_guarded_fet("dut", NFET, 10.0, 4, kind)
+    layers, dbu = regions(guarded.ring.cell, tmp_path)
+    area, perimeter = layers["nwell"].area() * dbu ** 2, layers["nwell"].perimeter() * dbu
+    print(f"{kind} ring: well {guarded.ring.well_figures}, drawn {area:.4f} um2 and {perimeter:.4f} um")
+    if kind == "p":
+        assert guarded.ring.well_figures is None and layers["nwell"].is_empty()
+        return
+    assert layers["nwell"].holes().count() == 1
+    assert guarded.ring.well_figures["area_um2"] == pytest.approx(area, abs=1e-3)
+    assert guarded.ring.well_figures["perimeter_um"] == pytest.approx(perimeter, abs=1e-3)
+    assert guard_wells(NFET, 10.0, 4, kind) == {"fet": None, "ring": guarded.ring.well_figures}
 
 
 @pytest.mark.parametrize("ring", ["q", None, ["n"]])

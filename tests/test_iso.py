@@ -23,6 +23,11 @@ def test_tub_against_hand_calculation():
     assert tub["ps2dn_area_um2"] == pytest.approx(dnwell[0] * dnwell[1], abs=1e-4)
     assert tub["ps2dn_perimeter_um"] == pytest.approx(2 * sum(dnwell), abs=1e-4)
 
+    # n-well ring 2.0 um outside the hole, 0.6 um past the deep n-well
+    outline = (hole[0] + 4.0, hole[1] + 4.0)
+    assert tub["overhang_area_um2"] == pytest.approx(outline[0] * outline[1] - dnwell[0] * dnwell[1], abs=1e-4)
+    assert tub["overhang_perimeter_um"] == pytest.approx(8 * 0.6, abs=1e-4)
+
 
 @pytest.mark.parametrize("width, fingers", [(5.0, 2), (25.0, 20)])
 def test_tub_encloses_the_device(width, fingers, tmp_path):
@@ -44,6 +49,8 @@ def test_schematic_carries_tub_junctions():
     assert ".subckt iso_n_w5_nf2 D G S DNW" in text
     assert "* tub pw2dn anode=S cathode=DNW area=49.9098 perim=28.82" in text
     assert "* tub ps2dn anode=VSS cathode=DNW area=98.0978 perim=40.02" in text
+    assert "* well ps2nw anode=VSS cathode=DNW area=25.452 perim=4.8" in text
+    assert len([line for line in text.splitlines() if line.startswith("*") and " anode=" in line]) == 3
     assert all(line.split()[4] == "S" for line in text.splitlines() if line.startswith("XM"))
 
 

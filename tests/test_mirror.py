@@ -8,7 +8,8 @@ import pytest
 
 from garst.netlist.mirror import mirror_subckt
 from garst.netlist.spice import SizingError
-from garst.sizing.kit import mosfet_library, parse_figures
+from garst.ngspice import parse_figures
+from garst.sizing.kit import mosfet_library
 
 
 @pytest.fixture

@@ -8,9 +8,8 @@ from pathlib import Path
 import pytest
 
 from garst import tech
-from garst.netlist import SizingError
 from garst.netlist.mirror import PORTS, mirror_subckt
-from garst.primitives.mirror import draw_bias_mirror
+from garst.primitives.mirror import draw_bias_mirror, mirror_wells
 from tests.layout import regions
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -80,10 +79,23 @@ def test_only_the_pfet_in_nwell(mirror, stage, tmp_path):
     assert inside == pfets
 
 
+def test_well_note_matches_the_drawn_well(mirror, stage, tmp_path):
+    layers, dbu = regions(mirror, tmp_path)
+    area, perimeter = layers["nwell"].area() * dbu ** 2, layers["nwell"].perimeter() * dbu
+    wells = mirror_wells(stage)
+    notes = [line for line in mirror_subckt("bias_mirror", stage).splitlines() if line.startswith("* ")]
+    print(f"wells {wells}, drawn {area:.4f} um2 and {perimeter:.4f} um")
+    assert [(label, body) for label, body, _ in wells] == [("INP", "VDDNOM")]
+    assert wells[0][2]["area_um2"] == pytest.approx(area, abs=1e-3)
+    assert wells[0][2]["perimeter_um"] == pytest.approx(perimeter, abs=1e-3)
+    assert notes == [f"* well ps2nw anode=VSS cathode=VDDNOM area={wells[0][2]['area_um2']:.6g} "
+                     f"perim={wells[0][2]['perimeter_um']:.6g} device=XINP"]
+
+
 def test_missing_mirror_section_refused(stage):
     table = {key: value for key, value in stage.items() if key != "mirror"}
     print("drawing from a table with no [mirror] section")
-    with pytest.raises(SizingError, match=r"no usable \[mirror\] section"):
+    with pytest.raises(ValueError, match=r"no usable \[mirror\] section"):
         draw_bias_mirror("bias_mirror", table)
 
 
@@ -92,7 +104,7 @@ def test_width_under_minimum_refused(stage, key):
     table = copy.deepcopy(stage)
     table["mirror"]["enable_widths_um"][key] = tech.FINGER_WIDTH_MIN - tech.GRID
     print(f"drawing with {key} at {table['mirror']['enable_widths_um'][key]} um")
-    with pytest.raises(SizingError, match=f"mirror {key} width .* under the kit's minimum"):
+    with pytest.raises(ValueError, match=f"mirror {key} width .* under the kit's minimum"):
         draw_bias_mirror("bias_mirror", table)
 
 
@@ -101,7 +113,7 @@ def test_reference_finger_under_minimum_refused(stage):
     table["mirror"]["finger_width_um"] = tech.FINGER_WIDTH_MIN - tech.GRID
     table["mirror"]["reference_width_um"] = table["mirror"]["finger_width_um"] * table["mirror"]["reference_fingers"]
     print(f"drawing with a reference finger of {table['mirror']['finger_width_um']} um")
-    with pytest.raises(SizingError, match="reference finger width .* under the kit's minimum"):
+    with pytest.raises(ValueError, match="reference finger width .* under the kit's minimum"):
         draw_bias_mirror("bias_mirror", table)
 
 
@@ -110,7 +122,7 @@ def test_garbled_width_refused(stage, value):
     table = copy.deepcopy(stage)
     table["mirror"]["enable_widths_um"]["switch"] = value
     print(f"drawing with switch width {value!r}")
-    with pytest.raises(SizingError, match=r"no usable \[mirror\] section"):
+    with pytest.raises(ValueError, match=r"no usable \[mirror\] section"):
         draw_bias_mirror("bias_mirror", table)
 
 

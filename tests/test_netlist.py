@@ -4,6 +4,7 @@ import pytest
 
 from garst import tech
 from garst.netlist import SizingError, fet_subckt, junctions, read_entries, subckt
+from garst.netlist.stage import mim_units
 from garst.primitives.fet import draw_fet
 from tests.layout import regions
 
@@ -26,6 +27,24 @@ def test_every_instance_has_junctions():
     for words in found:
         keys = {word.split("=")[0] for word in words if "=" in word}
         assert {"L", "W", "ad", "as", "pd", "ps"} <= keys
+
+
+def test_only_a_pfet_notes_its_well():
+    assert not [line for line in fet_subckt(ENTRY).splitlines() if line.startswith("*")]
+    pfet = dict(ENTRY, name="fet_p_w10_nf4", device="sky130_fd_pr__pfet_g5v0d10v5")
+    well = draw_fet("dut", pfet["device"], 10.0, 4).well
+    for substrate in ("VSS", "SUB"):
+        lines = fet_subckt(pfet, substrate=substrate).splitlines()
+        print(lines[1])
+        assert lines[1] == (f"* well ps2nw anode={substrate} cathode=B area={well['area_um2']:.6g} "
+                            f"perim={well['perimeter_um']:.6g} device=XM")
+        assert len([line for line in lines if line.startswith("*")]) == 1
+
+
+def test_pfet_too_narrow_to_draw_refused():
+    pfet = dict(ENTRY, device="sky130_fd_pr__pfet_g5v0d10v5", finger_width_um=tech.FINGER_WIDTH_MIN)
+    with pytest.raises(SizingError, match="too narrow for separate source and drain straps"):
+        fet_subckt(pfet)
 
 
 def test_junctions_against_hand_calculation():
@@ -108,3 +127,31 @@ def test_repeated_cell_name_refused(tmp_path):
     path.write_text(block + block)
     with pytest.raises(SizingError, match="repeated"):
         read_entries(path)
+
+
+# MIM units of the stage's own capacitors
+
+@pytest.mark.parametrize("farad, units", [
+    (1.2650e-12, 1),
+    (1.2651e-12, 2),
+    (2.5300e-12, 2),
+    (2.5301e-12, 3),
+    (1e-18, 1),
+])
+def test_mim_units_against_hand(farad, units):
+    # 2 fF/um2 on 25.15 um per side is 1.265045 pF a unit and 2.53009 pF for two
+    found = mim_units(farad, 25.0)
+    print(f"{farad:.4e} F on 25 um units: {found} unit(s), {units} by hand")
+    assert found == units
+
+
+@pytest.mark.parametrize("farad", [0.0, -1.0e-12, float("nan"), float("inf"), "1p", None])
+def test_mim_units_bad_capacitance_refused(farad):
+    with pytest.raises(SizingError, match="MIM units of 25.0 um: farad must be a positive capacitance"):
+        mim_units(farad, 25.0)
+    print(f"capacitance {farad!r} refused")
+
+
+def test_mim_units_bad_side_refused():
+    with pytest.raises(SizingError, match="MIM units of 30.005 um: unit_um 30.005 is over 30.0 um"):
+        mim_units(1e-12, 30.005)

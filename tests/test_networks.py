@@ -8,7 +8,7 @@ import pytest
 from garst.netlist.networks import networks_text, read_stage
 from garst.netlist.spice import SizingError
 from garst.sizing import first_pass
-from garst.sizing.kit import parse_figures
+from garst.ngspice import parse_figures
 
 F0 = 915e6
 

@@ -6,7 +6,8 @@ import klayout.db as kdb
 import pytest
 
 from garst import tech
-from garst.primitives.pair import PORTS, draw_matched_pair, pair_subckt
+from garst.netlist.pair import pair_subckt
+from garst.primitives.pair import PORTS, draw_matched_pair
 from tests.layout import regions
 
 WIDTH = 5.0

@@ -7,6 +7,7 @@ import tomllib
 
 import pytest
 
+from garst import ngspice
 from garst.sizing import classf, first_pass, kit, table
 from garst.sizing.network import Element, Network, inductor
 from tests.conftest import ROOT
@@ -142,7 +143,7 @@ def test_pair_peaks_refuses_a_node_without_voltage():
 
 def test_corner_not_in_limits_refused(root):
     corners = kit.read_corners(root / "signoff/pa_stage.limits.toml")
-    with pytest.raises(kit.SizingError, match="'nokit_corner' is not in the limits file"):
+    with pytest.raises(kit.SizingError, match="'nokit_corner' is not in the limits file, which has tt"):
         kit.pick_corners(corners, ["tt", "nokit_corner"])
 
 
@@ -174,13 +175,13 @@ def test_unset_kit_root_refused(monkeypatch):
 
 
 def test_ngspice_figure_missing_fails():
-    with pytest.raises(kit.SizingError, match="printed no n_vth_v"):
-        kit.parse_figures("n_ron = 1.0\n", ["n_ron", "n_vth_v"])
+    with pytest.raises(ngspice.SimulationError, match="printed no n_vth_v"):
+        ngspice.parse_figures("n_ron = 1.0\n", ["n_ron", "n_vth_v"])
 
 
 def test_ngspice_figure_nan_fails():
-    with pytest.raises(kit.SizingError, match="no finite value for n_vth_v"):
-        kit.parse_figures("n_vth_v = nan\n", ["n_vth_v"])
+    with pytest.raises(ngspice.SimulationError, match="no finite value for n_vth_v"):
+        ngspice.parse_figures("n_vth_v = nan\n", ["n_vth_v"])
 
 
 def test_table_refuses_a_value_it_cannot_hold():
@@ -205,8 +206,10 @@ def test_decoupling_against_hand(stage):
     bond = 1e-9 / section["vddnom_wires"]
     hand_total = 1 / ((2 * math.pi * math.sqrt(2) * F0) ** 2 * bond)
     print(f"on-chip VDDNOM {section['total_farad']:.4e} F, hand {hand_total:.4e} F")
-    assert section["total_farad"] == pytest.approx(hand_total, rel=1e-3)
-    assert section["g2_farad"] + section["vddnom_farad"] == pytest.approx(hand_total, rel=1e-3)
+    # the second pass keeps the hand figure rounded to whole picofarads (30.26 pF to 30 pF), so half a
+    # picofarad is allowed; pytest.approx would otherwise add its own 1e-12 absolute tolerance, a whole picofarad
+    assert section["total_farad"] == pytest.approx(hand_total, rel=0, abs=0.5e-12)
+    assert section["g2_farad"] + section["vddnom_farad"] == pytest.approx(section["total_farad"], rel=1e-9, abs=0)
 
     # below resonance the rail looks like wL / (1 - (f0/fr)^2), driven by M2's coupling current
     omega = 2 * math.pi * F0

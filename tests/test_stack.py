@@ -1,6 +1,8 @@
 """Stack design runs and the stage's drive options"""
 
 import copy
+import json
+import re
 import tomllib
 
 import pytest
@@ -8,9 +10,11 @@ import pytest
 from garst.netlist.spice import SizingError
 from garst.netlist.stage import stage_text
 from garst.sizing import stack
+from garst.sizing.kit import SizingError as KitError, read_corners
+from tests.cases import sizing_tables
 from tests.conftest import ROOT
 
-FIGURES = {"stress_v": 3.5, "forward_v": 0.2, "pout_dbm": 19.0, "pae_pct": 30.0, "failures": []}
+FIGURES = {"stress_v": 3.5, "forward_v": 0.2, "junction_reverse_ratio": 0.45, "pout_dbm": 19.0, "pae_pct": 30.0, "failures": []}
 
 
 @pytest.fixture(scope="module")
@@ -47,10 +51,52 @@ def test_header_without_a_kit_fails(monkeypatch):
 
 
 def test_apply_sets_nested_values_on_a_copy(table):
-    changed = stack.apply(table, ["stack.drive=\"sb4_on_d3\"", "vddh.nominal_v=4.2", "stack.new_key=3"])
+    changed = stack.apply(table, ["stack.drive=\"sb4_on_d3\"", "vddh.nominal_v=4.2", "stack.g3_hold_units=2"])
     assert changed["stack"]["drive"] == "sb4_on_d3" and changed["vddh"]["nominal_v"] == 4.2
-    assert changed["stack"]["new_key"] == 3
+    assert changed["stack"]["g3_hold_units"] == 2
     assert table["stack"]["drive"] == "plan" and table["vddh"]["nominal_v"] == 4.1
+
+
+def test_apply_takes_bare_text_and_a_whole_number_for_a_float(table):
+    changed = stack.apply(table, ["stack.sa3_gate=D2", "vddh.nominal_v=4"])
+    assert changed["stack"]["sa3_gate"] == "D2" and changed["vddh"]["nominal_v"] == 4
+
+
+@pytest.mark.parametrize("setting, message", [
+    ("stack.drvie=\"plan\"", "--set stack.drvie: design/pa_stage.toml has no key stack.drvie"),
+    ("stack.new_key=3", "has no key stack.new_key"),
+    ("stak.drive=\"plan\"", "has no key stak$"),
+    ("vddh.nominal_v.low=4", "has no key vddh.nominal_v.low"),
+    ("vddh.nominal_v=\"4.1\"", "holds a number at vddh.nominal_v, not text"),
+    ("vddh.nominal_v=abc", "holds a number at vddh.nominal_v, not text"),
+    ("stack.drive=3", "holds text at stack.drive, not a number"),
+    ("stack.drive", "'stack.drive' is not KEY.PATH=VALUE"),
+    ("=3", "'=3' is not KEY.PATH=VALUE"),
+])
+def test_apply_refuses_a_key_the_table_lacks_or_a_value_of_another_kind(table, setting, message):
+    with pytest.raises(KitError, match=message):
+        stack.apply(table, [setting], "design/pa_stage.toml")
+
+
+def study_text():
+    paths = sorted((ROOT / "doc" / "studies").glob("*.md")) + sorted((ROOT / "benches" / "studies").glob("*"))
+    return "\n".join(path.read_text() for path in paths if path.is_file())
+
+
+def test_settings_of_the_studies_still_apply(table):
+    text = study_text()
+    keys = sorted(set(re.findall(r"--set\s+([A-Za-z0-9_.]+)=", text)))
+    designs = re.findall(r"--redesign\s+'(\{[^']*\})'", text)
+    print(f"study settings {keys}, redesigns {designs}")
+    assert keys and designs
+    for key in keys:
+        value = table
+        for part in key.split("."):
+            assert isinstance(value, dict) and part in value, f"a study sets {key}, which design/pa_stage.toml lacks"
+            value = value[part]
+        stack.apply(table, [f"{key}={json.dumps(value)}"], "design/pa_stage.toml")
+    for design in designs:
+        stack.redesign(table, **stack.redesign_arguments(design))
 
 
 @pytest.mark.parametrize("change, verdict", [
@@ -58,6 +104,7 @@ def test_apply_sets_nested_values_on_a_copy(table):
     ({"tt__stress_v": 3.63}, True), ({"ss_hot_low__stress_v": 3.631}, False),
     ({"ss_hot_low__forward_v": 0.401}, False), ({"ss_hot_low__pout_dbm": 15.99}, False),
     ({"ss_hot_low__pout_dbm": 16.0}, True), ({"tt__pout_dbm": 17.99}, False), ({"tt__pae_pct": 14.99}, False),
+    ({"ss_hot_low__junction_reverse_ratio": 0.8}, True), ({"ss_hot_low__junction_reverse_ratio": 0.801}, False),
 ])
 def test_rows_hold_just_inside_and_fail_just_past_each_limit(change, verdict):
     assert stack.holds(results(**change)) is verdict
@@ -133,5 +180,116 @@ def test_table_records_the_second_pass(table):
     assert "provisional" not in table["vddh"]
     low, high = table["vddh"]["window_v"]
     assert low <= table["vddh"]["nominal_v"] <= high
-    assert set(table["stack"]["corner"]) == {"tt", "ss_hot_low", "ss_cold_high", "ff_cold_high", "ff_hot_high"}
+    limits = tomllib.loads((ROOT / "signoff" / "pa_stage.limits.toml").read_text())
+    assert list(table["stack"]["corner"]) == [corner["name"] for corner in limits["corner"]]
+    assert all(figures["junction_reverse_ratio"] <= 0.8 for figures in table["stack"]["corner"].values())
     assert max(table["stack"]["peak_v"].values()) == max(figures["stress_v"] for figures in table["stack"]["corner"].values())
+
+
+# inputs of the stack tool
+
+LIMITS = ROOT / "signoff" / "pa_stage.limits.toml"
+TABLE = ROOT / "design" / "pa_stage.toml"
+
+
+class Ran(Exception):
+    """Raised in place of the first bench run, which a refused input must come before."""
+
+    def __init__(self, corners, stage):
+        super().__init__(f"the bench would run at {', '.join(corners)}")
+        self.corners, self.stage = corners, stage
+
+
+@pytest.fixture
+def tool(monkeypatch, tmp_path, capsys):
+    def sweep(stage, corners, folder, input_dbm=None, workers=4):
+        raise Ran([corner["name"] for corner in corners], stage)
+
+    def run(*argv):
+        code = stack.main(["--limits", str(LIMITS), "--runs", str(tmp_path / "runs"), *argv])
+        error = capsys.readouterr().err
+        print(f"stack tool exit {code}: {error}")
+        return code, error
+
+    monkeypatch.setattr(stack, "sweep", sweep)
+    return run
+
+
+def test_unknown_corner_refused_with_the_corners_of_the_limits(tool):
+    code, error = tool("--table", str(TABLE), "--corner", "tt", "--corner", "typical")
+    assert code == 1
+    assert f"corner 'typical' is not in {LIMITS}, which has" in error
+    for corner in read_corners(LIMITS):
+        assert corner["name"] in error
+
+
+def test_named_corners_run_once_each_in_the_order_given(tool):
+    with pytest.raises(Ran) as ran:
+        tool("--table", str(TABLE), "--corner", "ss_hot_low", "--corner", "tt", "--corner", "ss_hot_low")
+    assert ran.value.corners == ["ss_hot_low", "tt"]
+
+
+def test_misspelt_setting_refused_before_any_run(tool):
+    code, error = tool("--table", str(TABLE), "--set", "stack.drvie=\"sb4_on_d3\"")
+    assert code == 1 and f"--set stack.drvie: {TABLE} has no key stack.drvie" in error
+    with pytest.raises(Ran) as ran:
+        tool("--table", str(TABLE), "--set", "stack.drive=\"sb4_on_d3\"")
+    assert ran.value.stage["stack"]["drive"] == "sb4_on_d3"
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--redesign", "{\"widht\": 1500}"], "--redesign has no argument widht; it takes width,"),
+    (["--redesign", "[1500]"], "--redesign must be a JSON object"),
+    (["--redesign", "width=1500"], "--redesign is not JSON"),
+    (["--vddh", "4.1", "0"], "--vddh takes positive volts, got 4.1 0.0"),
+    (["--vddh", "nan"], "--vddh takes positive volts"),
+    (["--input-dbm", "inf"], "--input-dbm must be a finite number"),
+])
+def test_garbled_arguments_refused(tool, argv, message):
+    code, error = tool("--table", str(TABLE), *argv)
+    assert code == 1 and message in error
+
+
+def test_least_vddh_taken(tool):
+    with pytest.raises(Ran) as ran:
+        tool("--table", str(TABLE), "--vddh", "0.001")
+    assert ran.value.stage["vddh"]["nominal_v"] == 0.001
+
+
+def write_table(tmp_path, text):
+    path = tmp_path / "pa_stage.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: sizing_tables.without_key(text, "vddh", "nominal_v"), "{path} has no key vddh.nominal_v"),
+    (lambda text: sizing_tables.without_key(text, "corner.tt", "n_cgs_ff_um_vgs1p1_vds1"),
+     "{path} has no key corner.tt.n_cgs_ff_um_vgs1p1_vds1"),
+    (lambda text: sizing_tables.cut_before(text, "mirror"), "{path} has no section [mirror]"),
+    (lambda text: sizing_tables.cut_before(text, "stack"), "{path} has no section [stack]"),
+    (lambda text: sizing_tables.cut_inside(text, "vddh", "window_v"), "{path} is not valid TOML"),
+    (sizing_tables.cut_in_the_last_number, "{path} ends mid-line"),
+    (lambda text: "", "{path} has no section [vddh]"),
+], ids=["no vddh.nominal_v", "no corner.tt key", "cut before mirror", "cut before stack", "cut in a list",
+        "cut in the last number", "empty"])
+def test_garbled_table_refused_by_file_and_key(tool, tmp_path, garble, message):
+    path = write_table(tmp_path, garble(TABLE.read_text()))
+    code, error = tool("--table", str(path), "--redesign", "{\"width\": 1500}")
+    assert code == 1 and message.format(path=path) in error
+    assert "KeyError" not in error and "Traceback" not in error
+
+
+def test_table_cut_in_its_last_number_still_parses():
+    tomllib.loads(sizing_tables.cut_in_the_last_number(TABLE.read_text()))
+
+
+def test_missing_table_refused(tool, tmp_path):
+    code, error = tool("--table", str(tmp_path / "absent.toml"))
+    assert code == 1 and f"{tmp_path / 'absent.toml'} cannot be read" in error
+
+
+@pytest.mark.parametrize("ratios", [{"SA3": 1.0, "SB3": 0.5, "SA4": 1.0}, {"SA3": 1.0, "SB3": 0.5, "SA4": 1.0, "SB5": 1.0}, {}])
+def test_redesign_refuses_switch_ratios_without_every_switch(table, ratios):
+    with pytest.raises(SizingError, match="switch_ratios must give SA3, SB3, SA4, SB4"):
+        stack.redesign(table, switch_ratios=ratios)

@@ -2,19 +2,20 @@
 """Study runner"""
 
 import argparse
+import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from garst import ngspice  # noqa: E402
 TEMPLATES = Path(__file__).resolve().parent
 MARKER = "* kit models:"
 PROGRESS = re.compile(r"^[a-z]\w*: ")
-ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-TIMEOUT_S = 600
+TIMEOUT_MINUTES = 10
 
 
 class StudyError(Exception):
@@ -72,43 +73,26 @@ def write_deck(template, folder, environ):
 def run_deck(deck):
     log = deck.with_suffix(".log")
     shown = log.relative_to(ROOT) if log.is_relative_to(ROOT) else log
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
 
     # run ngspice in the run folder so that raw files land there
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=deck.parent,
-            env=environment,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            timeout=TIMEOUT_S,
-        )
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"ngspice ran longer than {TIMEOUT_S} s") from None
-    log.write_text(result.stdout)
+        output, _ = ngspice.run(deck, TIMEOUT_MINUTES)
+    except ngspice.SimulationError as error:
+        raise StudyError(str(error)) from None
 
     # echo the deck's own progress lines and its figures
     figures = []
-    errors = []
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
+    for line in output.splitlines():
+        match = ngspice.FIGURE_LINE.match(line)
         if match:
+            if not math.isfinite(float(match[2])):
+                raise StudyError(f"ngspice printed {match[1]} = {match[2]}, see {shown}")
             figures.append(match.groups())
             print(f"{match[1]} = {match[2]}")
-        elif ERROR.match(line):
-            errors.append(line.strip())
         elif PROGRESS.match(line):
             print(line)
 
-    # fail on any sign of a broken run
-    if result.returncode != 0:
-        raise StudyError(f"ngspice exited with {result.returncode}, see {shown}")
-    if errors:
-        raise StudyError(f"ngspice reported '{errors[0]}', see {shown}")
+    # fail on a run that printed nothing to judge
     if not figures:
         raise StudyError(f"ngspice printed no 'name = number' line, see {shown}")
     failed = [name for name, value in figures if name.endswith("_ok") and float(value) != 1]

@@ -11,8 +11,10 @@ from garst.analysis.netlist import kit_devices, nodes
 from garst.checks.schematic import NUMBER, logical_lines
 
 # largest differences from the primary figures, in each figure's unit
-TOLERANCES = {"pout_dbm": 0.05, "pae_pct": 0.5, "stress_v": 0.005, "forward_v": 0.005}
-UNITS = {"pout_dbm": "dB", "pae_pct": "percentage points", "stress_v": "V", "forward_v": "V"}
+TOLERANCES = {"pout_dbm": 0.05, "pae_pct": 0.5, "stress_v": 0.005, "forward_v": 0.005, "junction_reverse_ratio": 0.001}
+UNITS = {"pout_dbm": "dB", "pae_pct": "percentage points", "stress_v": "V", "forward_v": "V", "junction_reverse_ratio": ""}
+# figures that every recheck gives; the reverse ratio only where breakdown voltages are given
+CORE = ("pout_dbm", "pae_pct", "stress_v", "forward_v")
 
 
 def read_deck(deck):
@@ -67,8 +69,12 @@ def supply_sources(entries, deck=None):
 
 
 def figures(raw_path, netlist, top, ports, load, r_load, source_amplitude, r_source, sources,
-            frequency, cycles, global_nodes=()):
-    """Worst stress, worst forward bias, Pout and PAE recomputed from the raw file."""
+            frequency, cycles, global_nodes=(), breakdown=None):
+    """Worst stress, worst forward bias, Pout and PAE recomputed from the raw file.
+
+    With breakdown, the diode models' breakdown voltages by model name, the worst ratio of a
+    diode's reverse voltage to its breakdown voltage is recomputed too.
+    """
     devices = kit_devices(netlist, top, ports=ports, global_nodes=global_nodes)
     if not devices:
         raise AnalysisError(f".subckt {top} holds no kit device")
@@ -93,10 +99,24 @@ def figures(raw_path, netlist, top, ports, load, r_load, source_amplitude, r_sou
             volts = (vectors[plus] if plus != "0" else 0.0) - (vectors[minus] if minus != "0" else 0.0)
         pdc += power.supply_watts(time, volts, vectors[f"i({source})"], t0, t1)
     pin = power.available_watts(source_amplitude, r_source)
-    return {"stress_v": worst_pair.volts, "forward_v": worst_junction.volts,
-            "pout_dbm": power.dbm(pout), "pae_pct": power.pae_pct(pout, pin, pdc),
-            "stress_at": f"{worst_pair.device} {worst_pair.pair}",
-            "forward_at": f"{worst_junction.device} {worst_junction.pair}"}
+    result = {"stress_v": worst_pair.volts, "forward_v": worst_junction.volts,
+              "pout_dbm": power.dbm(pout), "pae_pct": power.pae_pct(pout, pin, pdc),
+              "stress_at": f"{worst_pair.device} {worst_pair.pair}",
+              "forward_at": f"{worst_junction.device} {worst_junction.pair}"}
+
+    # reverse bias of the tub and well diodes against their breakdown voltages
+    if breakdown is not None:
+        models = {device.path: device.model.lower() for device in devices}
+        limits = {model.lower(): volts for model, volts in breakdown.items()}
+        rows = stress.diode_reverse(devices, vectors, time, t0, t1)
+        missing = sorted({models[row.device] for row in rows} - set(limits))
+        if missing:
+            raise AnalysisError(f"no breakdown voltage for {', '.join(missing)}")
+        ratios = [stress.Row(row.device, row.pair, row.volts / limits[models[row.device]]) for row in rows]
+        worst_ratio = stress.worst(ratios)
+        result["junction_reverse_ratio"] = worst_ratio.volts
+        result["reverse_at"] = worst_ratio.device
+    return result
 
 
 def primary_figures(primary):
@@ -115,6 +135,8 @@ def primary_figures(primary):
             raise AnalysisError(f"{where} are not a JSON object")
     result = {}
     for name in TOLERANCES:
+        if name not in CORE and name not in primary:
+            continue
         value = primary.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise AnalysisError(f"{where} have no number {name} (found {value!r})")
@@ -126,6 +148,8 @@ def compare(recheck, primary):
     """One line for every figure that differs from the primary by more than its tolerance."""
     mismatches = []
     for name, tolerance in TOLERANCES.items():
+        if name not in CORE and name not in recheck:
+            continue
         if name not in recheck or name not in primary:
             mismatches.append(f"{name} is missing from the {'recheck' if name not in recheck else 'primary'} figures")
             continue
@@ -137,16 +161,18 @@ def compare(recheck, primary):
 
 
 def compare_run(raw_path, netlist, top, ports, primary, load="load", r_load=25.0, source_amplitude=None,
-                r_source=50.0, supplies=("vvddh", "vvddnom"), frequency=915e6, cycles=8, deck=None, echo=True):
+                r_source=50.0, supplies=("vvddh", "vvddnom"), frequency=915e6, cycles=8, deck=None, echo=True,
+                breakdown=None):
     """Mismatches between the primary figures and the ones recomputed from the raw file, printed as it goes."""
     if source_amplitude is None:
         raise AnalysisError("no RF source amplitude given, so Pin and PAE cannot be recomputed")
     global_nodes = read_deck(deck)[1] if deck is not None else ()
     rechecked = figures(raw_path, netlist, top, ports, load, r_load, source_amplitude, r_source,
-                        supply_sources(supplies, deck), frequency, cycles, global_nodes)
+                        supply_sources(supplies, deck), frequency, cycles, global_nodes, breakdown)
     if echo:
         for name in TOLERANCES:
-            print(f"recheck_{name} = {rechecked[name]:.6g}")
+            if name in rechecked:
+                print(f"recheck_{name} = {rechecked[name]:.6g}")
         print(f"recheck worst pair: {rechecked['stress_at']}")
         print(f"recheck worst junction: {rechecked['forward_at']}")
     mismatches = compare(rechecked, primary_figures(primary))

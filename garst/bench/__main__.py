@@ -3,85 +3,15 @@
 import argparse
 import json
 import math
-import os
-import re
-import resource
-import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from garst.bench import deck
-from garst.bench.tubs import BenchError, annotate, model_lines, read_junctions
-from garst.sizing.kit import SizingError, parse_figures
-
-NGSPICE_MINUTES = 20
-STAGE_SCHEMATIC = Path("cells/pa_stage.spice")
-NETWORKS = Path("cells/pa_networks.spice")
-TABLE = Path("design/pa_stage.toml")
-SETTLE_DB, SETTLE_MV = 0.05, 10.0
-RECHECK = {"pout_dbm": 0.05, "pae_pct": 0.5, "stress_v": 0.005, "forward_v": 0.005}
-
-
-def environment():
-    """The corner that signoff gives the command."""
-    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"${', $'.join(missing)} not set; the bench runs under signoff")
-    values = {name: os.environ[name] for name in needed}
-    values["SIGNOFF_VDDH_SCALE"] = os.environ.get("SIGNOFF_VDDH_SCALE", "")
-    try:
-        values["vdd"] = float(values["SIGNOFF_VDD"])
-        values["vddh_scale"] = float(values["SIGNOFF_VDDH_SCALE"])
-    except ValueError:
-        raise BenchError("$SIGNOFF_VDD and $SIGNOFF_VDDH_SCALE must be numbers") from None
-    return values
-
-
-def table(path=TABLE):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path} cannot be read ({error})") from None
-
-
-def prepare(env, folder, schematic=STAGE_SCHEMATIC):
-    """The netlist under test with its tub and well junctions, written into the run folder."""
-    junctions = read_junctions(schematic)
-    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    annotated, added = annotate(netlist, junctions)
-    path = folder / "dut.spice"
-    path.write_text(annotated)
-    print(f"bench: {len(added)} tub and well junctions added to the netlist under test")
-    return path
-
-
-def run_ngspice(folder, name, lines):
-    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=NGSPICE_MINUTES * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise BenchError("ngspice not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {NGSPICE_MINUTES} minutes") from None
-    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}; see {folder / (name + '.log')}")
-    errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"\s*error\b", line, re.I)]
-    if errors:
-        raise BenchError(f"ngspice reported {errors[0].strip()!r}")
-    return done.stdout, ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime
-
-
-def need(output, names):
-    figures = parse_figures(output, names)
-    return [figures[name] for name in names]
-
+from garst.bench.common import (NETWORKS, STAGE_SCHEMATIC, environment, need, prepare, reverse_figure, run_ngspice,
+                                table)
+from garst.bench.tubs import MODELS, BenchError, model_lines
+from garst.sizing.kit import SizingError, tub_breakdown
 
 def run_pa(env, folder, cycles=deck.CYCLES, measured=deck.MEASURED, stage=None, schematic=STAGE_SCHEMATIC,
            networks=NETWORKS, input_dbm=None):
@@ -108,6 +38,7 @@ def run_pa(env, folder, cycles=deck.CYCLES, measured=deck.MEASURED, stage=None, 
     pairs, junctions = deck.pairs(devices), deck.junctions(devices)
     pair_values = need(output, [f"pair{index}" for index in range(len(pairs))])
     junction_values = need(output, [f"junction{index}" for index in range(len(junctions))])
+    reverse = reverse_figure(devices, output)
     pout = power.pout_watts(h1, deck.R_LOAD)
     pin = power.available_watts(amplitude, deck.R_SOURCE)
     primary = {
@@ -119,6 +50,7 @@ def run_pa(env, folder, cycles=deck.CYCLES, measured=deck.MEASURED, stage=None, 
         "swing_ratio": peak / env["vdd"],
         "stress_v": max(pair_values),
         "forward_v": max(junction_values),
+        "junction_reverse_ratio": reverse[0],
     }
     worst_pair = pairs[pair_values.index(primary["stress_v"])][0]
     worst_junction = junctions[junction_values.index(primary["forward_v"])][0]
@@ -127,12 +59,12 @@ def run_pa(env, folder, cycles=deck.CYCLES, measured=deck.MEASURED, stage=None, 
     (folder / "junctions.txt").write_text("".join(f"{label} {value:.4f}\n" for (label, _), value in zip(junctions, junction_values)))
 
     # settle and recheck from the raw file with the project's own code
-    settle = settled(folder / "pa.raw", measured)
+    settle = settled(folder / "pa.raw", measured, vddh, env["vdd"])
     recheck_errors = rechecked(folder, netlist, primary, amplitude, measured)
     primary["settle_db"] = settle["settle_db"]
 
     print(f"netlist: {size}")
-    print(f"worst pair {worst_pair}, worst junction {worst_junction}")
+    print(f"worst pair {worst_pair}, worst junction {worst_junction}, largest reverse bias {reverse[2]:.4g} V on {reverse[1]}")
     print(f"ngspice CPU time {cpu:.1f} s")
     for name, value in primary.items():
         print(f"{name} = {value:.6g}")
@@ -145,14 +77,13 @@ def run_pa(env, folder, cycles=deck.CYCLES, measured=deck.MEASURED, stage=None, 
     return failures
 
 
-def settled(raw, measured):
+def settled(raw, measured, vddh, vdd):
     from garst.analysis import settle
     from garst.analysis.raw import read
 
-    time_axis, vectors = read(raw, ["load", "out", "i(vvddh)", "i(vvddnom)"])
-    result = settle.drift(time_axis, {"load": vectors["load"], "out": vectors["out"], "vddh": vectors["i(vvddh)"],
-                                      "vddnom": vectors["i(vvddnom)"]}, deck.FREQUENCY, measured, deck.EARLIER)
-    return result
+    supplies = {"i(vvddh)": vddh, "i(vvddnom)": vdd, "i(vibias)": vdd}
+    time_axis, vectors = read(raw, ["load", "out", *supplies])
+    return settle.drift(time_axis, vectors, deck.FREQUENCY, measured, supplies, deck.EARLIER)
 
 
 def rechecked(folder, netlist, primary, amplitude, measured):
@@ -161,15 +92,15 @@ def rechecked(folder, netlist, primary, amplitude, measured):
     return recheck.compare_run(folder / "pa.raw", netlist, "pa_stage", list(deck.PORTS), primary,
                                load="load", r_load=deck.R_LOAD, source_amplitude=amplitude, r_source=deck.R_SOURCE,
                                supplies=list(deck.SUPPLIES), frequency=deck.FREQUENCY, cycles=measured,
-                               deck=folder / "pa.sp")
+                               deck=folder / "pa.sp", breakdown=tub_breakdown(MODELS))
 
 
 def run_pdown(env, folder):
     stage = table()
+    vddh, ibias = stage["vddh"]["nominal_v"] * env["vddh_scale"], stage["mirror"]["ibias_a"]
     netlist = prepare(env, folder)
-    vddh = stage["vddh"]["nominal_v"] * env["vddh_scale"]
     lines = ["pdown bench", *deck.circuit_lines(env["SIGNOFF_HEADER"], netlist, NETWORKS.resolve(), model_lines(env["SIGNOFF_PROCESS"]),
-                                                vddh, env["vdd"], stage["mirror"]["ibias_a"], 0.0, False),
+                                                vddh, env["vdd"], ibias, 0.0, False),
              *deck.pdown_control()]
     output, cpu = run_ngspice(folder, "pdown", lines)
     current, vddh_ua, vddnom_ua, ibias_ua = need(output, ["current_ua", "vddh_ua", "vddnom_ua", "ibias_ua"])
@@ -195,12 +126,12 @@ def main(argv=None):
         elif args.bench == "cascode":
             from garst.bench.cascode import run_cascode
 
-            failures = run_cascode(env, folder, args.variant, run_ngspice, need, prepare, table)
+            failures = run_cascode(env, folder, args.variant)
         elif args.long:
             failures = run_pa(env, folder, deck.LONG_CYCLES, deck.LONG_MEASURED)
         else:
             failures = run_pa(env, folder)
-    except (BenchError, SizingError, OSError, KeyError, ValueError) as error:
+    except (BenchError, SizingError, OSError, ValueError) as error:
         print(f"bench {args.bench} failed: {error}", file=sys.stderr)
         return 1
     print(f"bench CPU time {time.process_time() - started:.1f} s")

@@ -5,10 +5,13 @@ import json
 from pathlib import Path
 
 from garst.bench import deck
+from garst.bench.common import need, prepare, reverse_figure, run_ngspice, table
 from garst.bench.tubs import BenchError, model_lines
-from garst.netlist.stage import BIAS_DECOUPLING_UNIT, MIM, NFET, PFET, device_line, whole
+from garst.netlist.stage import device_line, whole
+from garst.primitives.decap import BIAS_DECOUPLING_UNIT
+from garst.tech import MIM, NFET, PFET
 
-DRIVE = Path("tests/cases/cascode_drive.csv")
+DRIVE = Path(__file__).resolve().with_name("cascode_drive.csv")
 CYCLES = 12
 MEASURED = 4
 POINTS_PER_CYCLE = 200
@@ -86,7 +89,7 @@ def control_lines(devices, raw, saved):
     return lines + deck.probe_lines(devices, t0, t1) + [".endc", ".end"]
 
 
-def run_cascode(env, folder, variant, run_ngspice, need, prepare, table):
+def run_cascode(env, folder, variant):
     """Figures of one switched-cascode cell at one corner: stress and forward bias of its own devices."""
     from garst.analysis.netlist import kit_devices, netlist_size
 
@@ -108,14 +111,18 @@ def run_cascode(env, folder, variant, run_ngspice, need, prepare, table):
     pair_values = need(output, [f"pair{index}" for index in range(len(pairs))])
     junction_values = need(output, [f"junction{index}" for index in range(len(junctions))])
     stress, forward = max(pair_values), max(junction_values)
+    reverse = reverse_figure(devices, output)
     worst_pair = pairs[pair_values.index(stress)][0]
     worst_junction = junctions[junction_values.index(forward)][0]
     (folder / "pairs.txt").write_text("".join(f"{label} {value:.4f}\n" for (label, _), value in zip(pairs, pair_values)))
     (folder / "junctions.txt").write_text("".join(f"{label} {value:.4f}\n" for (label, _), value in zip(junctions, junction_values)))
     (folder / "figures.json").write_text(json.dumps({"stress_v": stress, "forward_v": forward, "worst_pair": worst_pair,
-                                                      "worst_junction": worst_junction}, indent=1))
+                                                      "worst_junction": worst_junction, "junction_reverse_ratio": reverse[0],
+                                                      "worst_reverse": reverse[1]}, indent=1))
     print(f"netlist: {netlist_size(netlist, cell)}")
     print(f"worst pair {worst_pair}, worst junction {worst_junction}; ngspice CPU time {cpu:.1f} s")
     print(f"stress_v = {stress:.6g}")
+    print(f"largest reverse bias {reverse[2]:.4g} V on {reverse[1]}")
     print(f"forward_v = {forward:.6g}")
+    print(f"junction_reverse_ratio = {reverse[0]:.6g}")
     return []

@@ -98,6 +98,10 @@ def probe_lines(devices, t0, t1):
         name = f"junction{index}"
         lines += measure_lines(name, expression, t0, t1)
         lines += [f"let {name} = {name}_hi", f'echo "{name} = $&{name}"']
+    for index, (label, expression, _) in enumerate(reverses(devices)):
+        name = f"reverse{index}"
+        lines += [f"let {name}_expr = {expression}", f"meas tran {name} max {name}_expr from={t0:.6g} to={t1:.6g}",
+                  f'echo "{name} = $&{name}"']
     return lines
 
 
@@ -132,6 +136,27 @@ def junctions(devices):
         elif device.kind == "diode":
             found.append((f"{device.path} anode-cathode", f"{_v(terms['anode'])}-{_v(terms['cathode'])}"))
     return found
+
+
+def reverses(devices):
+    """(label, expression, model) of the reverse direction of every tub and well diode."""
+    return [(f"{device.path} cathode-anode", f"{_v(device.terminals['cathode'])}-{_v(device.terminals['anode'])}", device.model)
+            for device in devices if device.kind == "diode"]
+
+
+def reverse_ratio(devices, values, breakdown):
+    """The largest reverse voltage of a diode over its model's breakdown voltage, with that diode's label and volts."""
+    rows = reverses(devices)
+    if len(values) != len(rows):
+        raise ValueError(f"{len(values)} reverse voltages for {len(rows)} diodes")
+    if not rows:
+        raise ValueError("no tub or well diode to judge")
+    ratios = []
+    for (label, _, model), volts in zip(rows, values):
+        if model.lower() not in breakdown:
+            raise ValueError(f"no breakdown voltage for model {model} of {label}")
+        ratios.append((volts / breakdown[model.lower()], label, volts))
+    return max(ratios, key=lambda row: (row[0], row[1]))
 
 
 def pdown_control():

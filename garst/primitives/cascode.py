@@ -6,16 +6,14 @@ from dataclasses import dataclass, field
 import gdstk
 
 from garst import tech
-from garst.netlist.cascode import VARIANTS, cascode_capacitors, cascode_devices
-from garst.netlist.spice import SizingError
-from garst.netlist.stage import COUPLING_UNIT, NFET, PFET
-from garst.primitives.decap import check_unit, draw_decap
+from garst.primitives.decap import BIAS_DECOUPLING_UNIT, COUPLING_UNIT, check_unit, draw_decap
 from garst.primitives.fet import HVI_MARGIN as FET_HVI_MARGIN
-from garst.primitives.fet import RING_WIDTH, VIA_PITCH, _label, _row, draw_fet
+from garst.primitives.fet import RING_WIDTH, VIA_PITCH, _label, _row, draw_fet, fingers_of
 from garst.primitives.iso import HVI_MARGIN as TUB_HVI_MARGIN
 from garst.primitives.iso import NWELL_RING_WIDTH, TAP_WIDTH, draw_iso, tub_boxes
 from garst.primitives.mirror import check_name
-from garst.tech import RULES, snap
+from garst.sizing.kit import SizingError
+from garst.tech import NFET, PFET, RULES, snap
 
 # via2 is the kit's 69/44, which garst.tech does not list
 LAYERS = dict(tech.LAYERS, via2=(69, 44))
@@ -46,12 +44,58 @@ TRUNK_CLEARANCE = 0.50
 LANDING = 1.00
 BUS_WIDTH = 2.00
 
+# per variant: the cascode, its two switches and the capacitors that the stack design puts at its gate
+VARIANTS = {
+    "m3": {"cascode": "M3", "switch_ref": "SA3", "switch_drain": "SB3", "hold": "g3_hold_units", "coupling": False},
+    "m4": {"cascode": "M4", "switch_ref": "SA4", "switch_drain": "SB4", "hold": "g4_hold_units", "coupling": True},
+}
+
+
+def cascode_devices(variant, stage):
+    """(name, device, finger width, fingers, d, g, s, b) of every transistor of one variant, from the sizing table."""
+    if variant not in VARIANTS:
+        raise SizingError(f"switched-cascode variant {variant!r} is neither m3 nor m4")
+    parts = VARIANTS[variant]
+    try:
+        finger = float(stage["finger"]["width_um"])
+        widths = {key: float(stage["widths_um"][parts[key]]) for key in ("cascode", "switch_ref", "switch_drain")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"sizing table has no usable widths for the {variant} cell ({error})") from None
+    counts = {key: fingers_of(width, finger, parts[key]) for key, width in widths.items()}
+
+    # the cascode's body is its source, and both switch n-wells sit on the gate they drive
+    return [("XM", NFET, finger, counts["cascode"], "D", "G", "S", "S"),
+            ("XSA", PFET, finger, counts["switch_ref"], "G", "D", "REF", "G"),
+            ("XSB", PFET, finger, counts["switch_drain"], "G", "REF", "D", "G")]
+
+
+def cascode_capacitors(variant, stage):
+    """(name, top, bottom, side) of every MIM unit of one variant."""
+    if variant not in VARIANTS:
+        raise SizingError(f"switched-cascode variant {variant!r} is neither m3 nor m4")
+    parts = VARIANTS[variant]
+    options = stage.get("stack", {})
+    if not isinstance(options, dict):
+        raise SizingError("sizing table [stack] is not a table")
+    units = options.get(parts["hold"], 0)
+    if isinstance(units, bool) or not isinstance(units, int) or units < 0:
+        raise SizingError(f"sizing table stack.{parts['hold']} must be a whole number of units, got {units!r}")
+    found = [(f"XCH{index}", "G", "REF", BIAS_DECOUPLING_UNIT) for index in range(units)]
+    if parts["coupling"]:
+        side = options.get("out_to_g4_unit_um", COUPLING_UNIT)
+        if isinstance(side, bool) or not isinstance(side, (int, float)) or not 1.0 <= side <= 30.0:
+            raise SizingError(f"sizing table stack.out_to_g4_unit_um must be a MIM side from 1 to 30 um, got {side!r}")
+        found.append(("XCDG", "D", "G", float(side)))
+    return found
+
+
 # nets (d, g, s, b) of each transistor that the wiring below assumes
 NETS = {
     "XM": (NFET, ("D", "G", "S", "S")),
     "XSA": (PFET, ("G", "D", "REF", "G")),
     "XSB": (PFET, ("G", "REF", "D", "G")),
 }
+SWITCH_ORDER = ("XSB", "XSA")     # bottom first under the one n-well
 HOLD_PLATES = ("G", "REF")
 COUPLING_PLATES = ("D", "G")
 
@@ -90,6 +134,7 @@ class SwitchedCascode:
     bbox: tuple = None
     hold_units: int = 0
     coupling_units: int = 0
+    well: dict = field(default_factory=dict)     # area_um2 and perimeter_um of the switch n-well
 
 
 def _rect(cell, layer, x0, y0, x1, y1):
@@ -126,6 +171,30 @@ def _span(boxes):
     boxes = list(boxes)
     return (min(box[0] for box in boxes), min(box[1] for box in boxes),
             max(box[2] for box in boxes), max(box[3] for box in boxes))
+
+
+def _stack_switches(switches):
+    """Parts of the switches stacked upwards in the given order, one ring gap apart."""
+    parts, top = [], None
+    for fet in switches:
+        dy = 0.0 if top is None else snap(top + SWITCH_RING_GAP - fet.ring[1])
+        parts.append(Part(fet.cell, dy=dy))
+        top = fet.ring[3] + dy
+    return parts
+
+
+def _well_figures(box):
+    width, height = box[2] - box[0], box[3] - box[1]
+    return {"area_um2": round(width * height, 4), "perimeter_um": round(2 * (width + height), 4)}
+
+
+def switch_well(sizes):
+    """Area and perimeter of the one n-well drawn over gate switches of these (finger width, fingers), bottom first."""
+    switches = [draw_fet(f"well_{index}", PFET, width, fingers) for index, (width, fingers) in enumerate(sizes)]
+    if not switches:
+        raise ValueError("no gate switch under the n-well")
+    parts = _stack_switches(switches)
+    return _well_figures(_span(part.box(fet.bbox) for part, fet in zip(parts, switches)))
 
 
 # sizes from the sizing table
@@ -224,6 +293,12 @@ def _trunk(cell, x_range, bottom, top, joins):
     return trunk
 
 
+def cascode_well(variant, stage):
+    """Area and perimeter of the switch n-well of the m3 or m4 cell, placed as draw_switched_cascode places it."""
+    devices = _devices(variant, stage)
+    return switch_well([devices[label][2:4] for label in SWITCH_ORDER])
+
+
 def draw_switched_cascode(name, variant, stage):
     """Draw the m3 or m4 switched cascode of the sizing table, with its five ports labelled on metal."""
     check_name(name)
@@ -244,8 +319,7 @@ def draw_switched_cascode(name, variant, stage):
     switch_a, switch_b = switches["XSA"], switches["XSB"]
 
     # stack switch B, switch A and the tub upwards
-    part_b = Part(switch_b.cell)
-    part_a = Part(switch_a.cell, dy=snap(switch_b.ring[3] + SWITCH_RING_GAP - switch_a.ring[1]))
+    part_b, part_a = _stack_switches([switches[label] for label in SWITCH_ORDER])
     wells = [part_a.box(switch_a.bbox), part_b.box(switch_b.bbox)]
     hole, dnwell, nwell = tub_boxes(cascode_fet.ring)
     lift = _span(wells)[3] + DNWELL_TO_NWELL - dnwell[1]
@@ -254,7 +328,7 @@ def draw_switched_cascode(name, variant, stage):
         part.copy_into(cell)
 
     # cover the switches with one n-well and everything with one marker
-    _rect(cell, "nwell", *_span(wells))
+    switch_well_box = _rect(cell, "nwell", *_span(wells))
     extents = [cascode.box(_grow(nwell, TUB_HVI_MARGIN))] + [_grow(well, FET_HVI_MARGIN) for well in wells]
     marker = _rect(cell, "hvi", *_span(extents))
 
@@ -345,4 +419,5 @@ def draw_switched_cascode(name, variant, stage):
     for port, (layer, box) in ports.items():
         _label(cell, layer, port, box)
     (x0, y0), (x1, y1) = cell.bounding_box()
-    return SwitchedCascode(cell, variant, ports, (snap(x0), snap(y0), snap(x1), snap(y1)), len(holds), len(coupling))
+    return SwitchedCascode(cell, variant, ports, (snap(x0), snap(y0), snap(x1), snap(y1)), len(holds), len(coupling),
+                           _well_figures(switch_well_box))

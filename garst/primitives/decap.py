@@ -2,19 +2,17 @@
 
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
 
 import gdstk
 
-from garst import tech
+from garst import ngspice, tech
 from garst.primitives.fet import _row
+from garst.sizing.kit import SizingError, mosfet_library
 from garst.tech import snap
 
 LAYERS = tech.LAYERS
@@ -43,7 +41,7 @@ MIM_SIDE_OFFSET_UM = 0.15           # sw_cap_mim_dw, added to each side
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 AC_FREQUENCY_HZ = 915e6
-NGSPICE_SECONDS = 120
+NGSPICE_MINUTES = 2
 FIGURE = re.compile(r"^\s*c_farad\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
 
 
@@ -65,6 +63,11 @@ class DecapSize(NamedTuple):
     units: int
     columns: int
     rows: int
+
+
+# MIM unit sides of the stage in um: 22.2 um gives the 1.0 pF from OUT to G4
+COUPLING_UNIT = 22.2
+BIAS_DECOUPLING_UNIT = 25.0
 
 
 class CapacitanceError(RuntimeError):
@@ -101,7 +104,7 @@ def decap_units(farad, unit_um):
     """Units needed for a capacitance, and the fewest-unit array at most twice as wide as tall."""
     if isinstance(farad, bool) or not isinstance(farad, (int, float)) or not math.isfinite(farad) or farad <= 0:
         raise ValueError(f"farad must be a positive capacitance in F, got {farad!r}")
-    units = math.ceil(farad / unit_farad(unit_um) - 1e-9)
+    units = max(1, math.ceil(farad / unit_farad(unit_um) - 1e-9))
 
     # pick the fewest drawn units, then the squarest array
     best = None
@@ -172,33 +175,6 @@ def draw_decap(name, unit_um, columns, rows, ports=("TOP", "BOT")):
     return result
 
 
-def _number(value):
-    return f"{round(value, 4):g}"
-
-
-def decap_subckt(name, unit_um, columns, rows):
-    """Schematic of the array, one instance per unit with the top plate first."""
-    check_unit(unit_um)
-    check_count("columns", columns)
-    check_count("rows", rows)
-    side = _number(unit_um)
-    lines = [f"* {name} schematic", "", f".subckt {name} TOP BOT"]
-    lines += [f"XC{index} TOP BOT {MODEL} W={side} L={side}" for index in range(columns * rows)]
-    lines += [f".ends {name}", ""]
-    return "\n".join(lines)
-
-
-def kit_library(environ):
-    """The kit's combined model library, from $PDK_ROOT and $PDK."""
-    for name in ("PDK_ROOT", "PDK"):
-        if not environ.get(name):
-            raise CapacitanceError(f"${name} is not set, so the kit's models cannot be found")
-    library = Path(environ["PDK_ROOT"]) / environ["PDK"] / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise CapacitanceError(f"kit file missing: {library}")
-    return library
-
-
 def subckt_ports(netlist, cell):
     """Port names of a subcircuit in a netlist, continuation lines included."""
     try:
@@ -212,12 +188,15 @@ def subckt_ports(netlist, cell):
     return [word for word in match[1].split() if "=" not in word]
 
 
-def ac_deck(netlist, cell, folder, environ=None):
+def ac_deck(netlist, cell, folder):
     """Write a deck that drives TOP with 1 V of AC at 915 MHz and holds every other port at ground."""
     ports = subckt_ports(netlist, cell)
     if "TOP" not in ports or "BOT" not in ports:
         raise CapacitanceError(f"subcircuit {cell} in {netlist} has ports {' '.join(ports)}, not TOP and BOT")
-    library = kit_library(os.environ if environ is None else environ)
+    try:
+        library = mosfet_library()
+    except SizingError as error:
+        raise CapacitanceError(str(error)) from None
     nodes = ["top" if port == "TOP" else "0" for port in ports]
     grounded = [port for port in ports if port != "TOP"]
     lines = [
@@ -256,22 +235,11 @@ def read_capacitance(output):
 
 def run_ac(deck):
     """Run a deck in its own folder and return the capacitance it read."""
-    deck = Path(deck)
-    log = deck.with_suffix(".log")
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=NGSPICE_SECONDS)
-    except FileNotFoundError:
-        raise CapacitanceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CapacitanceError(f"ngspice ran longer than {NGSPICE_SECONDS} s on {deck}") from None
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise CapacitanceError(f"ngspice exited with {result.returncode}, see {log}")
-    errors = [line.strip() for line in result.stdout.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
-    if errors:
-        raise CapacitanceError(f"ngspice reported '{errors[0]}', see {log}")
-    return read_capacitance(result.stdout)
+        output, _ = ngspice.run(deck, NGSPICE_MINUTES)
+    except ngspice.SimulationError as error:
+        raise CapacitanceError(str(error)) from None
+    return read_capacitance(output)
 
 
 def main(argv=None):

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from garst import tech
+from garst.sizing.kit import SizingError
 from garst.tech import RULES, snap
 
 # drawing offsets in um, chosen above the rule minimum in tech.RULES
@@ -37,6 +38,7 @@ class Fet:
     straps: dict = field(default_factory=dict)          # met2 source and drain straps by net
     ring: tuple = None                                   # outer edge of the body ring
     gate_bars: list = field(default_factory=list)        # met1 gate straps, bottom then top
+    well: dict = None                                    # area_um2 and perimeter_um of a pfet's n-well
 
 
 def check_sizes(device, finger_width, fingers):
@@ -48,6 +50,10 @@ def check_sizes(device, finger_width, fingers):
         raise ValueError(f"finger count must be at least 1, got {fingers}")
     if not isinstance(finger_width, (int, float)) or isinstance(finger_width, bool) or math.isnan(finger_width):
         raise ValueError(f"finger width must be a number in um, got {finger_width!r}")
+    if math.isinf(finger_width):
+        raise ValueError(f"finger width must be a finite number in um, got {finger_width!r}")
+    if math.isinf(finger_width / tech.GRID):
+        raise ValueError(f"finger width {finger_width} um is too large for the {tech.GRID} um grid")
     if finger_width < tech.FINGER_WIDTH_MIN:
         raise ValueError(
             f"finger width {finger_width} um is under the kit's minimum of {tech.FINGER_WIDTH_MIN} um for {device}"
@@ -55,6 +61,12 @@ def check_sizes(device, finger_width, fingers):
     if abs(snap(finger_width) - finger_width) > 1e-9:
         raise ValueError(f"finger width {finger_width} um is off the {tech.GRID} um grid")
     return polarity
+
+
+def box_figures(box):
+    """Area and perimeter of a box in um2 and um."""
+    width, height = box[2] - box[0], box[3] - box[1]
+    return {"area_um2": round(width * height, 4), "perimeter_um": round(2 * (width + height), 4)}
 
 
 def _box(cell, layer, x0, y0, x1, y1):
@@ -208,7 +220,7 @@ def draw_fet(name, device, finger_width, fingers, ports=("D", "G", "S", "B")):
     extent = outer
     if polarity == "p":
         extent = (outer[0] - WELL_MARGIN, outer[1] - WELL_MARGIN, outer[2] + WELL_MARGIN, outer[3] + WELL_MARGIN)
-        _box(cell, "nwell", *extent)
+        result.well = box_figures(_box(cell, "nwell", *extent))
     _box(cell, "hvi", extent[0] - HVI_MARGIN, extent[1] - HVI_MARGIN, extent[2] + HVI_MARGIN, extent[3] + HVI_MARGIN)
 
     # label the ports on metal
@@ -221,3 +233,15 @@ def draw_fet(name, device, finger_width, fingers, ports=("D", "G", "S", "B")):
     result.ring = outer
     result.gate_bars = bars
     return result
+
+
+def fet_well(device, finger_width, fingers):
+    """Area and perimeter of the n-well that the primitive draws for a pfet of this size, or None for an nfet."""
+    return draw_fet("well", device, finger_width, fingers).well
+
+
+def fingers_of(width, finger, label):
+    count = width / finger
+    if count < 1 or abs(count - round(count)) > 1e-6:
+        raise SizingError(f"{label} width {width:g} um is not a whole number of {finger:g} um fingers")
+    return int(round(count))

@@ -6,16 +6,15 @@ from dataclasses import dataclass
 import gdstk
 
 from garst import tech
-from garst.primitives.fet import Fet, _box, _label, draw_fet
+from garst.primitives.fet import HVI_MARGIN, Fet, _box, _label, box_figures, draw_fet
 from garst.primitives.ring import draw_tap_ring
 from garst.tech import RULES, snap
 
-# HV spacings in um that tech.RULES does not hold
-IMPLANT_SPACING = 0.38      # nsd.2 and psd.2
-WELL_SPACING = 0.43         # diff/tap.18 and diff/tap.20, HV n+ diffusion or p+ tap to n-well
+# HV spacings and enclosures in um
+IMPLANT_SPACING = max(RULES["nsd.2"], RULES["psd.2"])
+WELL_SPACING = max(RULES["diff/tap.18"], RULES["diff/tap.20"])
 IMPLANT_ENCLOSURE = RULES["nsd.5a"]
 WELL_ENCLOSURE = RULES["diff/tap.19"]
-HVI_MARGIN = 0.33           # as the transistor primitive draws it
 
 # smallest ring that holds a contact, licon.1 plus licon.7 on both sides
 SMALLEST_WIDTH = snap(RULES["licon.1"] + 2 * RULES["licon.7"])
@@ -43,6 +42,7 @@ class Guard:
     sides: list
     well: tuple = None          # outer edge of the n-well ring
     extent: tuple = None        # edge of the thick-oxide marker
+    well_figures: dict = None   # area_um2 and perimeter_um of the n-well ring, both its edges counted
 
 
 @dataclass
@@ -108,7 +108,7 @@ def draw_guard_ring(name, inner_box, kind, width=RING_WIDTH, port=None):
     edge = outer
 
     # close the n-well ring around the n+ tap
-    well = None
+    well = figures = None
     if kind == "n":
         hole = _grow(inner, -WELL_ENCLOSURE)
         well = _grow(outer, WELL_ENCLOSURE)
@@ -116,6 +116,9 @@ def draw_guard_ring(name, inner_box, kind, width=RING_WIDTH, port=None):
                                (hole[0], well[1], hole[2], hole[1]), (hole[0], hole[3], hole[2], well[3])):
             _box(cell, "nwell", x0, y0, x1, y1)
         edge = well
+        outside, inside = box_figures(well), box_figures(hole)
+        figures = {"area_um2": round(outside["area_um2"] - inside["area_um2"], 4),
+                   "perimeter_um": round(outside["perimeter_um"] + inside["perimeter_um"], 4)}
 
     # cover the ring and all it holds with the thick-oxide marker
     extent = _grow(edge, HVI_MARGIN)
@@ -123,7 +126,7 @@ def draw_guard_ring(name, inner_box, kind, width=RING_WIDTH, port=None):
 
     # label the ring's port on met1
     _label(cell, "met1_label", port or RING_PORTS[kind], sides[2])
-    return Guard(cell, kind, width, inner, outer, sides, well, extent)
+    return Guard(cell, kind, width, inner, outer, sides, well, extent, figures)
 
 
 def fet_ports(kind, polarity):
@@ -156,8 +159,8 @@ def draw_guarded_fet(name, device, finger_width, fingers, kind, ports=None, widt
     if kind == "n" and polarity == "p":
         gap = snap(TAP_GAPS["n"] - WELL_ENCLOSURE)
         raise ValueError(
-            f"an n ring around {device} would put its n-well {gap} um from the device's own, under the 2.0 um "
-            f"of nwell.8; use kind 'p'"
+            f"an n ring around {device} would put its n-well {gap} um from the device's own, under the "
+            f"{RULES['nwell.8']} um of nwell.8; use kind 'p'"
         )
 
     # draw the transistor and the ring around its implant and well edge
@@ -170,19 +173,7 @@ def draw_guarded_fet(name, device, finger_width, fingers, kind, ports=None, widt
     return GuardedFet(fet.cell, fet, ring, ring.extent)
 
 
-def guard_subckt(entry):
-    """SPICE subcircuit of a guarded transistor cell; a ring on its own net is a port with no device."""
-    from garst.netlist import SizingError, fet_subckt
-
-    if not isinstance(entry, dict):
-        raise SizingError(f"sizing entry must be a table, got {entry!r}")
-    kind = entry.get("ring")
-    if not isinstance(kind, str) or kind not in TAP_GAPS:
-        raise SizingError(f"cell {entry.get('name')!r}: unknown ring kind {kind!r}; the guard ring draws 'p' or 'n'")
-    if kind == "n" and tech.DEVICES.get(entry.get("device")) == "p":
-        raise SizingError(f"cell {entry.get('name')!r}: an n ring cannot guard {entry['device']}; use ring 'p'")
-    lines = fet_subckt(entry).splitlines()
-    ports = fet_ports(kind, tech.DEVICES[entry["device"]])
-    if len(ports) > 4:
-        lines[0] += f" {ports[4]}"
-    return "\n".join(lines) + "\n"
+def guard_wells(device, finger_width, fingers, kind, width=RING_WIDTH):
+    """Area and perimeter of the transistor's own n-well and of the ring's n-well, each None where none is drawn."""
+    drawn = draw_guarded_fet("wells", device, finger_width, fingers, kind, width=width)
+    return {"fet": drawn.fet.well, "ring": drawn.ring.well_figures}

@@ -48,12 +48,20 @@ def tub_boxes(ring_outer):
 
 
 def tub_figures(ring_outer):
-    """Areas and perimeters of the p-well to deep n-well and deep n-well to substrate junctions."""
-    hole, dnwell, _ = tub_boxes(ring_outer)
+    """Areas and perimeters of the p-well to deep n-well, deep n-well to substrate and ring overhang junctions.
+
+    The n-well ring reaches past the deep n-well, so the tub meets the substrate over a larger outline
+    than the deep n-well. The deep n-well keeps its own area and edge, and the overhang adds the
+    n-well bottom outside it and the extra length of the ring's outer edge.
+    """
+    hole, dnwell, nwell = tub_boxes(ring_outer)
     pwell_area, pwell_perimeter = _area_perimeter(hole)
     dnwell_area, dnwell_perimeter = _area_perimeter(dnwell)
+    outline_area, outline_perimeter = _area_perimeter(nwell)
     return {"pw2dn_area_um2": pwell_area, "pw2dn_perimeter_um": pwell_perimeter,
-            "ps2dn_area_um2": dnwell_area, "ps2dn_perimeter_um": dnwell_perimeter}
+            "ps2dn_area_um2": dnwell_area, "ps2dn_perimeter_um": dnwell_perimeter,
+            "overhang_area_um2": round(outline_area - dnwell_area, 4),
+            "overhang_perimeter_um": round(outline_perimeter - dnwell_perimeter, 4)}
 
 
 def draw_iso(name, finger_width, fingers, ports=("D", "G", "S", "DNW")):

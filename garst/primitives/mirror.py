@@ -6,12 +6,15 @@ import re
 import gdstk
 
 from garst import tech
-from garst.netlist.mirror import mirror_devices
-from garst.primitives.fet import HVI_MARGIN, RING_WIDTH, VIA_PITCH, _box, _label, _row, _squares, draw_fet
+from garst.primitives.fet import HVI_MARGIN, RING_WIDTH, VIA_PITCH, _box, _label, _row, _squares, box_figures, draw_fet
 from garst.tech import RULES, snap
 
-# HV spacing in um that tech.RULES does not hold
-WELL_SPACING = 0.43         # diff/tap.20, HV p+ tap to n-well
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+SWITCH_FINGER = 5.0
+
+# HV p+ tap to n-well spacing in um
+WELL_SPACING = RULES["diff/tap.20"]
 
 # via between met1 and met2, with the larger enclosure taken on every side
 VIA = RULES["via.1a"]
@@ -34,6 +37,36 @@ FLIPPED = {"SW"}
 
 CELL_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 SKIPPED_LAYERS = {tech.LAYERS[layer] for layer in ("hvi", "li_pin", "met1_pin", "met2_pin")}
+
+
+def mirror_devices(stage):
+    """Each device of the mirror as (name, device, finger width, fingers, d, g, s, b), from the sizing table."""
+    try:
+        mirror = stage["mirror"]
+        widths = mirror["enable_widths_um"]
+        reference = (float(mirror["finger_width_um"]), mirror["reference_fingers"], float(mirror["reference_width_um"]))
+        sizes = {key: float(widths[key]) for key in ("switch", "pulldown", "inverter_n", "inverter_p")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"sizing table has no usable [mirror] section ({error})") from None
+    for key, value in list(sizes.items()) + [("reference finger", reference[0])]:
+        if not math.isfinite(value) or value < tech.FINGER_WIDTH_MIN:
+            raise ValueError(f"mirror {key} width {value} um is under the kit's minimum")
+    if isinstance(reference[1], bool) or not isinstance(reference[1], int) or reference[1] < 1:
+        raise ValueError(f"mirror reference_fingers must be a whole number of at least 1, got {reference[1]!r}")
+    if abs(reference[0] * reference[1] - reference[2]) > 1e-6:
+        raise ValueError(f"mirror reference_width_um {reference[2]} is not {reference[1]} fingers of {reference[0]} um")
+
+    def split(width):
+        fingers = max(1, math.ceil(width / SWITCH_FINGER - 1e-9))
+        return tech.snap(width / fingers), fingers
+
+    return [
+        ("SW", NFET, *split(sizes["switch"]), "IBIAS", "BIAS_EN", "BIAS", "VSS"),
+        ("REF", NFET, reference[0], reference[1], "BIAS", "BIAS", "VSS", "VSS"),
+        ("PD", NFET, *split(sizes["pulldown"]), "BIAS", "ENB", "VSS", "VSS"),
+        ("INN", NFET, *split(sizes["inverter_n"]), "ENB", "BIAS_EN", "VSS", "VSS"),
+        ("INP", PFET, *split(sizes["inverter_p"]), "ENB", "BIAS_EN", "VDDNOM", "VDDNOM"),
+    ]
 
 
 class Part:
@@ -156,6 +189,13 @@ def place(devices, name):
                 part.dx = snap(previous.ring[2] - part.ring[0])
         parts.append(part)
     return parts
+
+
+def mirror_wells(stage, name="bias_mirror"):
+    """(device, body net, figures) of the n-well of every pfet, placed as draw_bias_mirror places it."""
+    devices = {entry[0]: entry for entry in mirror_devices(stage)}
+    parts = place(devices, check_name(name))
+    return [(label, devices[label][-1], box_figures(part.extent)) for label, part in zip(ORDER, parts) if part.polarity == "p"]
 
 
 def draw_bias_mirror(name, stage):

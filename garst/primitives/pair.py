@@ -106,8 +106,6 @@ def check_pair_sizes(finger_width, fingers_per_device, ports=PORTS):
             f"fingers_per_device must be a positive multiple of {FINGERS_PER_GROUP}, got {fingers_per_device}; "
             f"other counts leave the units of A and B without a common centroid"
         )
-    if isinstance(finger_width, (int, float)) and not isinstance(finger_width, bool) and math.isinf(finger_width):
-        raise ValueError(f"finger width must be a finite number in um, got {finger_width!r}")
     check_sizes(NFET, finger_width, 2 * fingers_per_device + 2)
     if len(ports) != len(PORTS) or len(set(ports)) != len(PORTS) or not all(isinstance(port, str) and port for port in ports):
         raise ValueError(f"ports must be {len(PORTS)} different names in the order {' '.join(PORTS)}, got {ports!r}")
@@ -265,26 +263,3 @@ def pair_junctions(finger_width, fingers_per_device):
             values["p" + terminal] = share * perimeter
         result.append(values)
     return result
-
-
-def pair_subckt(name, finger_width, fingers_per_device, ports=PORTS):
-    """SPICE subcircuit of a matched pair, one instance per finger, the dummies on the body as drawn."""
-    check_pair_sizes(finger_width, fingers_per_device, ports)
-    drain_a, drain_b, gate_a, gate_b, source, body = ports
-    terminals = {
-        "A": ("XA", drain_a, gate_a),
-        "B": ("XB", drain_b, gate_b),
-        "dummy": ("XDUM", source, body),
-    }
-    counts = {"A": 0, "B": 0, "dummy": 0}
-    lines = [f".subckt {name} {' '.join(ports)}"]
-    for values in pair_junctions(finger_width, fingers_per_device):
-        role = values["role"]
-        prefix, drain, gate = terminals[role]
-        lines.append(
-            f"{prefix}{counts[role]} {drain} {gate} {source} {body} {NFET} L={tech.FET_GATE_LENGTH:g} W={finger_width:g} "
-            f"ad={values['ad']:.6g} as={values['as']:.6g} pd={values['pd']:.6g} ps={values['ps']:.6g}"
-        )
-        counts[role] += 1
-    lines.append(f".ends {name}")
-    return "\n".join(lines) + "\n"

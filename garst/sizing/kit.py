@@ -2,13 +2,13 @@
 
 import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
+from garst import ngspice
+
 NGSPICE_MINUTES = 5
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 TUB_MODELS = ("pw2dn", "ps2dn")
 
 
@@ -40,6 +40,45 @@ def mosfet_library():
 
 def tub_model(kind):
     return kit_file("libs.tech", "ngspice", "parasitics", f"sky130_fd_pr__model__parasitic__diode_{kind}.model.spice")
+
+
+def model_parameter(text, model, parameter, source):
+    """A plain number parameter of one .model card, comment lines and trailing comments skipped."""
+    card, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".model":
+            inside = len(words) > 1 and words[1].lower() == model.lower()
+            if inside:
+                card.append(" ".join(words[3:]))
+        elif inside and words[0].startswith("+"):
+            card.append(line.split(";")[0].lstrip()[1:])
+        else:
+            inside = False
+    if not card:
+        raise SizingError(f"{source}: no .model card {model}")
+    found = re.findall(rf"(?<![A-Za-z0-9_]){re.escape(parameter)}\s*=\s*(\S+)", " ".join(card), re.IGNORECASE)
+    if len(found) != 1:
+        raise SizingError(f"{source}: model {model} gives {parameter} {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SizingError(f"{source}: {parameter} of model {model} is {found[0]!r}, not a number") from None
+
+
+def tub_breakdown(kinds=TUB_MODELS):
+    """Breakdown voltage (bv) of each junction model, by the model's full name."""
+    result = {}
+    for kind in kinds:
+        model = f"sky130_fd_pr__model__parasitic__diode_{kind}"
+        path = tub_model(kind)
+        volts = model_parameter(path.read_text(), model, "bv", f"$PDK_ROOT/$PDK/libs.tech/ngspice/parasitics/{path.name}")
+        if not volts > 0:
+            raise SizingError(f"{path.name}: breakdown voltage {volts} of {model} is not positive")
+        result[model] = volts
+    return result
 
 
 def tub_multipliers(process, kinds=TUB_MODELS):
@@ -77,6 +116,8 @@ def read_corners(limits_path):
         raise SizingError(f"{path}: no [[corner]] entries")
     result = []
     for entry in corners:
+        if not isinstance(entry, dict):
+            raise SizingError(f"{path}: a [[corner]] entry is not a table ({entry!r})")
         name = entry.get("name")
         process, temp = entry.get("process"), entry.get("temp")
         scale = entry.get("params", {}).get("vddh_scale")
@@ -89,29 +130,13 @@ def read_corners(limits_path):
     return result
 
 
-def pick_corners(corners, names):
-    """The named corners, refusing a name that the limits do not have."""
+def pick_corners(corners, names, source="the limits file"):
+    """The named corners, refusing a name that the limits do not have and listing the ones they do."""
     known = {corner["name"]: corner for corner in corners}
     missing = [name for name in names if name not in known]
     if missing:
-        raise SizingError(f"corner {', '.join(map(repr, missing))} is not in the limits file")
+        raise SizingError(f"corner {', '.join(map(repr, missing))} is not in {source}, which has {', '.join(map(str, known))}")
     return [known[name] for name in names]
-
-
-def parse_figures(text, expected):
-    """name = number lines of an ngspice log; every expected name must be there and finite."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    missing = [name for name in expected if name not in figures]
-    if missing:
-        raise SizingError(f"ngspice printed no {', '.join(missing[:5])}{' and more' if len(missing) > 5 else ''}")
-    bad = [name for name in expected if figures[name] != figures[name] or abs(figures[name]) == float("inf")]
-    if bad:
-        raise SizingError(f"ngspice printed no finite value for {', '.join(bad[:5])}")
-    return figures
 
 
 def run_deck(folder, deck, expected):
@@ -120,16 +145,7 @@ def run_deck(folder, deck, expected):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=NGSPICE_MINUTES * 60)
-    except FileNotFoundError:
-        raise SizingError("ngspice not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SizingError(f"{folder}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SizingError(f"{folder}: ngspice exited with {done.returncode}")
-    errors = [line for line in done.stdout.splitlines() + done.stderr.splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise SizingError(f"{folder}: ngspice reported {errors[0].strip()!r}")
-    return parse_figures(done.stdout, expected)
+        output, _ = ngspice.run(folder / "deck.sp", NGSPICE_MINUTES)
+        return ngspice.parse_figures(output, expected)
+    except ngspice.SimulationError as error:
+        raise SizingError(f"{folder}: {error}") from None

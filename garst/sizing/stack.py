@@ -2,6 +2,7 @@
 
 import argparse
 import copy
+import inspect
 import json
 import math
 import os
@@ -16,7 +17,8 @@ from garst.bench.tubs import BenchError
 from garst.netlist import read_entries, subckt
 from garst.netlist.networks import networks_text
 from garst.netlist.stage import stage_text
-from garst.sizing.kit import SizingError, kit_file, read_corners
+from garst.sizing.kit import SizingError, kit_file, pick_corners, read_corners
+from garst.sizing.table import load
 
 RESCAP = {"high": "high", "low": "low", None: "nom"}
 RESCAP_FILE = {"high": "high", "low": "low", None: "typical"}
@@ -79,29 +81,66 @@ def sweep(stage, corners, folder, input_dbm=None, workers=4):
         return {name: run.result() for name, run in runs.items()}
 
 
-def apply(stage, settings):
-    """A copy of the sizing table with KEY.PATH=VALUE settings applied."""
+KINDS = ((bool, "true or false"), ((int, float), "a number"), (str, "text"), (list, "a list"), (dict, "a section"))
+
+
+def kind(value):
+    return next((name for types, name in KINDS if isinstance(value, types)), type(value).__name__)
+
+
+def apply(stage, settings, source="the sizing table"):
+    """A copy of the sizing table with KEY.PATH=VALUE settings applied to keys that it already holds."""
     result = copy.deepcopy(stage)
     for setting in settings:
-        key, _, text = setting.partition("=")
-        node = result
-        parts = key.split(".")
-        for part in parts[:-1]:
-            node = node.setdefault(part, {})
+        key, equals, text = setting.partition("=")
+        if not equals or not key:
+            raise SizingError(f"--set {setting!r} is not KEY.PATH=VALUE")
+
+        # refuse a key that the table lacks, so that a misspelt one is not run as if it were set
+        parts, node = key.split("."), result
+        for depth, part in enumerate(parts):
+            if not isinstance(node, dict) or part not in node:
+                raise SizingError(f"--set {key}: {source} has no key {'.'.join(parts[:depth + 1])}")
+            if depth < len(parts) - 1:
+                node = node[part]
+
+        # take the value as JSON, else as text, of the kind the table holds there
         try:
             value = json.loads(text)
         except json.JSONDecodeError:
             value = text
+        if kind(value) != kind(node[parts[-1]]):
+            raise SizingError(f"--set {setting}: {source} holds {kind(node[parts[-1]])} at {key}, not {kind(value)}")
         node[parts[-1]] = value
     return result
 
 
+def redesign_arguments(text):
+    """The --redesign JSON as keyword arguments of redesign()."""
+    try:
+        changes = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizingError(f"--redesign is not JSON ({error})") from None
+    if not isinstance(changes, dict):
+        raise SizingError(f"--redesign must be a JSON object, got {text}")
+    known = list(inspect.signature(redesign).parameters)[1:]
+    unknown = [key for key in changes if key not in known]
+    if unknown:
+        raise SizingError(f"--redesign has no argument {', '.join(unknown)}; it takes {', '.join(known)}")
+    return changes
+
+
+def chosen_corners(corners, names, limits):
+    """The named corners, each once, refusing a name that the limits lack with the names they have."""
+    return pick_corners(corners, list(dict.fromkeys(names)), limits)
+
+
 def report(results):
     """One line a corner: the rows' figures, the worst pair and the worst junction."""
-    lines = [f"{'corner':14} {'pout':>7} {'pae':>6} {'stress':>7} {'fwd':>6} {'peak':>6}  worst pair / worst junction"]
+    lines = [f"{'corner':16} {'pout':>7} {'pae':>6} {'stress':>7} {'fwd':>6} {'rev':>5} {'peak':>6}  worst pair / worst junction"]
     for name, figures in results.items():
-        lines.append(f"{name:14} {figures['pout_dbm']:7.2f} {figures['pae_pct']:6.1f} {figures['stress_v']:7.3f} "
-                     f"{figures['forward_v']:6.3f} {figures['swing_ratio'] * 3.3:6.2f}  {figures['worst_pair']} / "
+        lines.append(f"{name:16} {figures['pout_dbm']:7.2f} {figures['pae_pct']:6.1f} {figures['stress_v']:7.3f} "
+                     f"{figures['forward_v']:6.3f} {figures['junction_reverse_ratio']:5.3f} {figures['swing_ratio'] * 3.3:6.2f}  {figures['worst_pair']} / "
                      f"{figures['worst_junction']}" + (f"  FAILED: {'; '.join(figures['failures'])}" if figures["failures"] else ""))
     return lines
 
@@ -119,18 +158,29 @@ def main(argv=None):
     parser.add_argument("--vddh", type=float, nargs="*", help="nominal VDDh values to sweep")
     args = parser.parse_args(argv)
     try:
-        stage = tomllib.loads(Path(args.table).read_text())
-        changes = json.loads(args.redesign)
-        stage = apply(redesign(stage, **changes) if changes else stage, args.set)
+        # check every input before the first run, the limits file through read_corners for its messages
+        if any(not math.isfinite(volts) or volts <= 0 for volts in args.vddh or []):
+            raise SizingError(f"--vddh takes positive volts, got {' '.join(map(str, args.vddh))}")
+        if args.input_dbm is not None and not math.isfinite(args.input_dbm):
+            raise SizingError(f"--input-dbm must be a finite number, got {args.input_dbm}")
+        stage = load(args.table)
+        changes = redesign_arguments(args.redesign)
+        stage = apply(redesign(stage, **changes) if changes else stage, args.set, args.table)
+        read_corners(args.limits)
+
+        # keep the named corners, or every corner
         corners = corners_with_rescap(args.limits)
         if args.corner:
-            corners = [corner for corner in corners if corner["name"] in args.corner]
+            corners = chosen_corners(corners, args.corner, args.limits)
+
+        # run every corner at each VDDh
         for volts in args.vddh or [stage["vddh"]["nominal_v"]]:
-            trial = apply(stage, [f"vddh.nominal_v={volts}"])
+            trial = copy.deepcopy(stage)
+            trial["vddh"]["nominal_v"] = volts
             results = sweep(trial, corners, Path(args.runs) / f"vddh_{volts}", args.input_dbm)
             print(f"VDDh {volts} V, rows {'hold' if holds(results) else 'fail'}, runs {'settled' if settled(results) else 'not settled'}")
             print("\n".join(report(results)), flush=True)
-    except (BenchError, SizingError, OSError, KeyError, ValueError) as error:
+    except (BenchError, SizingError, OSError, ValueError) as error:
         print(f"stack: {error}", file=sys.stderr)
         return 1
     return 0
@@ -152,7 +202,10 @@ def redesign(stage, width=None, drain_ohm=None, out_wires=None, vss_wires=None, 
     drain_ohm = drain_ohm or result.get("stack", {}).get("drain_ohm", result["first_pass"]["drain_ohm"])
     counts = dict(result["pads"]["count"])
     counts.update({key: value for key, value in (("out", out_wires), ("vss", vss_wires), ("vddnom", vddnom_wires)) if value})
-    ratios = switch_ratios or {name: result["widths_um"][name] / result["widths_um"]["M3"] for name in ("SA3", "SB3", "SA4", "SB4")}
+    switches = ("SA3", "SB3", "SA4", "SB4")
+    if switch_ratios is not None and sorted(switch_ratios) != sorted(switches):
+        raise SizingError(f"switch_ratios must give {', '.join(switches)}, got {', '.join(map(str, switch_ratios)) or 'none'}")
+    ratios = switch_ratios or {name: result["widths_um"][name] / result["widths_um"]["M3"] for name in switches}
     result["pads"]["count"] = counts
 
     # stack and switch widths on whole fingers
@@ -204,9 +257,10 @@ WINDOW_STEP = 0.1
 WINDOW_SPAN = (3.1, 4.5)
 
 
-def holds(results, stress_limit=3.63, forward_limit=0.4):
-    """Whether every corner holds the stress, forward-bias, Pout and PAE rows of the specification."""
-    return all(figures["stress_v"] <= stress_limit and figures["forward_v"] <= forward_limit and figures["pout_dbm"] >= 16
+def holds(results, stress_limit=3.63, forward_limit=0.4, reverse_limit=0.8):
+    """Whether every corner holds the stress, forward-bias, reverse-ratio, Pout and PAE rows."""
+    return all(figures["stress_v"] <= stress_limit and figures["forward_v"] <= forward_limit
+               and figures["junction_reverse_ratio"] <= reverse_limit and figures["pout_dbm"] >= 16
                and (name != "tt" or (figures["pout_dbm"] >= 18 and figures["pae_pct"] >= 15))
                for name, figures in results.items())
 
@@ -256,7 +310,8 @@ def second_pass(stage, limits, runs, chosen=CHOSEN):
             if key not in peaks or float(volts) > peaks[key][0]:
                 peaks[key] = (float(volts), name)
     result["stack"]["corner"] = {name: {key: figures[key] for key in ("pout_dbm", "pae_pct", "drain_eff_pct", "stress_v",
-                                                                       "forward_v", "swing_ratio", "settle_db")}
+                                                                       "forward_v", "junction_reverse_ratio", "swing_ratio",
+                                                                       "settle_db")}
                                  | {"worst_pair": figures["worst_pair"], "worst_junction": figures["worst_junction"]}
                                  for name, figures in nominal.items()}
     result["stack"]["peak_v"] = {key: value for key, (value, _) in sorted(peaks.items())}
@@ -283,9 +338,11 @@ def second_pass(stage, limits, runs, chosen=CHOSEN):
         if not settled(results):
             unsettled.append(volts)
         worst = max(results.items(), key=lambda item: item[1]["stress_v"])
+        least = min(results.items(), key=lambda item: item[1]["pout_dbm"])
         limits[f"{volts:.1f}"] = {"stress_v": worst[1]["stress_v"], "stress_corner": worst[0], "stress_pair": worst[1]["worst_pair"],
                                   "forward_v": max(figures["forward_v"] for figures in results.values()),
-                                  "pout_least_dbm": min(figures["pout_dbm"] for figures in results.values())}
+                                  "reverse_ratio": max(figures["junction_reverse_ratio"] for figures in results.values()),
+                                  "pout_least_dbm": least[1]["pout_dbm"], "pout_least_corner": least[0]}
     window = span(holding, chosen["vddh_v"])
     if window is None:
         raise SizingError(f"the chosen VDDh {chosen['vddh_v']} V lies outside the window that holds ({holding})")

@@ -1,6 +1,6 @@
 * analysis_stage schematic
 * A two-level stage for the analysis tests: an isolated cell with two kit nfets and its tub junctions,
-* called twice from the stage, with bare wiring parasitics at both levels. The substrate node sub_tub
+* called three times from the stage, with bare wiring parasitics at both levels. The substrate node sub_tub
 * is declared global by the bench deck only, as the pa bench does.
 
 .subckt analysis_iso D G S DNW
@@ -15,7 +15,8 @@ Cwire n1 S 2f
 .subckt analysis_stage RFIN OUT VDDNOM BIAS_EN IBIAS VSS
 XM1 D1 RFIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=4 ad=1.7 as=1.7 pd=10.68 ps=10.68
 XM2 D2 VDDNOM D1 D2 analysis_iso
-XM3 OUT G3 D2 OUT analysis_iso m=2
+XM3A OUT G3 D2 OUT analysis_iso
+XM3B OUT G3 D2 OUT analysis_iso
 XSA3 G3 OUT VDDNOM G3 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=5 ad=0.85 as=1.7 pd=5.34 ps=10.68
 XCG OUT G3 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XRB IBIAS BIAS_EN gnd sky130_fd_pr__res_high_po W=1 L=4

@@ -12,8 +12,9 @@ import gdstk
 
 from garst import tech
 from garst.netlist import fet_subckt
+from garst.netlist.pair import pair_subckt
 from garst.primitives.fet import draw_fet
-from garst.primitives.pair import NEAR_BAR, NEAR_LI, draw_matched_pair, pair_subckt
+from garst.primitives.pair import NEAR_BAR, NEAR_LI, draw_matched_pair
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"

@@ -1,28 +1,28 @@
-"""Generator of the switched-cascode drive waveforms"""
+"""Drive waveforms of the switched-cascode bench"""
 
-# Writes tests/cases/cascode_drive.csv: one period of the stage's node voltages at tt,
-# taken from the pa bench on the sizing table's stack, for the switched-cascode bench.
-# Run it from the repository root with: python tests/cases/cascode_drive.py
+# Writes garst/bench/cascode_drive.csv, one period of the stage's node voltages at tt from the
+# pa bench on the sizing table's stack. Run it from the repository root after 'make sizing' with
+#   .venv/bin/python -m garst.bench.drive
 
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+from garst.analysis.raw import read
+from garst.bench.cascode import DRIVE
+from garst.sizing import stack
+from garst.sizing.table import load
 
-from garst.analysis.raw import read  # noqa: E402
-from garst.sizing import stack  # noqa: E402
+ROOT = Path(__file__).resolve().parents[2]
 
 NODES = ("out", "xdut.d3", "xdut.d2", "xdut.d1", "xdut.g3", "xdut.g4", "vddnom", "vss")
 POINTS = 200
 FREQUENCY = 915e6
 
 
-def main(out=ROOT / "tests" / "cases" / "cascode_drive.csv", folder=ROOT / "build" / "cases" / "cascode_drive"):
-    table = tomllib.loads((ROOT / "design" / "pa_stage.toml").read_text())
+def main(out=DRIVE, folder=ROOT / "build" / "drive"):
+    table = load(ROOT / "design" / "pa_stage.toml")
     corner = next(corner for corner in stack.corners_with_rescap(ROOT / "signoff" / "pa_stage.limits.toml") if corner["name"] == "tt")
     print(f"running the pa bench at tt in {folder}")
     stack.evaluate(table, corner, folder)
@@ -32,7 +32,7 @@ def main(out=ROOT / "tests" / "cases" / "cascode_drive.csv", folder=ROOT / "buil
     period = 1 / FREQUENCY
     start = time[-1] - period
     axis = start + np.arange(POINTS) * period / POINTS
-    lines = ["# one period of the stage's node voltages at tt, written by tests/cases/cascode_drive.py",
+    lines = ["# one period of the stage's node voltages at tt, written by python -m garst.bench.drive",
              "phase," + ",".join(node.replace("xdut.", "") for node in NODES)]
     for index, instant in enumerate(axis):
         values = [np.interp(instant, time, waves[node]) for node in NODES]
@@ -42,4 +42,4 @@ def main(out=ROOT / "tests" / "cases" / "cascode_drive.csv", folder=ROOT / "buil
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -59,14 +59,14 @@ The bias mirror (garst/primitives/mirror.py) sets the gate bias of M1 from IBIAS
 |---|---|
 | guard_ring_p_fet_n_w10_nf4 | 136.6 |
 | guard_ring_n_fet_n_w10_nf4 | 159.7 |
-| matched_pair | 108.5 |
+| matched_pair | 108.4 |
 | bias_mirror | 172.6 |
 | decap_mim_g2 | 10979 |
 | decap_mim_vddnom | 5666 |
 | switched_cascode_m3 | 9848 |
 | switched_cascode_m4 | 9958 |
 
-The switched-cascode cell (garst/primitives/cascode.py) is the isolated cascode with its two pfet gate switches, as the study "Stack design" left them. Switch A joins G to REF with its gate on D, switch B joins G to D with its gate on REF, and both switch n-wells sit on G. In the stage REF is VDDNOM for M3 and G3 for M4. The cells are extracted with "rc". Their own bench (`python -m garst.bench cascode --variant m3` or `m4`) drives D, REF and the device below the cell with one period of the stage's node voltages at tt, and their own rows hold every junction of the cell to 0.4 V forward and every pair to 3.63 V at all five corners.
+The switched-cascode cell (garst/primitives/cascode.py) is the isolated cascode with its two pfet gate switches, as the study "Stack design" left them. Switch A joins G to REF with its gate on D, switch B joins G to D with its gate on REF, and one n-well under both switches sits on G. In the stage REF is VDDNOM for M3 and G3 for M4. The cells are extracted with "rc". Their own bench (`python -m garst.bench cascode --variant m3` or `m4`) drives D, REF and the device below the cell with one period of the stage's node voltages at tt, and their own rows hold every junction of the cell to 0.4 V forward, every pair to 3.63 V and every tub and well diode to 0.8 of its breakdown voltage at all seven corners. The drive is written by `.venv/bin/python -m garst.bench.drive` into garst/bench/cascode_drive.csv, which `make sizing` refreshes and a test holds current.
 
 The mirror has its own testbench (benches/mirror.sp) and its own rows beside the specification's, run on the extracted cell at every corner. With BIAS_EN high, a replica of the reference at 1 V of drain must carry IBIAS within 10 % (mirror_copy). With BIAS_EN low and IBIAS fed from a source on VDDNOM that runs out of headroom at the rail, the current from VDDNOM must stay under 1 uA (mirror_off_current).
 
@@ -86,28 +86,30 @@ The sizing table design/pa_stage.toml holds the device figures per um of width a
 
 ## Stage and benches
 
-The stage's schematic cells/pa_stage.spice is written from the sizing table: M1 in the substrate, M2, M3 and M4 as one isolated cell each with its deep n-well on its own drain, the four gate switches with their n-wells on the cascode gate they drive, the capacitors at the switched gates (1.0 pF from OUT to G4, 3.8 pF from G3 to VDDNOM, 2.5 pF from G4 to G3), the bias mirror with its 200 ohm poly feed to RFIN and 8.8 pF on BIAS, and both decoupling arrays, the pad-side one behind a poly resistor of about 2 ohm. Large devices are single kit instances with m, with the junctions of one finger. The tub and switch-well junctions are `* tub` and `* well` notes in the schematic. The stack, its drive and VDDh come from the study "Stack design" in doc/studies.
+The stage's schematic cells/pa_stage.spice is written from the sizing table: M1 in the substrate, M2, M3 and M4 as one isolated cell each with its deep n-well on its own drain, the four gate switches with one n-well under the two switches of each cascode gate, on that gate, the capacitors at the switched gates (1.0 pF from OUT to G4, 3.8 pF from G3 to VDDNOM, 2.5 pF from G4 to G3), the bias mirror with its 200 ohm poly feed to RFIN and 8.8 pF on BIAS, and both decoupling arrays, the pad-side one behind a poly resistor of about 2 ohm. Large devices are single kit instances with m, with the junctions of one finger. The tub and switch-well junctions are `* tub` and `* well` notes in the schematic. The stack, its drive and VDDh come from the study "Stack design" in doc/studies.
 
-Two command benches run under signoff with the netlist under test (`python -m garst.bench pa` and `pdown`). Each adds the kit's pw2dn, ps2dn and ps2nw diodes from the notes inside the cells that they belong to, with the corner's multipliers, and fails on a cell with a DNW port and no tub. Each drives the stage through cells/pa_networks.spice with VDDh at the table's nominal value times the corner's scale, VDDNOM at the corner's value, and IBIAS from a source on VDDNOM that runs out of headroom at the rail.
+Two command benches run under signoff with the netlist under test (`python -m garst.bench pa` and `pdown`). Each adds the kit's pw2dn, ps2dn and ps2nw diodes from the notes inside the cells that they belong to, read from the stage's schematic and from the schematic in cells of every other cell that the netlist defines, with the corner's multipliers, and fails on a cell with a DNW port and no tub. Each drives the stage through cells/pa_networks.spice with VDDh at the table's nominal value times the corner's scale, VDDNOM at the corner's value, and IBIAS from a source on VDDNOM that runs out of headroom at the rail.
 
 | bench | what it runs | figures |
 |---|---|---|
-| pa | a transient of 45 cycles from the DC operating point, the last 8 measured, with the table's available input power from a 50 ohm source | pout_dbm, pae_pct, drain_eff_pct, h3_dbc, h5_dbc, swing_ratio, stress_v, forward_v, settle_db |
+| pa | a transient of 45 cycles from the DC operating point, the last 8 measured, with the table's available input power from a 50 ohm source | pout_dbm, pae_pct, drain_eff_pct, h3_dbc, h5_dbc, swing_ratio, stress_v, forward_v, junction_reverse_ratio, settle_db |
 | pdown | the operating point with BIAS_EN low and no drive | current_ua, the sum of the VDDh, VDDNOM and IBIAS currents |
 
-The primary figures of the pa bench come from its ngspice control script: every terminal pair of every kit device (never a bare R or C) and every body, well and tub junction is measured over the window. `garst.analysis.recheck` then re-reads the raw file with its own code, and the bench fails when the two disagree by more than 0.05 dB, 0.5 percentage points or 5 mV, or when Pout, a supply current or the mean of V(OUT) moves by more than 0.05 dB or 10 mV against the window ending 16 cycles earlier. `python -m garst.bench pa --long` runs the datasheet's form of 150 cycles with the last 20 measured. Each run prints its netlist's size and its ngspice CPU time (1.3 s at tt, with 532 MOSFET fingers written as 15 instances).
+The primary figures of the pa bench come from its ngspice control script: every terminal pair of every kit device (never a bare R or C) and every body, well and tub junction is measured over the window, and junction_reverse_ratio is the largest reverse voltage of a tub or well diode over the breakdown voltage (bv) of that diode's model in the kit's parasitics folder. `garst.analysis.recheck` then re-reads the raw file with its own code, and the bench fails when the two disagree by more than 0.05 dB, 0.5 percentage points, 5 mV or 0.001 of reverse ratio. It also fails when, against the window ending 16 cycles earlier, Pout moves by more than 0.05 dB, the mean of V(OUT) by more than 10 mV, or the mean power of any supply by more than 1.16 % of the total DC power of the measured window (0.05 dB of the total), so that a supply that carries almost no current cannot mark a settled run as moving. `python -m garst.bench pa --long` runs the datasheet's form of 150 cycles with the last 20 measured. Each run prints its netlist's size and its ngspice CPU time (1.3 s at tt, with 532 MOSFET fingers written as 15 instances).
 
-On the schematic every steady-state row holds at all five corners at the nominal VDDh of 4.1 V (window 3.3 V to 4.3 V) and an available input power of 5 dBm. The figures below are from `signoff run signoff/pa_stage.toml`, and `make sizing` gives the same.
+On the schematic the rows pout_tt, pout, pae_tt, stress, stress_tt, junction_forward, pdown_current and the two mismatch rows hold at all seven corners at the nominal VDDh of 4.1 V (window 3.5 V to 4.3 V) and an available input power of 5 dBm, and so does the stage's reverse ratio under its goal of 0.8. The swing stretch row misses at five of the seven corners. The figures below are from `signoff run signoff/pa_stage.toml`, except PAE at corners other than tt, which signoff's table does not give and which is read from each corner's pa bench log. `make sizing` gives the same figures.
 
-| corner | Pout (dBm) | PAE (%) | stress (V) | forward (V) | swing ratio | pdown (uA) |
-|---|---|---|---|---|---|---|
-| tt | 19.91 | 32.9 | 3.510 | 0.181 | 1.99 | 0.0014 |
-| ss_hot_low | 17.99 | 26.3 | 3.493 | 0.228 | 1.70 | 0.049 |
-| ss_cold_high | 21.62 | 38.2 | 3.544 | 0.178 | 2.25 | 0.0003 |
-| ff_cold_high | 21.27 | 36.6 | 3.581 | 0.204 | 2.24 | 0.0003 |
-| ff_hot_high | 18.83 | 25.6 | 3.547 | 0.111 | 2.00 | 0.199 |
+| corner | Pout (dBm) | PAE (%) | stress (V) | forward (V) | reverse ratio | swing ratio | pdown (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 19.90 | 32.8 | 3.510 | 0.181 | 0.406 | 1.99 | 0.0014 |
+| ss_hot_low | 17.98 | 26.3 | 3.494 | 0.227 | 0.361 | 1.70 | 0.050 |
+| ss_cold_high | 21.61 | 38.1 | 3.544 | 0.181 | 0.445 | 2.25 | 0.0003 |
+| ff_cold_high | 21.26 | 36.5 | 3.581 | 0.208 | 0.455 | 2.24 | 0.0003 |
+| ff_hot_high | 18.81 | 25.5 | 3.549 | 0.118 | 0.398 | 2.00 | 0.199 |
+| fs_cold_low | 19.74 | 35.0 | 3.626 | 0.281 | 0.394 | 1.88 | 0.0002 |
+| ss_hot_low_rclow | 17.54 | 25.2 | 3.510 | 0.230 | 0.359 | 1.66 | 0.050 |
 
-The worst pair at every corner is VDDNOM to VSS across the decoupling arrays, so the ripple between the die's supplies sets the stress row, and the stage needs its 16 VSS down-bonds and 4 VDDNOM wires. The rows stay open in signoff/pending until the stage has a layout.
+The worst pair at every corner is VDDNOM to VSS across the decoupling arrays, so the ripple between the die's supplies sets the stress row, and the stage needs its 16 VSS down-bonds and 4 VDDNOM wires. At fs_cold_low that ripple leaves 4.2 mV of the 3.63 V limit. The rows stay open in signoff/pending until the stage has a layout.
 
 ## Own layout checks
 

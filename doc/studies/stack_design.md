@@ -1,6 +1,6 @@
 # Stack design
 
-The stage's stack is four nfet_g5v0d10v5 devices of 1750 um (70 fingers of 25 um), M2 to M4 each in its own isolated p-well with the deep n-well on its own drain. The gate of M3 is switched between VDDNOM and D3 and the gate of M4 between G3 and OUT, by pfet switches whose n-wells sit on the gate they drive (the plan's drive). Nominal VDDh is 4.1 V, inside a window of 3.3 V to 4.3 V in which every steady-state row holds at all five corners. Every figure in this study is a schematic run of the `pa` bench (45 cycles from the DC operating point, the last 8 measured), with the tub, well and body junctions, the pads and bond wires and the off-chip networks of the sizing table. The sizing's second pass (`make sizing`) and `python -m garst.sizing.stack` make these runs, and `signoff run signoff/pa_stage.toml` repeats the nominal ones.
+The stage's stack is four nfet_g5v0d10v5 devices of 1750 um (70 fingers of 25 um), M2 to M4 each in its own isolated p-well with the deep n-well on its own drain. The gate of M3 is switched between VDDNOM and D3 and the gate of M4 between G3 and OUT, by pfet switches whose n-wells sit on the gate they drive (the plan's drive). Nominal VDDh is 4.1 V, inside a window of 3.5 V to 4.3 V in which every steady-state row holds at all seven corners of the specification. Every figure in this study is a schematic run of the `pa` bench (45 cycles from the DC operating point, the last 8 measured), with the tub, well and body junctions, the pads and bond wires and the off-chip networks of the sizing table. The sizing's second pass (`make sizing`) and `python -m garst.sizing.stack` make these runs, and `signoff run signoff/pa_stage.toml` repeats the nominal ones.
 
 ## The chosen stack
 
@@ -10,28 +10,30 @@ The stage's stack is four nfet_g5v0d10v5 devices of 1750 um (70 fingers of 25 um
 | G3-to-VDDNOM switch (gate on D3) | 1750 um |
 | G3-to-D3 switch (gate on VDDNOM) | 875 um |
 | G4-to-G3 switch (gate on OUT), G4-to-OUT switch (gate on G3) | 1750 um each |
-| switch n-wells | on the gate of the cascode each switch drives |
+| switch n-wells | one n-well under both switches of a gate, on that gate (3502 um2, 237 um) |
 | capacitors at the switched gates | 1.0 pF from OUT to G4, 3.8 pF from G3 to VDDNOM, 2.5 pF from G4 to G3 (cap_mim_m3_1) |
 | load seen at the drain at f0 | 35 ohm |
 | M1 gate bias | 1.1 V from the mirror, 200 ohm feed |
 | nominal available input power | 5 dBm |
 | bond wires | 2 on OUT, 16 VSS down-bonds, 4 on VDDNOM |
 | on-chip VDDNOM capacitance | 30.3 pF, the pad-side third behind a poly resistor of about 2 ohm |
-| VDDh | 4.1 V nominal, window 3.3 V to 4.3 V |
+| VDDh | 4.1 V nominal, window 3.5 V to 4.3 V |
 
 ## Rows at every corner
 
-These are the figures of the second pass of `make sizing` at the nominal point (table section `stack.corner`), and the same figures come out of `signoff run signoff/pa_stage.toml` on the committed schematic.
+These are the figures of the second pass of `make sizing` at the nominal point (table section `stack.corner`), and the same figures come out of `signoff run signoff/pa_stage.toml` on the committed schematic. The reverse ratio is the largest reverse voltage of a tub or well diode over the breakdown voltage of its model, which the stretch row junction_reverse prints and a goal of `signoff run` holds to 0.8.
 
-| corner | VDDh (V) | Pout (dBm) | PAE (%) | drain efficiency (%) | OUT peak (V) | stress (V) | worst pair | forward (V) | worst junction |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.10 | 19.91 | 32.9 | 34.3 | 6.57 | 3.510 | VDDNOM decoupling | 0.181 | VDDNOM p+ of the G3-to-VDDNOM switch |
-| ss_hot_low | 3.69 | 17.99 | 26.3 | 28.5 | 5.60 | 3.493 | VDDNOM decoupling | 0.228 | VDDNOM p+ of the G3-to-VDDNOM switch |
-| ss_cold_high | 4.51 | 21.62 | 38.2 | 38.5 | 7.42 | 3.544 | VDDNOM decoupling | 0.178 | D3 p+ of the G3-to-D3 switch |
-| ff_cold_high | 4.51 | 21.27 | 36.6 | 37.2 | 7.39 | 3.581 | VDDNOM decoupling | 0.204 | drain junction of M4 |
-| ff_hot_high | 4.51 | 18.83 | 25.6 | 26.7 | 6.61 | 3.547 | VDDNOM decoupling | 0.111 | G3 p+ of the G4-to-G3 switch |
+| corner | VDDh (V) | Pout (dBm) | PAE (%) | drain efficiency (%) | OUT peak (V) | stress (V) | worst pair | forward (V) | worst junction | reverse ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.10 | 19.90 | 32.8 | 34.2 | 6.56 | 3.510 | VDDNOM decoupling | 0.180 | VDDNOM p+ of the G3-to-VDDNOM switch | 0.406 |
+| ss_hot_low | 3.69 | 17.98 | 26.3 | 28.4 | 5.59 | 3.494 | VDDNOM decoupling | 0.227 | VDDNOM p+ of the G3-to-VDDNOM switch | 0.361 |
+| ss_cold_high | 4.51 | 21.61 | 38.1 | 38.4 | 7.42 | 3.544 | VDDNOM decoupling | 0.181 | D3 p+ of the G3-to-D3 switch | 0.445 |
+| ff_cold_high | 4.51 | 21.26 | 36.5 | 37.2 | 7.39 | 3.581 | VDDNOM decoupling | 0.207 | drain junction of M4 | 0.455 |
+| ff_hot_high | 4.51 | 18.81 | 25.5 | 26.6 | 6.62 | 3.549 | VDDNOM decoupling | 0.118 | G3 p+ of the G4-to-G3 switch | 0.398 |
+| fs_cold_low | 3.69 | 19.74 | 35.0 | 37.6 | 6.19 | 3.626 | VDDNOM decoupling | 0.281 | VDDNOM p+ of the G3-to-VDDNOM switch | 0.394 |
+| ss_hot_low_rclow | 3.69 | 17.54 | 25.2 | 27.6 | 5.47 | 3.510 | VDDNOM decoupling | 0.230 | VDDNOM p+ of the G3-to-VDDNOM switch | 0.359 |
 
-The margins are 1.91 dB of Pout over the 18 dBm of pout_tt, 1.99 dB over the 16 dBm of pout (at ss_hot_low), 17.9 points of PAE at tt, 49 mV of stress (at ff_cold_high) and 0.172 V of forward bias (at ss_hot_low). The swing ratio is 1.99 at tt, short of the 2.2 of the swing stretch row. Five mismatch samples at tt in `signoff run` gave 3.505 V to 3.513 V of stress and 19.75 dBm to 19.99 dBm of Pout.
+The margins are 1.90 dB of Pout over the 18 dBm of pout_tt, 1.54 dB over the 16 dBm of pout (at ss_hot_low_rclow), 17.8 points of PAE at tt, 4.2 mV of stress (at fs_cold_low), 0.119 V of forward bias (at fs_cold_low) and 0.345 of reverse ratio (at ff_cold_high, the switch n-well of G4 at 7.67 V against the 16.848 V of ps2nw). The swing ratio is 1.99 at tt, short of the 2.2 of the swing stretch row. fs_cold_low and ss_hot_low_rclow joined the corners of the specification after a crossing run found the worst stress and the least Pout there, and they are now the corners that set those two margins.
 
 The worst pair at every corner is the VDDNOM to VSS voltage across the decoupling arrays. VDDNOM is 3.3 V, so the 3.63 V limit leaves 0.33 V for the ripple between the die's VDDNOM and VSS, and that ripple, not the stack, sets the stress row inside the window.
 
@@ -73,29 +75,32 @@ The capacitance at the switched gates was chosen by random search (fixed seeds, 
 
 ## Ceiling and VDDh
 
-A sweep of nominal VDDh in steps of 0.1 V at all five corners (second pass of `make sizing`, table section `stack.vddh_sweep`) gives the window.
+A sweep of nominal VDDh in steps of 0.1 V at all seven corners (second pass of `make sizing`, table section `stack.vddh_sweep`) gives the window.
 
-| nominal VDDh (V) | worst stress (V) | at | worst forward (V) | least Pout (dBm) | rows |
-|---|---|---|---|---|---|
-| 3.1 | 3.632 | ff_cold_high, VDDNOM decoupling | 0.312 | 15.31 | fail |
-| 3.2 | 3.625 | ff_cold_high, VDDNOM decoupling | 0.302 | 15.67 | fail |
-| 3.3 | 3.619 | ff_cold_high, VDDNOM decoupling | 0.289 | 16.00 | hold |
-| 3.7 | 3.599 | ff_cold_high, VDDNOM decoupling | 0.265 | 17.11 | hold |
-| 4.1 | 3.581 | ff_cold_high, VDDNOM decoupling | 0.228 | 17.99 | hold |
-| 4.3 | 3.618 | ff_cold_high, gate of the G3-to-VDDNOM switch | 0.254 | 18.36 | hold |
-| 4.4 | 3.732 | ff_cold_high, gate of the G3-to-VDDNOM switch | 0.275 | 18.53 | fail |
-| 4.5 | 3.845 | ff_cold_high, gate of the G3-to-VDDNOM switch | 0.294 | 18.68 | fail |
+| nominal VDDh (V) | worst stress (V) | at | worst forward (V) | least Pout (dBm) | at | rows |
+|---|---|---|---|---|---|---|
+| 3.1 | 3.632 | ff_cold_high, VDDNOM decoupling | 0.323 | 14.97 | ss_hot_low_rclow | fail |
+| 3.3 | 3.619 | fs_cold_low, VDDNOM decoupling | 0.323 | 15.66 | ss_hot_low_rclow | fail |
+| 3.4 | 3.622 | fs_cold_low, VDDNOM decoupling | 0.319 | 15.96 | ss_hot_low_rclow | fail |
+| 3.5 | 3.624 | fs_cold_low, VDDNOM decoupling | 0.313 | 16.24 | ss_hot_low_rclow | hold |
+| 3.8 | 3.626 | fs_cold_low, VDDNOM decoupling | 0.297 | 16.96 | ss_hot_low_rclow | hold |
+| 3.9 | 3.626 | fs_cold_low, VDDNOM decoupling | 0.292 | 17.17 | ss_hot_low_rclow | hold |
+| 4.1 | 3.626 | fs_cold_low, VDDNOM decoupling | 0.281 | 17.54 | ss_hot_low_rclow | hold |
+| 4.3 | 3.629 | ff_cold_high, gate of the G3-to-VDDNOM switch | 0.267 | 17.86 | ss_hot_low_rclow | hold |
+| 4.4 | 3.742 | ff_cold_high, gate of the G3-to-VDDNOM switch | 0.279 | 18.00 | ss_hot_low_rclow | fail |
 
-The floor is Pout at ss_hot_low, where VDDh is 0.9 times nominal. The ceiling is the gate of the G3-to-VDDNOM switch, whose voltage to its VDDNOM side is D3 minus VDDNOM. Gating that switch from D2 instead of D3 removes its own limit, but the G3-to-D3 switch, whose gate is VDDNOM, sees the same D3 minus VDDNOM from gate to channel and reaches 3.694 V at 4.4 V (`--set stack.sa3_gate="D2" --vddh 4.3 4.4`). The ceiling therefore stays at 4.3 V with either gate node, and moving it needs a gate node for the G3-to-D3 switch that rises with D3, which was not tried. At the ceiling the tt OUT peak is 6.82 V, 0.44 V short of the 7.26 V of the swing stretch row. At 3.8 V and 3.9 V the rows hold but the mean VDDNOM current at ff_cold_high moves by 0.06 dB and 0.2 dB over 16 cycles, so the bench fails its settling test there. 4.1 V leaves 0.2 V to the ceiling and 0.8 V to the floor.
+The floor is Pout at ss_hot_low_rclow, where VDDh is 0.9 times nominal and the low resistor and capacitor corner adds to the slow devices' loss. It rose from 3.3 V to 3.5 V when that corner joined the specification. The ceiling is the gate of the G3-to-VDDNOM switch at ff_cold_high, whose voltage to its VDDNOM side is D3 minus VDDNOM. Gating that switch from D2 instead of D3 removes its own limit, but the G3-to-D3 switch, whose gate is VDDNOM, sees the same D3 minus VDDNOM from gate to channel and reaches 3.694 V at 4.4 V (`--set stack.sa3_gate="D2" --vddh 4.3 4.4`, run at five corners before the specification had seven). The ceiling therefore stays at 4.3 V with either gate node, and moving it needs a gate node for the G3-to-D3 switch that rises with D3, which was not tried. Between the two bounds the worst stress stays within 5 mV of 3.63 V at fs_cold_low whatever VDDh is, because it is the ripple between the die's supplies and not the stack. At the ceiling the tt OUT peak is 6.82 V, 0.44 V short of the 7.26 V of the swing stretch row.
+
+Every point of the sweep settles. The earlier settling test scored each supply's mean current in dB, and at 3.8 V and 3.9 V it marked ff_cold_high unsettled because VDDNOM's mean current there is close to zero (-265 uA moving by 0.060 dB, and +57 uA moving by 0.277 dB, over 16 cycles). The test now judges each supply by the change of its mean power against the total DC power of the measured window, and the same runs move VDDNOM by 0.002 % of the total (the limit is 1.16 %, which is 0.05 dB of the total), with Pout moving by 0.003 dB. The two unsettled points were an artefact of the test. 4.1 V leaves 0.2 V to the ceiling and 0.6 V to the floor.
 
 ## Input power
 
-At 4.1 V every row holds at all five corners with the input power 1 dB below and 1 dB above its nominal 5 dBm. At 4 dBm the least Pout is 17.50 dBm (ss_hot_low) and the worst stress 3.547 V. At 6 dBm the worst stress is 3.618 V and the settling test passes with 0.049 dB at ff_cold_high, right at its 0.05 dB limit, so 1 dB more drive is the edge of the design.
+At 4.1 V every row holds at all seven corners with the input power 1 dB below its nominal 5 dBm (`python -m garst.sizing.stack --input-dbm 4`), with the least Pout 16.98 dBm at ss_hot_low_rclow and the worst stress 3.599 V at fs_cold_low. 1 dB above it (`--input-dbm 6`) the stress row fails at fs_cold_low with 3.645 V on the VDDNOM decoupling, while every run settles. At five corners, before fs_cold_low joined the specification, 6 dBm still held (3.618 V at ff_cold_high), so the new corner leaves no drive margin above 5 dBm.
 
 ## Fault
 
-The planted fault gate_switch_removed leaves out both gate switches of M3 and ties G3 to VDDNOM in the netlist writer. `signoff run` catches it on stress/schematic: 4.186 V at ss_cold_high, with three corners over 3.63 V.
+The planted fault gate_switch_removed leaves out both gate switches of M3 and ties G3 to VDDNOM in the netlist writer. `signoff run` catches it on stress/schematic: 4.187 V at ss_cold_high, with three of the seven corners over 3.63 V.
 
 ## What was not run
 
-The study covers the schematic only. No layout, extraction or gate-resistance annotation was run, so the pad and decoupling figures have no wiring resistance of their own. The ramp and the sequencer do not exist yet. The random search is a score, not a gate, and its points outside the ones in the tables above were not kept. The third-harmonic and fifth-harmonic figures were printed but not studied. A gate node for the G3-to-D3 switch that would move the ceiling was not tried.
+The study covers the schematic only. No layout, extraction or gate-resistance annotation was run, so the pad and decoupling figures have no wiring resistance of their own. The ramp and the sequencer do not exist yet. The random search is a score, not a gate, and its points outside the ones in the tables above were not kept. The third-harmonic and fifth-harmonic figures were printed but not studied. A gate node for the G3-to-D3 switch that would move the ceiling was not tried. The random search and the trial of the D2 gate node ran at the five corners that the specification had then, and were not repeated at seven. The bond wires are modelled as uncoupled inductors, and the runs from the stage's ports to its pads are left out, so every figure here is optimistic about the ripple between the die's supplies.
