@@ -160,13 +160,15 @@ only tighten the specification.
        make target, never one that runs signoff inside a copy, and build/
        stays under 3 GB. The whole ``signoff run`` is timed on two cores
        (taskset) once the stage exists. Case F1 raised the switch fault to
-       five runs, which the budget still holds.
+       one run a corner, and case F6 to seven, which the budget still holds.
      - Partly covered. ``.ci/run`` calls ``make build``, which runs no
        signoff, before ``make test`` and ``signoff run``. Run: ``taskset -c
-       0,1 bash .ci/run`` on a clean clone took 11.5 minutes (make build
-       22 s, make test 2 min 32 s, ``signoff run`` 8 min 35 s, most of it the
-       ten "rc" runs of the switched-cascode cells at 67 s to 107 s of ngspice
-       CPU each). A schematic ``pa`` run takes 1.3 s of ngspice CPU. The
+       0,1 bash .ci/run`` on a clean clone took 20.5 minutes at seven
+       corners (make build 31 s, make test 4 min 38 s, ``signoff run``
+       15 min 16 s, of which spec took 14 min 42 s, most of it the fourteen
+       "rc" runs of the switched-cascode cells at 84 s to 126 s of ngspice
+       CPU each at tt). Case G2 is the budget's next limit. A schematic
+       ``pa`` run takes 1.5 s to 2.0 s of ngspice CPU in ``signoff run``. The
        2 CPU-minute cap of the post-layout ``pa`` run is measured with build
        step 13, and the timing of the whole stage with build step 14.
    * - R9, ramp bench steps the whole sequence at the RF step

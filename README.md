@@ -95,7 +95,7 @@ Two command benches run under signoff with the netlist under test (`python -m ga
 | pa | a transient of 45 cycles from the DC operating point, the last 8 measured, with the table's available input power from a 50 ohm source | pout_dbm, pae_pct, drain_eff_pct, h3_dbc, h5_dbc, swing_ratio, stress_v, forward_v, junction_reverse_ratio, settle_db |
 | pdown | the operating point with BIAS_EN low and no drive | current_ua, the sum of the VDDh, VDDNOM and IBIAS currents |
 
-The primary figures of the pa bench come from its ngspice control script: every terminal pair of every kit device (never a bare R or C) and every body, well and tub junction is measured over the window, and junction_reverse_ratio is the largest reverse voltage of a tub or well diode over the breakdown voltage (bv) of that diode's model in the kit's parasitics folder. `garst.analysis.recheck` then re-reads the raw file with its own code, and the bench fails when the two disagree by more than 0.05 dB, 0.5 percentage points, 5 mV or 0.001 of reverse ratio. It also fails when, against the window ending 16 cycles earlier, Pout moves by more than 0.05 dB, the mean of V(OUT) by more than 10 mV, or the mean power of any supply by more than 1.16 % of the total DC power of the measured window (0.05 dB of the total), so that a supply that carries almost no current cannot mark a settled run as moving. `python -m garst.bench pa --long` runs the datasheet's form of 150 cycles with the last 20 measured. Each run prints its netlist's size and its ngspice CPU time (1.3 s at tt, with 532 MOSFET fingers written as 15 instances).
+The primary figures of the pa bench come from its ngspice control script: every terminal pair of every kit device (never a bare R or C) and every body, well and tub junction is measured over the window, and junction_reverse_ratio is the largest reverse voltage of a tub or well diode over the breakdown voltage (bv) of that diode's model in the kit's parasitics folder. `garst.analysis.recheck` then re-reads the raw file with its own code, and the bench fails when the two disagree by more than 0.05 dB, 0.5 percentage points, 5 mV or 0.001 of reverse ratio. It also fails when, against the window ending 16 cycles earlier, Pout moves by more than 0.05 dB, the mean of V(OUT) by more than 10 mV, or the mean power of any supply by more than 1.16 % of the total DC power of the measured window (0.05 dB of the total), so that a supply that carries almost no current cannot mark a settled run as moving. `python -m garst.bench pa --long` runs the datasheet's form of 150 cycles with the last 20 measured. Each run prints its netlist's size and its ngspice CPU time (1.5 s at tt in `signoff run`, with 532 MOSFET fingers written as 15 instances).
 
 On the schematic the rows pout_tt, pout, pae_tt, stress, stress_tt, junction_forward, pdown_current and the two mismatch rows hold at all seven corners at the nominal VDDh of 4.1 V (window 3.5 V to 4.3 V) and an available input power of 5 dBm, and so does the stage's reverse ratio under its goal of 0.8. The swing stretch row misses at five of the seven corners. The figures below are from `signoff run signoff/pa_stage.toml`, except PAE at corners other than tt, which signoff's table does not give and which is read from each corner's pa bench log. `make sizing` gives the same figures.
 
@@ -117,6 +117,6 @@ Two checks that signoff does not make are the project's own, written in klayout.
 
 ## Sign-off
 
-On two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) CI takes 11.5 minutes: 22 s for `make build`, 2 min 32 s for `make test` and 8 min 35 s for `signoff run`, most of it the ten "rc" runs of the switched-cascode cells.
+On two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) CI takes 20.5 minutes at the seven corners of the specification: 31 s for `make build`, 4 min 38 s for `make test` and 15 min 16 s for `signoff run`, most of it the fourteen "rc" runs of the switched-cascode cells. On eight cores it takes 9.7 minutes (26 s, 3 min 56 s and 5 min 20 s).
 
 signoff/pa_stage.toml includes the locked specification signoff/pa_stage.limits.toml and lists the cells. The rows of the stage fail until its benches and layout exist, and they are listed in signoff/pending with their reasons. The project's design review table is the document "Design review" in doc. It holds the cases of both reviews of the plan and of its feasibility run, each with the test or run that covers it. The studies behind those cases are in doc/studies. Their decks are in benches/studies, and you run each through `python3 benches/studies/run.py NAME`.
