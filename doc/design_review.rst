@@ -9,8 +9,8 @@ the plan now carries, and the test or run that covers it. A severity is high
 where the case lets a wrong design pass or makes the stage fail its rows,
 medium where it costs a check, a fault or the CI budget, and low where it
 costs only schedule. A row counts as covered only where the named test or run
-exists and passes. A row that is not covered yet names the step of the section
-"Build order" of "Garst architecture" that brings its cover. The tests in
+exists and passes. A row that is not covered yet names the build step that
+brings its cover, from the table "Build steps" below. The tests in
 ``tests/test_sizing.py`` and ``tests/test_networks.py`` come with build step 2
 and cover only the part of a row that the sizing can hold, so the rest of such
 a row names its later step.
@@ -18,6 +18,46 @@ a row names its later step.
 No case eased a requirement. The design review added the locked rows
 stress_tt, ramp_sequence, junction_forward and ramp_junction_forward, which
 only tighten the specification.
+
+Build steps
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Step
+     - What it builds
+   * - 1 to 7
+     - The transistor, the sizing, the isolated p-well and the own layout
+       checks, the guard ring, mirror, pair and decoupling arrays, the stage
+       netlist with the ``pa`` and ``pdown`` benches, the stack design, and
+       the switched-cascode cell (done).
+   * - 8
+     - Repairs of the third review: settling by supply power, switch wells
+       as drawn, the junction reverse ratio, seven corners (done).
+   * - 9
+     - Documents and the newcomer's path.
+   * - 10
+     - Supply and package: coupled bond wires, the pad plan and its wiring,
+       the IBIAS pad, and the VDDNOM feed and decoupling at seven corners.
+   * - 11
+     - The sequencer and the ``ramp`` bench, and the vddh_first fault.
+   * - 12
+     - The post-layout netlist form and its annotation (tub and well diodes
+       from the GDS, gate resistance), proven on the cascode cells.
+   * - 13
+     - Layout of the whole stage with its post-layout benches at every
+       corner.
+   * - 14
+     - Post-layout closure: every binding row after extraction, mismatch,
+       the faults on the extracted items, and the two-core timing.
+   * - 15 and 16
+     - Views and datasheet, then the crossing, gate-resistance and
+       reference-paper studies.
+
+Review cases
+------------
 
 .. list-table::
    :header-rows: 1
@@ -279,9 +319,9 @@ only tighten the specification.
        gave 0.834 V forward at tt, and no width tried went below 0.569 V.
        Both wells tied to G3 gave 0.347 V forward and 3.610 V stress at tt
        with 50 um switches (study "Gate-switch n-well bias" for all four
-       figures). Over tt and the four process and temperature extremes on an
-       ideal drive the gate tie gives 0.32 V to 0.42 V (section "The stage"
-       of "Garst architecture").
+       figures). The plan's own runs over tt and the four process and
+       temperature extremes, on an ideal drive, gave 0.32 V to 0.42 V with the
+       gate tie. Those runs are not in the repository.
      - high
      - The well drive is a design quantity of the stack design step, chosen
        over every corner on the real stack before the cell is laid out.

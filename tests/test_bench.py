@@ -1,6 +1,7 @@
 """pa and pdown testbench drivers"""
 
 import copy
+import io
 import math
 import os
 import re
@@ -127,6 +128,29 @@ def test_pa_bench_prints_every_figure(root, tmp_path):
         assert name in figures, name
     assert "netlist:" in done.stdout and "ngspice CPU time" in done.stdout
     assert figures["recheck_pout_dbm"] == pytest.approx(figures["pout_dbm"], abs=0.05)
+
+    # check every line that signoff sees, in its order
+    patterns = [r"bench pa at tt", r"bench: \d+ tub and well junctions added to the netlist under test",
+                *[rf"recheck_{name} = \S+" for name in ("pout_dbm", "pae_pct", "stress_v", "forward_v", "junction_reverse_ratio")],
+                r"recheck worst pair: .+", r"recheck worst junction: .+", r"netlist: \{.+\}",
+                r"worst pair .+, worst junction .+, largest reverse bias \S+ V on .+", r"ngspice CPU time [0-9.]+ s",
+                *[rf"{name} = \S+" for name in ("pout_dbm", "pae_pct", "drain_eff_pct", "h3_dbc", "h5_dbc", "swing_ratio",
+                                                 "stress_v", "forward_v", "junction_reverse_ratio", "settle_db")],
+                r"bench CPU time [0-9.]+ s"]
+    lines = done.stdout.splitlines()
+    assert len(lines) == len(patterns)
+    for line, pattern in zip(lines, patterns):
+        assert re.fullmatch(pattern, line), (line, pattern)
+
+
+def test_junction_count_goes_to_the_given_stream(root, tmp_path, capsys):
+    stream = io.StringIO()
+    schematic = root / "cells" / "pa_stage.spice"
+    netlist = bench.prepare({"SIGNOFF_NETLIST": str(schematic)}, tmp_path, schematic, root / "cells", stream=stream)
+    assert capsys.readouterr().out == ""
+    print(stream.getvalue())
+    assert re.fullmatch(r"bench: [1-9]\d* tub and well junctions added to the netlist under test\n", stream.getvalue())
+    assert netlist == tmp_path / "dut.spice" and netlist.is_file()
 
 
 def test_pdown_bench_sums_three_supplies(root, tmp_path):

@@ -1,8 +1,10 @@
 """Class-F sizing"""
 
+import io
 import math
 import os
 import re
+import time
 import tomllib
 
 import pytest
@@ -200,15 +202,13 @@ def test_table_is_current(root, tmp_path):
 
 
 def test_decoupling_against_hand(stage):
-    # two 1 nH VDDNOM wires in parallel resonate with the on-chip capacitance at sqrt(2) f0
-    # the first pass sized it for its own wire count, which the second pass keeps
-    section = stage["decoupling"]
+    # two 1 nH VDDNOM wires in parallel resonate with the first pass's on-chip capacitance at sqrt(2) f0
+    section = stage["first_pass"]["decoupling"]
     bond = 1e-9 / section["vddnom_wires"]
     hand_total = 1 / ((2 * math.pi * math.sqrt(2) * F0) ** 2 * bond)
     print(f"on-chip VDDNOM {section['total_farad']:.4e} F, hand {hand_total:.4e} F")
-    # the second pass keeps the hand figure rounded to whole picofarads (30.26 pF to 30 pF), so half a
-    # picofarad is allowed; pytest.approx would otherwise add its own 1e-12 absolute tolerance, a whole picofarad
-    assert section["total_farad"] == pytest.approx(hand_total, rel=0, abs=0.5e-12)
+    # the table rounds to five figures; pytest.approx would otherwise add its own 1e-12 absolute tolerance
+    assert section["total_farad"] == pytest.approx(hand_total, rel=1e-4, abs=0)
     assert section["g2_farad"] + section["vddnom_farad"] == pytest.approx(section["total_farad"], rel=1e-9, abs=0)
 
     # below resonance the rail looks like wL / (1 - (f0/fr)^2), driven by M2's coupling current
@@ -221,3 +221,63 @@ def test_decoupling_against_hand(stage):
     hand_ripple = rail_ohm * omega * coupling
     print(f"G2 ripple {section['g2_ripple_f0_v']:.4f} V, hand {hand_ripple:.4f} V")
     assert section["g2_ripple_f0_v"] == pytest.approx(hand_ripple, rel=0.2)
+
+
+def test_second_pass_decoupling_against_hand(stage):
+    # four 1 nH VDDNOM wires in parallel, 0.25 nH, with the chosen 30 pF resonate at 1.838 GHz
+    section = stage["decoupling"]
+    bond = stage["pads"]["wire_henry"] / stage["pads"]["count"]["vddnom"]
+    print(f"{section['vddnom_wires']} VDDNOM wires, {section['total_farad']:.4e} F, resonance {section['pad_resonance_hz']:.4e} Hz")
+    assert section["vddnom_wires"] == stage["pads"]["count"]["vddnom"] == 4
+    assert section["total_farad"] == pytest.approx(30e-12, rel=1e-9, abs=0)
+    assert section["pad_resonance_hz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(0.25e-9 * 30e-12)), rel=1e-4, abs=0)
+    assert section["pad_resonance_hz"] == pytest.approx(1.838e9, rel=1e-3, abs=0)
+    assert section["g2_farad"] + section["vddnom_farad"] == pytest.approx(section["total_farad"], rel=1e-9, abs=0)
+
+
+def test_input_efficiency_matches_the_network_report(stage):
+    assert stage["input_network"]["efficiency"] == pytest.approx(stage["network_report"]["input_efficiency"], rel=1e-3, abs=0)
+
+
+# progress lines of the device-figure runs
+
+LIMITS = ROOT / "signoff" / "pa_stage.limits.toml"
+DEVICE_LINE = re.compile(r"^sizing: \[(\d+)/(\d+)\] device figures at (\w+)( in \S+| failed: .+)$")
+
+
+def stand_in_runs(monkeypatch, failing=()):
+    def run_deck(folder, deck, names):
+        time.sleep(0.01)
+        if deck in failing:
+            raise kit.SizingError(f"{folder}: ngspice exited with 1; see {folder}/deck.log")
+        return {name: 1.0 for name in names}
+
+    monkeypatch.setattr(first_pass.devices, "corner_deck", lambda corner, gate_peak, cascode_gate: (corner["name"], ["figure"]))
+    monkeypatch.setattr(first_pass, "run_deck", run_deck)
+
+
+def test_device_figure_runs_print_one_whole_line_a_corner(monkeypatch, tmp_path):
+    stand_in_runs(monkeypatch)
+    stream = io.StringIO()
+    corners, figures = first_pass.figures_at(LIMITS, tmp_path, stream=stream)
+    lines = stream.getvalue().splitlines()
+    print("\n".join(lines))
+    matches = [DEVICE_LINE.match(line) for line in lines]
+    assert all(matches) and len(lines) == len(corners) == len(figures)
+    assert [int(match[1]) for match in matches] == list(range(1, len(corners) + 1))
+    assert {match[2] for match in matches} == {str(len(corners))}
+    assert sorted(match[3] for match in matches) == sorted(corner["name"] for corner in corners)
+
+
+def test_failed_device_figure_run_says_so_on_its_line(monkeypatch, tmp_path):
+    stand_in_runs(monkeypatch, failing=("ss_hot_low",))
+    stream = io.StringIO()
+    with pytest.raises(kit.SizingError, match="ngspice exited with 1"):
+        first_pass.figures_at(LIMITS, tmp_path, stream=stream)
+    lines = stream.getvalue().splitlines()
+    print("\n".join(lines))
+    matches = [DEVICE_LINE.match(line) for line in lines]
+    assert all(matches)
+    failed = [match for match in matches if match[4].startswith(" failed: ")]
+    assert [(match[3], match[4]) for match in failed] == [
+        ("ss_hot_low", f" failed: {tmp_path / 'ss_hot_low'}: ngspice exited with 1; see {tmp_path / 'ss_hot_low'}/deck.log")]

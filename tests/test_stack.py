@@ -1,14 +1,19 @@
 """Stack design runs and the stage's drive options"""
 
 import copy
+import io
 import json
 import re
+import threading
+import time
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from garst.netlist.spice import SizingError
 from garst.netlist.stage import stage_text
+from garst.sizing import __main__ as sizing_command
 from garst.sizing import stack
 from garst.sizing.kit import SizingError as KitError, read_corners
 from tests.cases import sizing_tables
@@ -85,7 +90,8 @@ def study_text():
 
 def test_settings_of_the_studies_still_apply(table):
     text = study_text()
-    keys = sorted(set(re.findall(r"--set\s+([A-Za-z0-9_.]+)=", text)))
+    # take keys that begin with a section name, which is lower case, and leave placeholders such as KEY=JSON
+    keys = sorted(set(re.findall(r"--set\s+([a-z][A-Za-z0-9_.]*)=", text)))
     designs = re.findall(r"--redesign\s+'(\{[^']*\})'", text)
     print(f"study settings {keys}, redesigns {designs}")
     assert keys and designs
@@ -202,7 +208,7 @@ class Ran(Exception):
 
 @pytest.fixture
 def tool(monkeypatch, tmp_path, capsys):
-    def sweep(stage, corners, folder, input_dbm=None, workers=4):
+    def sweep(stage, corners, folder, input_dbm=None, workers=4, progress=None):
         raise Ran([corner["name"] for corner in corners], stage)
 
     def run(*argv):
@@ -293,3 +299,204 @@ def test_missing_table_refused(tool, tmp_path):
 def test_redesign_refuses_switch_ratios_without_every_switch(table, ratios):
     with pytest.raises(SizingError, match="switch_ratios must give SA3, SB3, SA4, SB4"):
         stack.redesign(table, switch_ratios=ratios)
+
+
+# progress lines of the runs
+
+LINE = re.compile(r"^(sizing|stack): \[(\d+)/(\d+)\] VDDh [0-9.]+ V \w+: (Pout -?[0-9.]+ dBm, PAE -?[0-9.]+ %, stress [0-9.]+ V, "
+                  r"forward -?[0-9.]+ V, reverse ratio [0-9.]+, (settled|not settled: .+)|failed: .+)$")
+SETTLED = {"pout_dbm": 16.9612, "pae_pct": 25.07, "stress_v": 3.6258, "forward_v": 0.2971, "junction_reverse_ratio": 0.43712}
+
+
+class Trickle:
+    """A stream that takes each character in a call of its own, so that writers without a lock interleave."""
+
+    def __init__(self):
+        self.characters, self.calls = [], []
+
+    def write(self, text):
+        self.calls.append(text)
+        for character in text:
+            self.characters.append(character)
+            time.sleep(0)
+        return len(text)
+
+    def flush(self):
+        pass
+
+    def lines(self):
+        return "".join(self.characters).splitlines()
+
+
+def test_line_of_a_settled_run():
+    line = stack.run_line("VDDh 3.8 V fs_cold_low", SETTLED, [])
+    print(line)
+    assert line == ("VDDh 3.8 V fs_cold_low: Pout 16.96 dBm, PAE 25.1 %, stress 3.626 V, forward 0.297 V, "
+                    "reverse ratio 0.437, settled")
+
+
+def test_line_of_an_unsettled_run_gives_its_failure_text():
+    line = stack.run_line("VDDh 4.5 V tt", SETTLED, ["not settled: vddnom power moved by 1.3 %"])
+    print(line)
+    assert line.endswith("reverse ratio 0.437, not settled: vddnom power moved by 1.3 %")
+    assert "settled, " not in line
+
+
+def test_line_of_a_run_whose_recheck_disagrees():
+    failures = ["not settled: Pout moved by 0.07 dB", "pae_pct differs by 0.6 percentage points"]
+    line = stack.run_line("VDDh 4.1 V tt", SETTLED, failures)
+    print(line)
+    assert line.endswith("not settled: Pout moved by 0.07 dB, failed: pae_pct differs by 0.6 percentage points")
+    assert stack.run_line("VDDh 4.1 V tt", SETTLED, failures[1:]).endswith(", settled, failed: " + failures[1])
+
+
+def test_line_of_a_failed_run_gives_its_error():
+    line = stack.run_line("VDDh 3.1 V ss_hot_low", error=ValueError("ngspice exited with 1; see pa.log"))
+    assert line == "VDDh 3.1 V ss_hot_low: failed: ngspice exited with 1; see pa.log"
+
+
+@pytest.mark.parametrize("figures, message", [
+    (dict(SETTLED, pae_pct=None), "the figures have no number pae_pct"),
+    ({key: value for key, value in SETTLED.items() if key != "stress_v"}, "the figures have no number stress_v"),
+    (dict(SETTLED, forward_v="0.3"), "the figures have no number forward_v"),
+    (dict(SETTLED, junction_reverse_ratio=float("nan")), "the figures have no number junction_reverse_ratio"),
+    (dict(SETTLED, pout_dbm=True), "the figures have no number pout_dbm"),
+    (None, "no figures to report"),
+])
+def test_line_of_missing_or_garbled_figures_refused(figures, message):
+    with pytest.raises(ValueError, match=f"^VDDh 4.1 V tt: {message}"):
+        stack.run_line("VDDh 4.1 V tt", figures, [])
+
+
+def test_count_runs_to_the_total_and_refuses_one_more():
+    stream = io.StringIO()
+    progress = stack.Progress(3, "stack", stream)
+    progress.note("starting")
+    for name in ("tt", "ss_hot_low", "ff_cold_high"):
+        progress.count(name)
+    print(stream.getvalue())
+    assert stream.getvalue().splitlines() == ["stack: starting", "stack: [1/3] tt", "stack: [2/3] ss_hot_low",
+                                              "stack: [3/3] ff_cold_high"]
+    with pytest.raises(ValueError, match="run 4 counted, but the progress expects 3"):
+        progress.count("tt")
+
+
+@pytest.mark.parametrize("total", [0, -1, 2.0, True, None])
+def test_count_needs_a_whole_number_of_runs(total):
+    with pytest.raises(ValueError, match="whole number of runs of at least 1"):
+        stack.Progress(total)
+
+
+def test_lines_from_many_threads_are_never_spliced():
+    stream = Trickle()
+    progress = stack.Progress(8 * 30, stream=stream)
+
+    def runs(thread):
+        for index in range(30):
+            progress.count(stack.run_line(f"VDDh {3.1 + 0.1 * (index % 15):.1f} V corner{thread}", SETTLED, []))
+
+    workers = [threading.Thread(target=runs, args=(thread,)) for thread in range(8)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    lines = stream.lines()
+    print("\n".join(lines[:3]))
+    assert all(call.count("\n") == 1 and call.endswith("\n") for call in stream.calls)
+    assert len(lines) == 240 and all(LINE.match(line) for line in lines), [line for line in lines if not LINE.match(line)][:3]
+    assert sorted(int(LINE.match(line)[2]) for line in lines) == list(range(1, 241))
+
+
+def fake_bench(failing=(), unsettled=(), chatter=50):
+    """A stand-in for the pa bench that writes many lines to its stream and fails or does not settle where told."""
+
+    def run_pa(env, folder, stage=None, schematic=None, networks=None, input_dbm=None, stream=None):
+        corner = env["SIGNOFF_CORNER"]
+        for index in range(chatter):
+            print(f"pout_dbm = {index} from {corner}", file=stream)
+        if corner in failing:
+            raise ValueError(f"ngspice reported 'error: no convergence' at {corner}")
+        (Path(folder) / "figures.json").write_text(json.dumps(SETTLED))
+        return ["not settled: vddnom power moved by 1.3 %"] if corner in unsettled else []
+
+    return run_pa
+
+
+def test_parallel_runs_print_one_whole_line_each_and_keep_their_output_apart(monkeypatch, tmp_path, capsys, table):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(stack, "run_pa", fake_bench(unsettled=("ss_hot_low",)))
+    corners = stack.corners_with_rescap(LIMITS)
+    progress = stack.Progress(2 * len(corners))
+    for volts in (3.8, 4.1):
+        trial = copy.deepcopy(table)
+        trial["vddh"]["nominal_v"] = volts
+        results = stack.sweep(trial, corners, tmp_path / f"vddh_{volts}", workers=4, progress=progress)
+        assert results["ss_hot_low"]["failures"] and not results["tt"]["failures"]
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert len(lines) == 2 * len(corners) and all(LINE.match(line) for line in lines)
+    assert [int(LINE.match(line)[2]) for line in lines] == list(range(1, 2 * len(corners) + 1))
+    assert sum(line.endswith("not settled: vddnom power moved by 1.3 %") for line in lines) == 2
+    for corner in corners:
+        log = (tmp_path / "vddh_3.8" / corner["name"] / "bench.log").read_text().splitlines()
+        assert log[0] == f"bench pa at {corner['name']}"
+        assert all(line.endswith(f" from {corner['name']}") for line in log[1:51])
+
+
+def test_failed_run_says_so_on_its_line_and_stops_the_sweep(monkeypatch, tmp_path, capsys, table):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(stack, "run_pa", fake_bench(failing=("ff_hot_high",)))
+    corners = stack.corners_with_rescap(LIMITS)
+    with pytest.raises(ValueError, match="no convergence' at ff_hot_high"):
+        stack.sweep(table, corners, tmp_path, workers=4)
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert len(lines) == len(corners) and all(LINE.match(line) for line in lines)
+    assert [line.split("] ", 1)[1] for line in lines if "failed" in line] == [
+        "VDDh 4.1 V ff_hot_high: failed: ngspice reported 'error: no convergence' at ff_hot_high"]
+    assert (tmp_path / "ff_hot_high" / "bench.log").read_text().splitlines()[-1] == \
+        "bench pa failed: ngspice reported 'error: no convergence' at ff_hot_high"
+
+
+def test_bench_run_keeps_its_output_in_its_log(tmp_path, capsys, table, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    corner = next(corner for corner in stack.corners_with_rescap(LIMITS) if corner["name"] == "tt")
+    figures = stack.evaluate(table, corner, tmp_path / "tt")
+    out = capsys.readouterr().out
+    print(out)
+    assert out.count("\n") == 1 and LINE.match(out.rstrip("\n"))
+    assert out.startswith("sizing: [1/1] VDDh 4.1 V tt: Pout ") and out.rstrip().endswith(", settled")
+    log = (tmp_path / "tt" / "bench.log").read_text()
+    for name in ("pout_dbm", "pae_pct", "stress_v", "forward_v", "junction_reverse_ratio", "settle_db", "recheck_pout_dbm"):
+        assert f"\n{name} = " in log, name
+    assert "tub and well junctions added to the netlist under test" in log
+    assert f"pout_dbm = {figures['pout_dbm']:.6g}" in log
+
+
+# the stack's fingers and the tools' help
+
+def test_redesign_counts_the_fingers_of_its_widths(table):
+    changed = stack.redesign(table, width=1490)
+    print(changed["fingers"])
+    assert changed["fingers"] == {"per_stack_device": 60, "stack_total": 240}
+
+
+def test_table_fingers_agree_with_its_widths(table):
+    fingers = table["widths_um"]["M1"] / table["finger"]["width_um"]
+    assert table["fingers"] == {"per_stack_device": fingers, "stack_total": 4 * fingers}
+
+
+@pytest.mark.parametrize("module, prog, options", [
+    (stack, "python -m garst.sizing.stack", ("--table", "--limits", "--runs", "--input-dbm", "--vddh")),
+    (sizing_command, "python -m garst.sizing", ("--limits", "--out", "--runs")),
+])
+def test_help_names_the_command_and_every_default(module, prog, options, capsys):
+    with pytest.raises(SystemExit):
+        module.main(["--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    print(text)
+    assert text.startswith(f"usage: {prog} ")
+    entries = text.split(" options: ", 1)[1].split(" --")
+    for option in options:
+        described = next(entry for entry in entries if entry.startswith(f"{option[2:]} "))
+        assert "(default: " in described, option

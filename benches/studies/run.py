@@ -112,6 +112,11 @@ def main(argv=None):
         print(f"{args.study}: a study name is a single word", file=sys.stderr)
         return 2
     template = args.deck if args.deck else TEMPLATES / f"{args.study}.sp"
+    if not args.deck and not template.is_file():
+        names = sorted(path.stem for path in TEMPLATES.glob("*.sp"))
+        known = f"the studies are {', '.join(names)}" if names else f"{TEMPLATES} holds no study"
+        print(f"{args.study}: no such study; {known}", file=sys.stderr)
+        return 2
     folder = ROOT / "build" / "studies" / args.study
 
     # write the deck and run it

@@ -162,8 +162,12 @@ def compare(recheck, primary):
 
 def compare_run(raw_path, netlist, top, ports, primary, load="load", r_load=25.0, source_amplitude=None,
                 r_source=50.0, supplies=("vvddh", "vvddnom"), frequency=915e6, cycles=8, deck=None, echo=True,
-                breakdown=None):
-    """Mismatches between the primary figures and the ones recomputed from the raw file, printed as it goes."""
+                breakdown=None, stream=None):
+    """Mismatches between the primary figures and the ones recomputed from the raw file, printed as it goes.
+
+    With echo, the figures and mismatches are written to stream, or to standard output when stream is None.
+    """
+    stream = sys.stdout if stream is None else stream
     if source_amplitude is None:
         raise AnalysisError("no RF source amplitude given, so Pin and PAE cannot be recomputed")
     global_nodes = read_deck(deck)[1] if deck is not None else ()
@@ -172,13 +176,13 @@ def compare_run(raw_path, netlist, top, ports, primary, load="load", r_load=25.0
     if echo:
         for name in TOLERANCES:
             if name in rechecked:
-                print(f"recheck_{name} = {rechecked[name]:.6g}")
-        print(f"recheck worst pair: {rechecked['stress_at']}")
-        print(f"recheck worst junction: {rechecked['forward_at']}")
+                print(f"recheck_{name} = {rechecked[name]:.6g}", file=stream)
+        print(f"recheck worst pair: {rechecked['stress_at']}", file=stream)
+        print(f"recheck worst junction: {rechecked['forward_at']}", file=stream)
     mismatches = compare(rechecked, primary_figures(primary))
     if echo:
         for line in mismatches:
-            print(f"recheck mismatch: {line}")
+            print(f"recheck mismatch: {line}", file=stream)
     return mismatches
 
 

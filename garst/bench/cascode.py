@@ -68,7 +68,7 @@ def circuit_lines(header, netlist, models, cell, variant, waves, width_um, finge
     period = 1 / deck.FREQUENCY
     phases = waves["phase"]
     loads = gate_load_lines(stage, waves, phases, period, width_um) if variant == "m3" else []
-    return [*loads, 
+    return [*loads,
         f".include {header}", *models, ".global sub_tub", f".include {netlist}",
         pwl("vdrain", "drain", phases, waves[nodes["drain"]], period),
         pwl("vref", "ref", phases, waves[nodes["ref"]], period),

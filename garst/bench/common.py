@@ -1,6 +1,7 @@
 """Shared parts of the benches"""
 
 import os
+import sys
 from pathlib import Path
 
 from garst import ngspice
@@ -37,12 +38,13 @@ def table(path=TABLE):
     return load(path)
 
 
-def prepare(env, folder, schematic=STAGE_SCHEMATIC, library=LIBRARY):
+def prepare(env, folder, schematic=STAGE_SCHEMATIC, library=LIBRARY, stream=None):
     """The netlist under test with its tub and well junctions, written into the run folder.
 
     The notes of the cell under test come from its schematic, and those of every other subcircuit
     that the netlist defines from that cell's own schematic in the library folder, because an
-    extracted netlist carries none.
+    extracted netlist carries none. The count of added junctions is written to stream, or to
+    standard output when stream is None.
     """
     junctions = read_junctions(schematic)
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
@@ -53,7 +55,7 @@ def prepare(env, folder, schematic=STAGE_SCHEMATIC, library=LIBRARY):
     annotated, added = annotate(netlist, junctions)
     path = folder / "dut.spice"
     path.write_text(annotated)
-    print(f"bench: {len(added)} tub and well junctions added to the netlist under test")
+    print(f"bench: {len(added)} tub and well junctions added to the netlist under test", file=sys.stdout if stream is None else stream)
     return path
 
 

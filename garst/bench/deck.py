@@ -45,7 +45,7 @@ def circuit_lines(header, netlist, networks, models, vddh, vdd, ibias, amplitude
     ]
 
 
-def _v(node):
+def voltage(node):
     return f"v({node})"
 
 
@@ -72,7 +72,7 @@ def pa_control(devices, vdd, vddh, amplitude, raw, saved, cycles=CYCLES, measure
     lines = [".control", "set num_threads=1", "option klu", f"tran {period / POINTS_PER_CYCLE:.6g} {t1:.6g}",
              f"write {raw} {' '.join(saved)}"]
 
-    # harmonics in the load and supply power
+    # measure the load harmonics and the supply power
     for order in (1, 3, 5):
         lines += harmonic_lines(f"load_h{order}", "load", order, t0, t1)
     for source in ("vvddh", "vvddnom", "vibias"):
@@ -114,9 +114,9 @@ def pairs(devices):
         roles = list(device.terminals.items())
         for first in range(len(roles)):
             for second in range(first + 1, len(roles)):
-                (one, a), (other, b) = roles[first], roles[second]
-                if a != b:
-                    found.append((f"{device.path} {one}-{other}", f"{_v(a)}-{_v(b)}"))
+                (one, one_node), (other, other_node) = roles[first], roles[second]
+                if one_node != other_node:
+                    found.append((f"{device.path} {one}-{other}", f"{voltage(one_node)}-{voltage(other_node)}"))
     return found
 
 
@@ -124,23 +124,23 @@ def junctions(devices):
     """(label, expression) of every forward direction: MOSFET body junctions and diodes."""
     found = []
     for device in devices:
-        terms = device.terminals
+        terminals = device.terminals
         if device.kind == "nfet":
             for end in ("d", "s"):
-                if terms["b"] != terms[end]:
-                    found.append((f"{device.path} b-{end}", f"{_v(terms['b'])}-{_v(terms[end])}"))
+                if terminals["b"] != terminals[end]:
+                    found.append((f"{device.path} b-{end}", f"{voltage(terminals['b'])}-{voltage(terminals[end])}"))
         elif device.kind == "pfet":
             for end in ("d", "s"):
-                if terms["b"] != terms[end]:
-                    found.append((f"{device.path} {end}-b", f"{_v(terms[end])}-{_v(terms['b'])}"))
+                if terminals["b"] != terminals[end]:
+                    found.append((f"{device.path} {end}-b", f"{voltage(terminals[end])}-{voltage(terminals['b'])}"))
         elif device.kind == "diode":
-            found.append((f"{device.path} anode-cathode", f"{_v(terms['anode'])}-{_v(terms['cathode'])}"))
+            found.append((f"{device.path} anode-cathode", f"{voltage(terminals['anode'])}-{voltage(terminals['cathode'])}"))
     return found
 
 
 def reverses(devices):
     """(label, expression, model) of the reverse direction of every tub and well diode."""
-    return [(f"{device.path} cathode-anode", f"{_v(device.terminals['cathode'])}-{_v(device.terminals['anode'])}", device.model)
+    return [(f"{device.path} cathode-anode", f"{voltage(device.terminals['cathode'])}-{voltage(device.terminals['anode'])}", device.model)
             for device in devices if device.kind == "diode"]
 
 

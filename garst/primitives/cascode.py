@@ -338,12 +338,12 @@ def draw_switched_cascode(name, variant, stage):
         units["hold"] = draw_decap(f"{name}_hold", holds[0], len(holds), 1)
     if coupling:
         units["coupling"] = draw_decap(f"{name}_coupling", coupling[0], 1, 1)
-    g_x = (snap(marker[0] - TRUNK_CLEARANCE - TRUNK_WIDTH), snap(marker[0] - TRUNK_CLEARANCE))
-    ref_x = (snap(g_x[0] - TRUNK_SPACING - TRUNK_WIDTH), snap(g_x[0] - TRUNK_SPACING))
+    gate_trunk = (snap(marker[0] - TRUNK_CLEARANCE - TRUNK_WIDTH), snap(marker[0] - TRUNK_CLEARANCE))
+    ref_trunk = (snap(gate_trunk[0] - TRUNK_SPACING - TRUNK_WIDTH), snap(gate_trunk[0] - TRUNK_SPACING))
     parts = {}
     if units:
         base = snap(marker[1] - MIM_GAP - max(unit.bbox[3] for unit in units.values()))
-        start = g_x[0] if holds else snap(g_x[1] + COUPLING_GAP)
+        start = gate_trunk[0] if holds else snap(gate_trunk[1] + COUPLING_GAP)
         for key, unit in units.items():
             parts[key] = Part(unit.cell, dx=start, dy=base)
             parts[key].copy_into(cell)
@@ -353,43 +353,43 @@ def draw_switched_cascode(name, variant, stage):
     d_left = marker[2] + TRUNK_CLEARANCE
     if "coupling" in parts:
         d_left = max(d_left, parts["coupling"].box(units["coupling"].top_strap)[0])
-    d_x = (snap(d_left), snap(d_left + DRAIN_TRUNK_WIDTH))
+    drain_trunk = (snap(d_left), snap(d_left + DRAIN_TRUNK_WIDTH))
 
     # wire the cascode
-    g_landing = _gate_exit(cell, cascode, cascode_fet, cascode_fet.gate_bars[1], g_x)
-    s_sheet = _sheet(cell, cascode, cascode_fet, "S", ref_x[0])
-    d_top = _sheet(cell, cascode, cascode_fet, "D", d_x[1])
+    g_landing = _gate_exit(cell, cascode, cascode_fet, cascode_fet.gate_bars[1], gate_trunk)
+    s_sheet = _sheet(cell, cascode, cascode_fet, "S", ref_trunk[0])
+    d_top = _sheet(cell, cascode, cascode_fet, "D", drain_trunk[1])
 
     # wire switch A
-    d_landing = _gate_exit(cell, part_a, switch_a, switch_a.gate_bars[1], d_x)
+    d_landing = _gate_exit(cell, part_a, switch_a, switch_a.gate_bars[1], drain_trunk)
     _ring_tie(cell, part_a, switch_a, "G")
-    a_g_sheet = _sheet(cell, part_a, switch_a, "G", g_x[0])
-    a_ref_sheet = _sheet(cell, part_a, switch_a, "REF", ref_x[0])
+    a_g_sheet = _sheet(cell, part_a, switch_a, "G", gate_trunk[0])
+    a_ref_sheet = _sheet(cell, part_a, switch_a, "REF", ref_trunk[0])
 
     # wire switch B
-    ref_landing = _gate_exit(cell, part_b, switch_b, switch_b.gate_bars[1], ref_x)
+    ref_landing = _gate_exit(cell, part_b, switch_b, switch_b.gate_bars[1], ref_trunk)
     _ring_tie(cell, part_b, switch_b, "G")
-    b_g_sheet = _sheet(cell, part_b, switch_b, "G", g_x[0])
-    d_bottom = _sheet(cell, part_b, switch_b, "D", d_x[1])
+    b_g_sheet = _sheet(cell, part_b, switch_b, "G", gate_trunk[0])
+    d_bottom = _sheet(cell, part_b, switch_b, "D", drain_trunk[1])
 
     # run the D trunk
-    _rect(cell, "met3", d_x[0], d_bottom[1], d_x[1], d_top[3])
+    _rect(cell, "met3", drain_trunk[0], d_bottom[1], drain_trunk[1], d_top[3])
     d_trunk_bottom = d_bottom[1]
     if "coupling" in parts:
         # bridge the coupling top plate
         strap = parts["coupling"].box(units["coupling"].top_strap)
-        _rect(cell, "met4", min(strap[0], d_x[0]), strap[1], max(strap[2], d_x[1]), strap[3])
+        _rect(cell, "met4", min(strap[0], drain_trunk[0]), strap[1], max(strap[2], drain_trunk[1]), strap[3])
         d_trunk_bottom = strap[1]
-    _trunk(cell, d_x, d_trunk_bottom, d_top[3], [(d_x[0], d_bottom[1], d_x[1], d_top[3])])
+    _trunk(cell, drain_trunk, d_trunk_bottom, d_top[3], [(drain_trunk[0], d_bottom[1], drain_trunk[1], d_top[3])])
 
     # run the REF trunk
     ref_joins = [a_ref_sheet, ref_landing]
     ref_bottom = ref_landing[1]
     if "hold" in parts:
         strap = parts["hold"].box(units["hold"].bottom_strap)
-        ref_joins.append(_rect(cell, "met3", ref_x[0], strap[1], strap[0], strap[3]))
+        ref_joins.append(_rect(cell, "met3", ref_trunk[0], strap[1], strap[0], strap[3]))
         ref_bottom = strap[1]
-    _trunk(cell, ref_x, ref_bottom, a_ref_sheet[3], ref_joins)
+    _trunk(cell, ref_trunk, ref_bottom, a_ref_sheet[3], ref_joins)
 
     # run the G trunk
     # The coupling unit's bottom plate is G, so a met3 bus under the hold units joins it to the trunk.
@@ -400,11 +400,11 @@ def draw_switched_cascode(name, variant, stage):
     if "coupling" in parts:
         strap = parts["coupling"].box(units["coupling"].bottom_strap)
         bus_top = snap(min(part.box(units[key].bbox)[1] for key, part in parts.items()) - BUS_GAP)
-        bus = _rect(cell, "met3", g_x[0], bus_top - BUS_WIDTH, strap[2], bus_top)
+        bus = _rect(cell, "met3", gate_trunk[0], bus_top - BUS_WIDTH, strap[2], bus_top)
         _rect(cell, "met3", strap[0], bus_top, strap[2], strap[1])
         g_joins.append(bus)
         g_bottom = bus[1]
-    _trunk(cell, g_x, g_bottom, g_landing[3], g_joins)
+    _trunk(cell, gate_trunk, g_bottom, g_landing[3], g_joins)
 
     # label the ports
     tap_inner = _grow(hole, (NWELL_RING_WIDTH - TAP_WIDTH) / 2)
@@ -412,7 +412,7 @@ def draw_switched_cascode(name, variant, stage):
     ports = {
         "D": ("met2_label", d_landing),
         "G": ("met2_label", g_landing),
-        "S": ("met3_label", (ref_x[0], s_sheet[1], ref_x[1], s_sheet[3])),
+        "S": ("met3_label", (ref_trunk[0], s_sheet[1], ref_trunk[1], s_sheet[3])),
         "REF": ("met2_label", ref_landing),
         "DNW": ("met1_label", cascode.box(well_side)),
     }

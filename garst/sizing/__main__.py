@@ -10,10 +10,13 @@ from garst.sizing.kit import SizingError
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Size the class-F stage and its off-chip networks.")
-    parser.add_argument("--limits", default="signoff/pa_stage.limits.toml")
-    parser.add_argument("--out", default="design/pa_stage.toml")
-    parser.add_argument("--runs", default="build/sizing")
+    parser = argparse.ArgumentParser(prog="python -m garst.sizing",
+                                     description="Size the class-F stage and its off-chip networks.")
+    parser.add_argument("--limits", default="signoff/pa_stage.limits.toml",
+                        help="limits file whose corners are sized for and run (default: %(default)s)")
+    parser.add_argument("--out", default="design/pa_stage.toml", help="sizing table to write (default: %(default)s)")
+    parser.add_argument("--runs", default="build/sizing",
+                        help="folder of the device-figure and stack runs (default: %(default)s)")
     parser.add_argument("--first-pass-only", action="store_true", help="leave out the stack runs of the second pass")
     args = parser.parse_args(argv)
     try:

@@ -7,7 +7,7 @@ from pathlib import Path
 from garst import tech
 from garst.primitives.fet import draw_fet
 from garst.sizing import classf, devices
-from garst.sizing.kit import SizingError, pick_corners, read_corners
+from garst.sizing.kit import SizingError, pick_corners, read_corners, run_deck
 from garst.sizing.network import (OUTPUT_GROUNDS, Element, Network, bond_wire_ohm, capacitor, design_input, design_output,
                                   input_network, output_network, pad_farad, supply_network)
 
@@ -64,15 +64,29 @@ WIDTHS = tuple(float(width) for width in range(1500, 4001, 250))
 DRAIN_OHMS = (25.0, 28.0, 32.0, 36.0, 40.0)
 
 
-def figures_at(limits, folder, corner_names=None):
+def figures_at(limits, folder, corner_names=None, stream=None):
+    from garst.sizing.stack import Progress
+
     corners = read_corners(limits)
     if corner_names:
         corners = pick_corners(corners, corner_names)
     gate_peak = M1_BIAS + gate_amplitude()
+    progress = Progress(len(corners), stream=stream)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(devices.corner_figures, corner, Path(folder) / corner["name"], gate_peak, VDDNOM)
-                for corner in corners]
+        runs = [pool.submit(corner_run, corner, Path(folder) / corner["name"], gate_peak, progress) for corner in corners]
         return corners, {corner["name"]: run.result() for corner, run in zip(corners, runs)}
+
+
+def corner_run(corner, folder, gate_peak, progress):
+    """The device figures at one corner, with one whole progress line when they are in or have failed."""
+    deck, names = devices.corner_deck(corner, gate_peak, VDDNOM)
+    try:
+        figures = run_deck(folder, deck, names)
+    except SizingError as error:
+        progress.count(f"device figures at {corner['name']} failed: {error}")
+        raise
+    progress.count(f"device figures at {corner['name']} in {folder}")
+    return figures
 
 
 def gate_amplitude():
@@ -151,11 +165,11 @@ def fixed_output():
 
 def drive(figures, width_um, swing):
     """Input network, its values, the gate capacitance and the available power that gives M1 its swing."""
-    gate_c = gate_farad(figures, width_um)
-    values = design_input(BLOCK_FARAD, gate_c, GATE_SHUNT_OHM, SOURCE_OHM, FREQUENCY)
-    entry = input_network(values, FREQUENCY, gate_c, GATE_SHUNT_OHM)
+    gate_farads = gate_farad(figures, width_um)
+    values = design_input(BLOCK_FARAD, gate_farads, GATE_SHUNT_OHM, SOURCE_OHM, FREQUENCY)
+    entry = input_network(values, FREQUENCY, gate_farads, GATE_SHUNT_OHM)
     watts = swing ** 2 / (2 * GATE_SHUNT_OHM) / entry.efficiency(FREQUENCY, "src", "gateshunt")
-    return entry, values, gate_c, watts
+    return entry, values, gate_farads, watts
 
 
 def check_width(width_um):
@@ -308,7 +322,7 @@ def sized(limits, folder):
 
     # match the source to the gate of M1 and find the drive it needs
     swing = gate_amplitude()
-    entry, _, gate_c, input_watts = drive(typical, chosen["width_um"], swing)
+    entry, _, gate_farads, input_watts = drive(typical, chosen["width_um"], swing)
     entry_efficiency = entry.efficiency(FREQUENCY, "src", "gateshunt")
     reference_input = drive(typical, FEASIBILITY["width_um"], swing)[3]
     reference_pae = 100 * (reference["drain_watts"] * reference["network_efficiency"] - reference_input) / reference["supply_watts"]
@@ -362,7 +376,7 @@ def sized(limits, folder):
         "supply": supply_plan(corners, vddh, board_out),
         "output_network": {"drain_farad": chosen["drain"]["total"], "load_ohm": LOAD_OHM,
                            "match_order": chosen["output"]["match_order"], "element": elements_table(out_net)},
-        "input_network": {"gate_farad": gate_c, "gate_ohm": GATE_SHUNT_OHM, "efficiency": entry_efficiency,
+        "input_network": {"gate_farad": gate_farads, "gate_ohm": GATE_SHUNT_OHM, "efficiency": entry_efficiency,
                           "element": elements_table(entry)},
         "supply_network": {"element": elements_table(supply)},
         "mirror": mirror_plan(typical, chosen["width_um"]),

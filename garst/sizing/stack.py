@@ -7,6 +7,7 @@ import json
 import math
 import os
 import sys
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -53,30 +54,104 @@ def corners_with_rescap(limits):
             for corner in read_corners(limits)]
 
 
-def evaluate(stage, corner, folder, input_dbm=None, root=Path(".")):
-    """Run the pa bench on the stage that a sizing table describes, at one corner, and return its figures."""
+class Progress:
+    """Whole lines from runs on many threads, each run's line with the count of runs done out of the total."""
+
+    def __init__(self, total, prefix="sizing", stream=None):
+        if isinstance(total, bool) or not isinstance(total, int) or total < 1:
+            raise ValueError(f"a progress count needs a whole number of runs of at least 1, got {total!r}")
+        self.total, self.prefix, self.stream = total, prefix, stream
+        self.done = 0
+        self.lock = threading.Lock()
+
+    def note(self, text):
+        """Write one line that counts no run."""
+        with self.lock:
+            self.write(f"{self.prefix}: {text}")
+
+    def count(self, text):
+        """Count one run as done and write its line."""
+        with self.lock:
+            if self.done >= self.total:
+                raise ValueError(f"run {self.done + 1} counted, but the progress expects {self.total}")
+            self.done += 1
+            self.write(f"{self.prefix}: [{self.done}/{self.total}] {text}")
+
+    def write(self, line):
+        # write the line and its end in one call, so that no other thread's text lands inside it
+        stream = sys.stdout if self.stream is None else self.stream
+        stream.write(line + "\n")
+        stream.flush()
+
+
+LINE_FIGURES = (("pout_dbm", "Pout {:.2f} dBm"), ("pae_pct", "PAE {:.1f} %"), ("stress_v", "stress {:.3f} V"),
+                ("forward_v", "forward {:.3f} V"), ("junction_reverse_ratio", "reverse ratio {:.3f}"))
+
+
+def run_line(label, figures=None, failures=(), error=None):
+    """One pa run as a line: its figures and whether it settled, with every failure, or the error that stopped it."""
+    if error is not None:
+        return f"{label}: failed: {error}"
+    if not isinstance(figures, dict):
+        raise ValueError(f"{label}: no figures to report")
+    parts = []
+    for name, form in LINE_FIGURES:
+        value = figures.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{label}: the figures have no number {name} (found {value!r})")
+        parts.append(form.format(value))
+    unsettled = [failure for failure in failures if failure.startswith("not settled")]
+    parts += unsettled or ["settled"]
+    parts += [f"failed: {failure}" for failure in failures if failure not in unsettled]
+    return f"{label}: {', '.join(parts)}"
+
+
+def evaluate(stage, corner, folder, input_dbm=None, root=Path("."), progress=None):
+    """Run the pa bench on the stage that a sizing table describes, at one corner, and return its figures.
+
+    The bench's own output goes into bench.log of the run folder, and one line of the run into the progress.
+    """
+    progress = Progress(1) if progress is None else progress
+    label = f"VDDh {stage['vddh']['nominal_v']:g} V {corner['name']}"
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    schematic = folder / "pa_stage.spice"
-    schematic.write_text(stage_text(stage))
-    entries = {entry["name"]: entry for entry in read_entries(root / "design" / "cells.toml")}
-    support = "".join(subckt(entries[name], stage) for name in SUPPORT_CELLS)
-    (folder / "cells.spice").write_text(schematic.read_text() + support)
-    (folder / "networks.spice").write_text(networks_text(stage))
-    (folder / "header.spice").write_text(header_text(corner))
-    env = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
-           "SIGNOFF_DIR": str(folder), "SIGNOFF_PROCESS": corner["process"], "SIGNOFF_VDD": "3.3",
-           "SIGNOFF_CORNER": corner["name"], "vdd": 3.3, "vddh_scale": corner["vddh_scale"]}
-    failures = run_pa(env, folder, stage=stage, schematic=schematic, networks=folder / "networks.spice", input_dbm=input_dbm)
-    figures = json.loads((folder / "figures.json").read_text())
+    with open(folder / "bench.log", "w") as log:
+        try:
+            # write the stage, its support cells, its networks and the corner's models
+            schematic = folder / "pa_stage.spice"
+            schematic.write_text(stage_text(stage))
+            entries = {entry["name"]: entry for entry in read_entries(root / "design" / "cells.toml")}
+            support = "".join(subckt(entries[name], stage) for name in SUPPORT_CELLS)
+            (folder / "cells.spice").write_text(schematic.read_text() + support)
+            (folder / "networks.spice").write_text(networks_text(stage))
+            (folder / "header.spice").write_text(header_text(corner))
+
+            # run the bench as signoff would, its output into the log
+            env = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                   "SIGNOFF_DIR": str(folder), "SIGNOFF_PROCESS": corner["process"], "SIGNOFF_VDD": "3.3",
+                   "SIGNOFF_CORNER": corner["name"], "vdd": 3.3, "vddh_scale": corner["vddh_scale"]}
+            print(f"bench pa at {corner['name']}", file=log, flush=True)
+            failures = run_pa(env, folder, stage=stage, schematic=schematic, networks=folder / "networks.spice",
+                              input_dbm=input_dbm, stream=log)
+            figures = json.loads((folder / "figures.json").read_text())
+            line = run_line(label, figures, failures)
+        except Exception as error:
+            print(f"bench pa failed: {error}", file=log)
+            progress.count(run_line(label, error=error))
+            raise
+        for failure in failures:
+            print(f"bench pa failed: {failure}", file=log)
     figures["failures"] = failures
+    progress.count(line)
     return figures
 
 
-def sweep(stage, corners, folder, input_dbm=None, workers=4):
+def sweep(stage, corners, folder, input_dbm=None, workers=4, progress=None):
     """The pa figures of one design at every corner, corners run side by side."""
+    progress = Progress(len(corners)) if progress is None else progress
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = {corner["name"]: pool.submit(evaluate, stage, corner, Path(folder) / corner["name"], input_dbm)
+        runs = {corner["name"]: pool.submit(evaluate, stage, corner, Path(folder) / corner["name"], input_dbm,
+                                            progress=progress)
                 for corner in corners}
         return {name: run.result() for name, run in runs.items()}
 
@@ -146,16 +221,23 @@ def report(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the pa bench on a variant of the sizing table at every corner.")
-    parser.add_argument("--table", default="design/pa_stage.toml")
-    parser.add_argument("--limits", default="signoff/pa_stage.limits.toml")
-    parser.add_argument("--runs", default="build/stack/run")
+    parser = argparse.ArgumentParser(prog="python -m garst.sizing.stack",
+                                     description="Run the pa bench on a variant of the sizing table at every corner.")
+    parser.add_argument("--table", default="design/pa_stage.toml",
+                        help="sizing table of the stage to vary (default: %(default)s)")
+    parser.add_argument("--limits", default="signoff/pa_stage.limits.toml",
+                        help="limits file whose corners are run (default: %(default)s)")
+    parser.add_argument("--runs", default="build/stack/run",
+                        help="folder of the runs, one subfolder per VDDh and corner (default: %(default)s)")
     parser.add_argument("--corner", action="append", help="a corner name; every corner when not given")
-    parser.add_argument("--input-dbm", type=float)
+    parser.add_argument("--input-dbm", type=float,
+                        help="available power of the RF source in dBm "
+                             "(default: the table's stack.input_dbm, else first_pass.input_dbm)")
     parser.add_argument("--redesign", default="{}", help="JSON of redesign() arguments: width, drain_ohm, out_wires, "
                                                           "vss_wires, vddnom_wires, switch_ratios, decoupling_farad")
     parser.add_argument("--set", action="append", default=[], help="KEY.PATH=VALUE in the sizing table, VALUE as JSON")
-    parser.add_argument("--vddh", type=float, nargs="*", help="nominal VDDh values to sweep")
+    parser.add_argument("--vddh", type=float, nargs="*",
+                        help="nominal VDDh values to sweep, in V (default: the table's vddh.nominal_v)")
     args = parser.parse_args(argv)
     try:
         # check every input before the first run, the limits file through read_corners for its messages
@@ -174,10 +256,12 @@ def main(argv=None):
             corners = chosen_corners(corners, args.corner, args.limits)
 
         # run every corner at each VDDh
-        for volts in args.vddh or [stage["vddh"]["nominal_v"]]:
+        voltages = args.vddh or [stage["vddh"]["nominal_v"]]
+        progress = Progress(len(voltages) * len(corners), "stack")
+        for volts in voltages:
             trial = copy.deepcopy(stage)
             trial["vddh"]["nominal_v"] = volts
-            results = sweep(trial, corners, Path(args.runs) / f"vddh_{volts}", args.input_dbm)
+            results = sweep(trial, corners, Path(args.runs) / f"vddh_{volts}", args.input_dbm, progress=progress)
             print(f"VDDh {volts} V, rows {'hold' if holds(results) else 'fail'}, runs {'settled' if settled(results) else 'not settled'}")
             print("\n".join(report(results)), flush=True)
     except (BenchError, SizingError, OSError, ValueError) as error:
@@ -186,12 +270,10 @@ def main(argv=None):
     return 0
 
 
-
-
 def redesign(stage, width=None, drain_ohm=None, out_wires=None, vss_wires=None, vddnom_wires=None,
              switch_ratios=None, decoupling_farad=None):
     """A copy of the sizing table with the stack, the networks and the pads made again for new values."""
-    from garst.sizing import first_pass as fp
+    from garst.sizing import first_pass
     from garst.sizing.network import (bond_wire_ohm, design_input, design_output, input_network, output_network,
                                       pad_farad, supply_network)
 
@@ -208,37 +290,47 @@ def redesign(stage, width=None, drain_ohm=None, out_wires=None, vss_wires=None, 
     ratios = switch_ratios or {name: result["widths_um"][name] / result["widths_um"]["M3"] for name in switches}
     result["pads"]["count"] = counts
 
-    # stack and switch widths on whole fingers
+    # size the stack and the switches on whole fingers
     whole = lambda value: max(1, round(value / finger)) * finger
     result["widths_um"] = {"M1": whole(width), "M2": whole(width), "M3": whole(width), "M4": whole(width),
                            **{name: whole(width * ratio) for name, ratio in ratios.items()}}
+    fingers = round(result["widths_um"]["M1"] / finger)
+    result["fingers"] = {"per_stack_device": fingers, "stack_total": 4 * fingers}
 
     # output network for the new drain capacitance and OUT wires
-    wire = {"henry": result["pads"]["wire_henry"], "ohm": bond_wire_ohm(result["pads"]["wire_length_mm"],
-                                                                       result["pads"]["wire_diameter_um"], fp.FREQUENCY)}
-    pad = pad_farad(result["pads"]["side_um"], fp.MET1_AREA_AF_UM2, fp.MET1_PERIMETER_AF_UM)
-    fixed = dict(fp.fixed_output(), out_wires=counts["out"], wire=wire, pad_farad=pad)
-    tub = fp.tub_geometry(result["widths_um"]["M4"], finger)
-    drain = fp.drain_farad(typical, result["widths_um"]["M4"], result["widths_um"]["SB4"], tub, result["vddh"]["nominal_v"])
-    values = design_output(fixed, drain["total"], drain_ohm, fp.FREQUENCY)
-    result["output_network"] = {"drain_farad": drain["total"], "load_ohm": fp.LOAD_OHM,
+    wire = {"henry": result["pads"]["wire_henry"],
+            "ohm": bond_wire_ohm(result["pads"]["wire_length_mm"], result["pads"]["wire_diameter_um"], first_pass.FREQUENCY)}
+    pad = pad_farad(result["pads"]["side_um"], first_pass.MET1_AREA_AF_UM2, first_pass.MET1_PERIMETER_AF_UM)
+    fixed = dict(first_pass.fixed_output(), out_wires=counts["out"], wire=wire, pad_farad=pad)
+    tub = first_pass.tub_geometry(result["widths_um"]["M4"], finger)
+    result["tub"] = {"area_um2": tub[1], "perimeter_um": tub[2], "margin_um": first_pass.TUB_MARGIN}
+    drain = first_pass.drain_farad(typical, result["widths_um"]["M4"], result["widths_um"]["SB4"], tub, result["vddh"]["nominal_v"])
+    values = design_output(fixed, drain["total"], drain_ohm, first_pass.FREQUENCY)
+    result["output_network"] = {"drain_farad": drain["total"], "load_ohm": first_pass.LOAD_OHM,
                                 "match_order": values["match_order"],
-                                "element": fp.elements_table(output_network(values, fp.FREQUENCY))}
+                                "element": first_pass.elements_table(output_network(values, first_pass.FREQUENCY))}
     result.setdefault("stack", {})["drain_ohm"] = drain_ohm
 
     # input network for the new gate
-    gate_c = fp.gate_farad(typical, result["widths_um"]["M1"])
-    entry = input_network(design_input(fp.BLOCK_FARAD, gate_c, fp.GATE_SHUNT_OHM, fp.SOURCE_OHM, fp.FREQUENCY),
-                          fp.FREQUENCY, gate_c, fp.GATE_SHUNT_OHM)
-    result["input_network"].update(gate_farad=gate_c, element=fp.elements_table(entry))
+    gate = first_pass.gate_farad(typical, result["widths_um"]["M1"])
+    entry = input_network(design_input(first_pass.BLOCK_FARAD, gate, first_pass.GATE_SHUNT_OHM, first_pass.SOURCE_OHM,
+                                       first_pass.FREQUENCY),
+                          first_pass.FREQUENCY, gate, first_pass.GATE_SHUNT_OHM)
+    result["input_network"].update(gate_farad=gate, efficiency=entry.efficiency(first_pass.FREQUENCY, "src", "gateshunt"),
+                                   element=first_pass.elements_table(entry))
 
     # pads, board decoupling and on-chip decoupling
     supply = supply_network({"vss_wires": counts["vss"], "vddnom_wires": counts["vddnom"], "wire": wire, "pad_farad": pad,
-                             "decoupling_farad": fp.DECOUPLING_FARAD}, fp.FREQUENCY)
-    result["supply_network"] = {"element": fp.elements_table(supply)}
-    if decoupling_farad:
-        result["decoupling"].update(total_farad=decoupling_farad, g2_farad=decoupling_farad * fp.G2_SHARE,
-                                    vddnom_farad=decoupling_farad * (1 - fp.G2_SHARE))
+                             "decoupling_farad": first_pass.DECOUPLING_FARAD}, first_pass.FREQUENCY)
+    result["supply_network"] = {"element": first_pass.elements_table(supply)}
+
+    # keep the first pass's decoupling plan where it belongs, and record the decoupling of this design
+    result["first_pass"].setdefault("decoupling", copy.deepcopy(stage["decoupling"]))
+    total = decoupling_farad or result["decoupling"]["total_farad"]
+    bond_henry = result["pads"]["wire_henry"] / counts["vddnom"]
+    result["decoupling"] = {"total_farad": total, "g2_farad": total * first_pass.G2_SHARE,
+                            "vddnom_farad": total * (1 - first_pass.G2_SHARE), "vddnom_wires": counts["vddnom"],
+                            "pad_resonance_hz": 1 / (2 * math.pi * math.sqrt(bond_henry * total))}
     result["mirror"]["ratio"] = result["widths_um"]["M1"] / result["mirror"]["reference_width_um"]
     result["mirror"]["m1_quiescent_a"] = result["mirror"]["ibias_a"] * result["mirror"]["ratio"]
     return result
@@ -297,9 +389,14 @@ def second_pass(stage, limits, runs, chosen=CHOSEN):
     pads = sum(entry["value"] for entry in result["output_network"]["element"] if entry["name"].startswith("padout"))
     result["supply"] = first_pass.supply_plan(corners, chosen["vddh_v"], result["output_network"]["drain_farad"] + pads)
 
+    # count the runs at the nominal VDDh and over the window
+    steps = round((WINDOW_SPAN[1] - WINDOW_SPAN[0]) / WINDOW_STEP)
+    voltages = [round(WINDOW_SPAN[0] + index * WINDOW_STEP, 3) for index in range(steps + 1)]
+    progress = Progress((1 + len(voltages)) * len(corners))
+
     # run the chosen stack at every corner and keep each pair's peak over them
-    print("sizing: running the chosen stack at every corner", flush=True)
-    nominal = sweep(result, corners, Path(runs) / "nominal", chosen["stack"]["input_dbm"])
+    progress.note("running the chosen stack at every corner")
+    nominal = sweep(result, corners, Path(runs) / "nominal", chosen["stack"]["input_dbm"], progress=progress)
     if not holds(nominal) or not settled(nominal):
         raise SizingError("the chosen stack does not hold its rows at every corner; see " + str(Path(runs) / "nominal"))
     peaks = {}
@@ -318,9 +415,7 @@ def second_pass(stage, limits, runs, chosen=CHOSEN):
     result["stack"]["peak_corner"] = {key: corner for key, (_, corner) in sorted(peaks.items())}
 
     # find the window of nominal VDDh that holds every row at every corner, and where the runs settle
-    steps = round((WINDOW_SPAN[1] - WINDOW_SPAN[0]) / WINDOW_STEP)
-    voltages = [round(WINDOW_SPAN[0] + index * WINDOW_STEP, 3) for index in range(steps + 1)]
-    print(f"sizing: the chosen stack at every corner for VDDh from {voltages[0]} to {voltages[-1]} V", flush=True)
+    progress.note(f"the chosen stack at every corner for VDDh from {voltages[0]} to {voltages[-1]} V")
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         jobs = {}
         for volts in voltages:
@@ -328,7 +423,7 @@ def second_pass(stage, limits, runs, chosen=CHOSEN):
             trial["vddh"]["nominal_v"] = volts
             for corner in corners:
                 jobs[volts, corner["name"]] = pool.submit(evaluate, trial, corner, Path(runs) / f"vddh_{volts}" / corner["name"],
-                                                          chosen["stack"]["input_dbm"])
+                                                          chosen["stack"]["input_dbm"], progress=progress)
         swept = {volts: {name: jobs[volts, name].result() for name in (corner["name"] for corner in corners)}
                  for volts in voltages}
     holding, unsettled, limits = [], [], {}

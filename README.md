@@ -13,13 +13,24 @@ make test   # runs the test suite
 
 A design is signed off only when the last line of `signoff run signoff/pa_stage.toml` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which is not a sign-off.
 
+`make` ends SIGNOFF OPEN today. The stage has no layout yet, so its rows are met only on the schematic, and the ramp bench, the sequencer and the later steps of the plan are not built. Each of these has a row in signoff/pending with its reason.
+
+| command | eight cores | two cores |
+|---|---|---|
+| `make` | about 6 min (build 26 s, checks 3 s, `signoff run` 5 min 20 s) | about 16 min (build 31 s, checks 3 s, `signoff run` 15 min 16 s) |
+| `make test` | about 3 to 4 min | about 4 min 40 s |
+
+These times come from clean clones that ran `.ci/run` (on eight cores, and on two cores with `taskset -c 0,1`), and `make test` includes a regeneration of the sizing table of about 2.5 minutes. The first `make` also creates the virtual environment .venv, which takes a minute or two more.
+
+The Python commands below run inside .venv. Either activate it first with `. .venv/bin/activate`, or call `.venv/bin/python` as the examples here do.
+
 Other targets:
 
 | target | what it does |
 |---|---|
 | `make build` | draws every GDS into build/gds and writes every schematic into build/cells, nothing else |
 | `make netlists` | rebuilds and copies the schematics to cells/, which are committed |
-| `make sizing` | reruns the device figures at every corner and rewrites the sizing table design/pa_stage.toml, which is committed |
+| `make sizing` | reruns the device figures and the chosen stack at every corner, and rewrites the sizing table design/pa_stage.toml and the cascode bench's drive, which are committed (about 2 min, one line a run) |
 | `make checks` | runs the two own layout checks on what is built (`make check-straps`, `make check-isolation`), with JSON reports in build/checks |
 | `make signoff` | runs `signoff run signoff/pa_stage.toml` on what is built |
 
@@ -44,16 +55,16 @@ Built files go to build/ and are never committed.
 | switched_cascode_m3 | M3 in its isolated p-well with its two gate switches and 3.8 pF from G to REF | 70, 70 and 35 | 25 um | D G S REF DNW |
 | switched_cascode_m4 | M4 in its isolated p-well with its two gate switches, 2.5 pF from G to REF and 1.0 pF from D to G | 70, 70 and 70 | 25 um | D G S REF DNW |
 
-The cells are listed in design/cells.toml. The transistor primitive (garst/primitives/fet.py) draws each finger's poly with a contact beyond both ends of the diffusion, joins the contacts in li and met1 at both ends, and ties the two gate straps together with met1 runs on both sides. Sources and drains are strapped in met2, and a contacted tap ring in li and met1 forms the body terminal. The pfet sits in its own n-well. The narrowest finger that the primitive draws is 1.09 um, because a narrower one leaves no room for separate source and drain straps with their vias, and a narrower request is refused with that reason (the kit's models start at 0.42 um). The isolated p-well primitive (garst/primitives/iso.py) places the same transistor, with its body ring tied to its source in met2, in a p-well closed by a contacted n-well ring over a deep n-well. The ring is the DNW port, so the stage can tie each tub as the stack design decides. The primitive reports the area and perimeter of the p-well to deep n-well junction and of the deep n-well to substrate junction, and the netlist writer puts both in the cell's schematic as `* tub` comment lines for the benches. The 20-finger cell uses the 25 um finger of the sizing table.
+The cells are listed in design/cells.toml. The transistor primitive (garst/primitives/fet.py) draws each finger's poly with a contact beyond both ends of the diffusion, joins the contacts in li and met1 at both ends, and ties the two gate straps together with met1 runs on both sides. Sources and drains are strapped in met2, and a contacted tap ring in li and met1 forms the body terminal. The pfet sits in its own n-well. The narrowest finger that the primitive draws is 1.09 um, because a narrower one leaves no room for separate source and drain straps with their vias, and a narrower request is refused with that reason (the kit's models start at 0.42 um). The isolated p-well primitive (garst/primitives/iso.py) places the same transistor, with its body ring tied to its source in met2, in a p-well closed by a contacted n-well ring over a deep n-well. The ring is the DNW port, so the stage can tie each tub as the stack design decides. The primitive reports the area and perimeter of the p-well to deep n-well junction, of the deep n-well to substrate junction, and of the n-well ring where it reaches past the deep n-well, and the netlist writer puts them in the cell's schematic as `* tub` and `* well` comment lines for the benches. Every other drawn n-well (the pfet cells, the n guard ring, the mirror's pfet and the switch wells of the cascode cells) is noted the same way, and a test holds every note to the GDS within 1 %. The 20-finger cell uses the 25 um finger of the sizing table.
 
-| cell | area (um2) | p-well to deep n-well | deep n-well to substrate |
-|---|---|---|---|
-| iso_n_w5_nf2 | 151.9 | 49.91 um2, 28.82 um | 98.10 um2, 40.02 um |
-| iso_n_w25_nf20 | 883.0 | 598.44 um2, 99.06 um | 744.97 um2, 110.26 um |
+| cell | area (um2) | p-well to deep n-well (um2) | its edge (um) | deep n-well to substrate (um2) | its edge (um) | ring overhang (um2) | its edge (um) |
+|---|---|---|---|---|---|---|---|
+| iso_n_w5_nf2 | 151.9 | 49.91 | 28.82 | 98.10 | 40.02 | 25.45 | 4.8 |
+| iso_n_w25_nf20 | 883.0 | 598.44 | 99.06 | 744.97 | 110.26 | 67.60 | 4.8 |
 
 The guard ring (garst/primitives/guard.py) closes a contacted p+ substrate ring or an n+ ring in its own n-well around a cell at the kit's high-voltage spacings. A p ring around an nfet taps the same substrate as the nfet's body, so it carries the body's port. The matched pair (garst/primitives/pair.py) puts the fingers of A and B in units of two around a shared drain, in A B B A order so that both devices have one centroid, with a dummy finger at each end whose gate is tied to the body. Each gate net has its own strap at both ends of every finger.
 
-The bias mirror (garst/primitives/mirror.py) sets the gate bias of M1 from IBIAS. IBIAS enters through the enable switch into the diode-connected reference, whose gate and drain are BIAS. With BIAS_EN low the switch opens, so the still connected IBIAS source draws no current, and the pull-down, driven by the inverter, holds BIAS at VSS. Its sizes come from the sizing table (IBIAS 162 uA into a 10 um reference, 1.10 V at tt, 350 times that width in M1). The decoupling arrays (garst/primitives/decap.py) hold enough cap_mim_m3_1 units of 25 um for the G2 and VDDNOM capacitance of the sizing table, with every top plate strapped in met4 and the bottom plates one met3 sheet.
+The bias mirror (garst/primitives/mirror.py) sets the gate bias of M1 from IBIAS. IBIAS enters through the enable switch into the diode-connected reference, whose gate and drain are BIAS. With BIAS_EN low the switch opens, so the still connected IBIAS source draws no current, and the pull-down, driven by the inverter, holds BIAS at VSS. Its sizes come from the sizing table (IBIAS 162 uA into a 10 um reference, 1.10 V at tt, 175 times that width in M1, which gives 28 mA of quiescent current). The decoupling arrays (garst/primitives/decap.py) hold enough cap_mim_m3_1 units of 25 um for the G2 and VDDNOM capacitance of the sizing table, with every top plate strapped in met4 and the bottom plates one met3 sheet.
 
 | cell | area (um2) |
 |---|---|
@@ -66,7 +77,7 @@ The bias mirror (garst/primitives/mirror.py) sets the gate bias of M1 from IBIAS
 | switched_cascode_m3 | 9848 |
 | switched_cascode_m4 | 9958 |
 
-The switched-cascode cell (garst/primitives/cascode.py) is the isolated cascode with its two pfet gate switches, as the study "Stack design" left them. Switch A joins G to REF with its gate on D, switch B joins G to D with its gate on REF, and one n-well under both switches sits on G. In the stage REF is VDDNOM for M3 and G3 for M4. The cells are extracted with "rc". Their own bench (`python -m garst.bench cascode --variant m3` or `m4`) drives D, REF and the device below the cell with one period of the stage's node voltages at tt, and their own rows hold every junction of the cell to 0.4 V forward, every pair to 3.63 V and every tub and well diode to 0.8 of its breakdown voltage at all seven corners. The drive is written by `.venv/bin/python -m garst.bench.drive` into garst/bench/cascode_drive.csv, which `make sizing` refreshes and a test holds current.
+The switched-cascode cell (garst/primitives/cascode.py) is the isolated cascode with its two pfet gate switches, as the study "Stack design" left them. Switch A joins G to REF with its gate on D, switch B joins G to D with its gate on REF, and one n-well under both switches sits on G. In the stage REF is VDDNOM for M3 and G3 for M4. The cells are extracted with "rc". Their own bench (the command `python -m garst.bench cascode --variant m3` or `m4`, which runs only under signoff) drives D, REF and the device below the cell with one period of the stage's node voltages at tt, and their own rows hold every junction of the cell to 0.4 V forward, every pair to 3.63 V and every tub and well diode to 0.8 of its breakdown voltage at all seven corners. The drive is written by `.venv/bin/python -m garst.bench.drive` into garst/bench/cascode_drive.csv, which `make sizing` refreshes and a test holds current.
 
 The mirror has its own testbench (benches/mirror.sp) and its own rows beside the specification's, run on the extracted cell at every corner. With BIAS_EN high, a replica of the reference at 1 V of drain must carry IBIAS within 10 % (mirror_copy). With BIAS_EN low and IBIAS fed from a source on VDDNOM that runs out of headroom at the rail, the current from VDDNOM must stay under 1 uA (mirror_off_current).
 
@@ -74,7 +85,7 @@ The schematic of each cell (cells/*.spice) comes from the netlist writer in gars
 
 ## Sizing
 
-The sizing table design/pa_stage.toml holds the device figures per um of width at every corner of the specification, the first-pass widths of the stack and its gate switches, the off-chip output and input networks, the pads and bond wires, and the supply ramp and power-good levels. `make sizing` writes it from short ngspice runs on the kit's models, one folder a corner under build/sizing, and a test regenerates it and fails when the committed copy is stale. The networks and pads are written from the table into cells/pa_networks.spice as three subcircuits, which the benches include.
+The sizing table design/pa_stage.toml holds the device figures per um of width at every corner of the specification, the widths of the stack and its gate switches that the second pass chose, the off-chip output and input networks, the pads and bond wires, and the supply ramp and power-good levels. `make sizing` writes it from short ngspice runs on the kit's models, one folder a corner under build/sizing, and a test regenerates it and fails when the committed copy is stale. The networks and pads are written from the table into cells/pa_networks.spice as three subcircuits, which the benches include.
 
 | subcircuit | ports | contents |
 |---|---|---|
@@ -82,20 +93,20 @@ The sizing table design/pa_stage.toml holds the device figures per um of width a
 | pa_input_network | SRC RFIN GND | L-match and coupling capacitor from the 50 ohm source to the gate of M1 |
 | pa_supply_pads | VSS VDDNOM VDDNOM_BOARD VDDH GND | VSS and VDDNOM bond wires and pads, and the board decoupling of both rails |
 
-`make sizing` runs in two passes. The first sizes the stack from device figures and the class-F wave, and is described in the document "Sizing, first pass" in doc. The second replaces the first-pass stack with the one that the study "Stack design" chose, runs the pa bench on it at every corner, records each terminal pair's simulated peak over the corners (`stack.peak_v`), and sweeps nominal VDDh in steps of 0.1 V to find the window in which every steady-state row holds (`vddh.window_v`). `python -m garst.sizing.stack` runs the same bench on a variant of the table (`--set`, `--redesign`, `--vddh`) for studies.
+`make sizing` runs in two passes. The first sizes the stack from device figures and the class-F wave. The second replaces the first-pass stack with the one that the study "Stack design" chose, runs the pa bench on it at every corner, records each terminal pair's simulated peak over the corners (`stack.peak_v`), and sweeps nominal VDDh in steps of 0.1 V to find the window in which every steady-state row holds (`vddh.window_v`). The document "Sizing" in doc describes both passes and which pass writes each section of the table. `.venv/bin/python -m garst.sizing.stack` runs the same bench on a variant of the table (`--set`, `--redesign`, `--vddh`) for studies, for example `.venv/bin/python -m garst.sizing.stack --corner tt --vddh 3.9 4.1` in about 5 s.
 
 ## Stage and benches
 
 The stage's schematic cells/pa_stage.spice is written from the sizing table: M1 in the substrate, M2, M3 and M4 as one isolated cell each with its deep n-well on its own drain, the four gate switches with one n-well under the two switches of each cascode gate, on that gate, the capacitors at the switched gates (1.0 pF from OUT to G4, 3.8 pF from G3 to VDDNOM, 2.5 pF from G4 to G3), the bias mirror with its 200 ohm poly feed to RFIN and 8.8 pF on BIAS, and both decoupling arrays, the pad-side one behind a poly resistor of about 2 ohm. Large devices are single kit instances with m, with the junctions of one finger. The tub and switch-well junctions are `* tub` and `* well` notes in the schematic. The stack, its drive and VDDh come from the study "Stack design" in doc/studies.
 
-Two command benches run under signoff with the netlist under test (`python -m garst.bench pa` and `pdown`). Each adds the kit's pw2dn, ps2dn and ps2nw diodes from the notes inside the cells that they belong to, read from the stage's schematic and from the schematic in cells of every other cell that the netlist defines, with the corner's multipliers, and fails on a cell with a DNW port and no tub. Each drives the stage through cells/pa_networks.spice with VDDh at the table's nominal value times the corner's scale, VDDNOM at the corner's value, and IBIAS from a source on VDDNOM that runs out of headroom at the rail.
+Two command benches run under signoff with the netlist under test (`python -m garst.bench pa` and `pdown`, which need the environment that signoff gives them and fail outside it). Each adds the kit's pw2dn, ps2dn and ps2nw diodes from the notes inside the cells that they belong to, read from the stage's schematic and from the schematic in cells of every other cell that the netlist defines, with the corner's multipliers, and fails on a cell with a DNW port and no tub. Each drives the stage through cells/pa_networks.spice with VDDh at the table's nominal value times the corner's scale, VDDNOM at the corner's value, and IBIAS from a source on VDDNOM that runs out of headroom at the rail.
 
 | bench | what it runs | figures |
 |---|---|---|
 | pa | a transient of 45 cycles from the DC operating point, the last 8 measured, with the table's available input power from a 50 ohm source | pout_dbm, pae_pct, drain_eff_pct, h3_dbc, h5_dbc, swing_ratio, stress_v, forward_v, junction_reverse_ratio, settle_db |
 | pdown | the operating point with BIAS_EN low and no drive | current_ua, the sum of the VDDh, VDDNOM and IBIAS currents |
 
-The primary figures of the pa bench come from its ngspice control script: every terminal pair of every kit device (never a bare R or C) and every body, well and tub junction is measured over the window, and junction_reverse_ratio is the largest reverse voltage of a tub or well diode over the breakdown voltage (bv) of that diode's model in the kit's parasitics folder. `garst.analysis.recheck` then re-reads the raw file with its own code, and the bench fails when the two disagree by more than 0.05 dB, 0.5 percentage points, 5 mV or 0.001 of reverse ratio. It also fails when, against the window ending 16 cycles earlier, Pout moves by more than 0.05 dB, the mean of V(OUT) by more than 10 mV, or the mean power of any supply by more than 1.16 % of the total DC power of the measured window (0.05 dB of the total), so that a supply that carries almost no current cannot mark a settled run as moving. `python -m garst.bench pa --long` runs the datasheet's form of 150 cycles with the last 20 measured. Each run prints its netlist's size and its ngspice CPU time (1.5 s at tt in `signoff run`, with 532 MOSFET fingers written as 15 instances).
+The primary figures of the pa bench come from its ngspice control script: every terminal pair of every kit device (never a bare R or C) and every body, well and tub junction is measured over the window, and junction_reverse_ratio is the largest reverse voltage of a tub or well diode over the breakdown voltage (bv) of that diode's model in the kit's parasitics folder. `garst.analysis.recheck` then re-reads the raw file with its own code, and the bench fails when the two disagree by more than 0.05 dB, 0.5 percentage points, 5 mV or 0.001 of reverse ratio. It also fails when, against the window ending 16 cycles earlier, Pout moves by more than 0.05 dB, the mean of V(OUT) by more than 10 mV, or the mean power of any supply by more than 1.16 % of the total DC power of the measured window (0.05 dB of the total), so that a supply that carries almost no current cannot mark a settled run as moving. The bench's `--long` option runs the datasheet's form of 150 cycles with the last 20 measured. Each run prints its netlist's size and its ngspice CPU time (1.5 s at tt in `signoff run`, with 532 MOSFET fingers written as 15 instances).
 
 On the schematic the rows pout_tt, pout, pae_tt, stress, stress_tt, junction_forward, pdown_current and the two mismatch rows hold at all seven corners at the nominal VDDh of 4.1 V (window 3.5 V to 4.3 V) and an available input power of 5 dBm, and so does the stage's reverse ratio under its goal of 0.8. The swing stretch row misses at five of the seven corners. The figures below are from `signoff run signoff/pa_stage.toml`, except PAE at corners other than tt, which signoff's table does not give and which is read from each corner's pa bench log. `make sizing` gives the same figures.
 
@@ -111,6 +122,13 @@ On the schematic the rows pout_tt, pout, pae_tt, stress, stress_tt, junction_for
 
 The worst pair at every corner is VDDNOM to VSS across the decoupling arrays, so the ripple between the die's supplies sets the stress row, and the stage needs its 16 VSS down-bonds and 4 VDDNOM wires. At fs_cold_low that ripple leaves 4.2 mV of the 3.63 V limit. The rows stay open in signoff/pending until the stage has a layout.
 
+To run one bench at one corner while you work, use `signoff sim`, which prints what the bench prints and each row's verdict:
+
+| command | what it runs | time on this machine |
+|---|---|---|
+| `signoff sim signoff/pa_stage.toml pa --corner tt --schematic` | the pa bench on the stage's schematic at tt, with five mismatch samples | about 3 s |
+| `signoff sim signoff/pa_stage.toml cascode_m3 --corner tt` | the extraction of switched_cascode_m3 and its bench at tt (cascode_m4 the same) | about 1.5 min |
+
 ## Own layout checks
 
 Two checks that signoff does not make are the project's own, written in klayout.db. `garst.checks.gate_straps` requires every poly finger over diffusion to have a contact beyond each end, both joined in metal to one gate net of the cell's schematic, and the finger count on each gate net to equal the schematic's. A gate net is found by its label, and an internal gate node that has no label (it would otherwise become a port) is found as the one net that the remaining gate contacts share. The check writes a report a cell with each finger's two ends and its gate net (build/checks/CELL.gate_straps.json), whose `both_ends` the pa bench will read. `garst.checks.isolation` takes every nfet_g5v0d10v5 whose bulk is not VSS from the cell's schematic, finds it by its gate shapes, and requires deep n-well under its whole active area and a p-well that the n-well ring separates from the substrate. Both fail on a missing or unreadable GDS or schematic, and both run in `make` and in the test suite.
@@ -119,4 +137,4 @@ Two checks that signoff does not make are the project's own, written in klayout.
 
 On two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) CI takes 20.5 minutes at the seven corners of the specification: 31 s for `make build`, 4 min 38 s for `make test` and 15 min 16 s for `signoff run`, most of it the fourteen "rc" runs of the switched-cascode cells. On eight cores it takes 9.7 minutes (26 s, 3 min 56 s and 5 min 20 s).
 
-signoff/pa_stage.toml includes the locked specification signoff/pa_stage.limits.toml and lists the cells. The rows of the stage fail until its benches and layout exist, and they are listed in signoff/pending with their reasons. The project's design review table is the document "Design review" in doc. It holds the cases of both reviews of the plan and of its feasibility run, each with the test or run that covers it. The studies behind those cases are in doc/studies. Their decks are in benches/studies, and you run each through `python3 benches/studies/run.py NAME`.
+signoff/pa_stage.toml includes the locked specification signoff/pa_stage.limits.toml and lists the cells. The rows of the stage fail until its benches and layout exist, and they are listed in signoff/pending with their reasons. The project's design review table is the document "Design review" in doc. It holds the cases of every review of the plan and of its feasibility run, each with the test or run that covers it. The studies behind those cases are in doc/studies. Their decks are in benches/studies, and you run each through `python3 benches/studies/run.py NAME`, where NAME is switch_well, switch_well_alt or tub_cap (each takes a few seconds).

@@ -1,10 +1,29 @@
-# Sizing, first pass
+# Sizing
 
-The first pass sizes the switched-cascode class-F stage at 915 MHz into 25 ohm at the typical corner, with VDDh held at the 4.0 V of the feasibility point. Its stack, pads and VDDh are then replaced by the second pass of `make sizing`, which runs the stack that the study "Stack design" chose at every corner. The first-pass figures below stay in the table's `first_pass`, `expected_peak_v` and `feasibility` sections for comparison. It gives every later step one table of device figures, widths and network values, design/pa_stage.toml, which `make sizing` writes and a test regenerates. Every figure below comes from the run of `make sizing` that wrote the committed table, and each can be read there under the key named. VDDh is provisional (`vddh.provisional = true`), because the second part of the sizing sets it from the stress and forward-bias rows at every corner.
+The switched-cascode class-F stage is sized for 915 MHz into a 25 ohm load in two passes. The first pass sizes the stack at the typical corner from swept device figures and a class-F model. The second pass takes the stack that the study "Stack design" chose, makes its networks, pads and decoupling again, and runs it on the pa bench at every corner of the specification. `make sizing` runs both passes and writes the table design/pa_stage.toml, from which the schematics, the cells and the benches take their widths and network values. A test regenerates the table and fails when the committed one is stale.
 
-## Device figures
+Unless the text names another run, every figure below comes from the run of `make sizing` that wrote the committed table, and you can read it there under the key named. The second pass overwrites part of what the first pass wrote. The first pass's own figures that the table no longer holds come from the first pass alone, which you can write into a separate file in about 35 s:
 
-Each corner of the specification gets one ngspice deck in build/sizing/CORNER, run on one thread with the kit's models found through $PDK_ROOT and $PDK. The MOSFETs come from the combined library at the corner's process, the tub junctions pw2dn and ps2dn from the kit's ngspice parasitics folder with the area and perimeter multipliers of the corner's process file. Every sweep point is fixed, and every figure is taken on one 10 um finger at L = 0.5 um and divided by its width.
+```
+.venv/bin/python -m garst.sizing --first-pass-only --out build/first_pass/pa_stage.toml --runs build/first_pass/runs
+```
+
+## Sections of the table
+
+| section | written by |
+|---|---|
+| stage, finger, bias, corner | first pass |
+| first_pass, feasibility, power_budget_db, drain_farad, expected_peak_v | first pass, for its own 3500 um stack (the second pass adds `first_pass.decoupling`, the first pass's decoupling plan) |
+| widths_um, fingers, tub, output_network, input_network, supply_network, supply, vddh, stack, decoupling | second pass |
+| pads | first pass, except `count` |
+| mirror | first pass, except `ratio` and `m1_quiescent_a` |
+| network_report | the end of the run, from the table's own rounded network values |
+
+## First pass
+
+### Device figures
+
+Each corner of the specification gets one ngspice deck in build/sizing/CORNER, run on one thread with the kit's models found through $PDK_ROOT and $PDK. The MOSFETs come from the combined library at the corner's process. The tub junctions pw2dn and ps2dn come from the kit's ngspice parasitics folder, with the area and perimeter multipliers of the corner's process file. Every sweep point is fixed. Every figure is taken on one 10 um finger at L = 0.5 um and divided by its width.
 
 | figure | key under `corner.NAME` | bias |
 |---|---|---|
@@ -14,13 +33,26 @@ Each corner of the specification gets one ngspice deck in build/sizing/CORNER, r
 | tub junctions, aF/um2 and aF/um | `pw2dn_af_um2_revV`, `pw2dn_af_um_revV`, the same for ps2dn | 0, 1, 2, 3.3, 5 and 7 V reverse, AC at 915 MHz |
 | stack current, mA/um | `stack_ma_um_voutV` | four equal nfets, M1's gate at its peak drive, the cascode gates at VDDNOM, top drain 0.1 to 3.0 V |
 
-The pfet figures use the same magnitudes with every voltage negated. Cgs and Cgd include the overlap capacitance. The drain junction is taken with the transistor primitive's own ad and pd, so it belongs to the drawn finger. At tt the nfet has 2156 ohm um and the pfet 6882 ohm um at VGS = 3.3 V. The worst corner for both is ss_hot_low (2852 and 8714 ohm um).
+The pfet figures use the same magnitudes with every voltage negated. Cgs and Cgd include the overlap capacitance. The drain junction is taken with the transistor primitive's own ad and pd, so it belongs to the drawn finger.
 
-## Stack and power
+| on-resistance at VGS = 3.3 V | nfet (ohm um) | pfet (ohm um) |
+|---|---|---|
+| tt | 2156 | 6882 |
+| ss_hot_low and ss_hot_low_rclow, the worst | 2852 | 8714 |
 
-The knee of the class-F wave is the stack's drain voltage at the peak of a half-sine current whose fundamental drives the load at the drain. The fundamental of a maximally flat third-harmonic wave is 2/sqrt(3) times (VDDh minus the knee), so the knee, the current and the fundamental are solved together from the swept stack curve (`classf.knee`).
+### Stack and power
 
-This model is optimistic, and the feasibility point shows by how much. At 1500 um and 40 ohm it gives 20.70 dBm and a 1.26 V knee, against 19.05 dBm and about 1.5 V in the feasibility run, and 55.5 % PAE against 32.9 %. The first pass therefore aims the model at 22 dBm plus this gap of 1.65 dB (`first_pass.model_gap_db`), and scales its PAE by the same comparison.
+The knee of the class-F wave is the stack's drain voltage at the peak of a half-sine current whose fundamental drives the load at the drain. The fundamental of a maximally flat third-harmonic wave is 2/sqrt(3) times (VDDh minus the knee). The knee, the current and the fundamental are therefore solved together from the swept stack curve (`classf.knee`).
+
+This model is optimistic, and the feasibility point of the plan shows by how much (section `feasibility`).
+
+| at 1500 um, 40 ohm and VDDh 4.0 V | model | feasibility run |
+|---|---|---|
+| Pout | 20.70 dBm | 19.05 dBm |
+| knee | 1.26 V | 1.5 V |
+| PAE | 55.5 % | 32.9 % |
+
+The first pass therefore aims the model at 22 dBm plus this gap of 1.65 dB (`first_pass.model_gap_db`), and scales its PAE by the same comparison. VDDh is held at the 4.0 V of the feasibility point.
 
 The narrowest equal stack that reaches the target is 3500 um a device into 25 ohm at the drain. Its knee is 0.89 V, the peak drain current 0.288 A and the OUT peak 7.11 V. The extra 3 dB over the feasibility point come from three places (`power_budget_db`).
 
@@ -30,50 +62,142 @@ The narrowest equal stack that reaches the target is 3500 um a device into 25 oh
 | load at the drain | 40 to 25 ohm, so the output network no longer steps the load up | +1.19 |
 | output network | efficiency 94.1 % to 90.7 %, because the drain capacitance grows to 5.35 pF | -0.16 |
 
-| result at tt | model | expected after the feasibility gap |
+| result at tt (`first_pass`) | model | expected after the feasibility gap |
 |---|---|---|
 | Pout | 23.70 dBm | 22.05 dBm |
 | PAE | 62.3 % | 36.9 % |
-| available input power | 7.99 dBm | |
-| output network loss | 0.42 dB (90.7 %) | |
 
-The gate switches follow the feasibility point in proportion: the G3-to-VDDNOM switch is as wide as the cascode (3500 um) and the other three are half of it (1750 um). The fingers are 25 um long. The gate resistance budget allows the series resistance of a gate strapped at both ends to reach 5 % of its reactance at f0, which a 27.1 um finger meets and a finger contacted at one end meets only up to 13.5 um. Each stack device then has 140 fingers, 560 in the stack, and the switches add 350 more. That is past the 800 finger devices of the trial netlist whose transient took 2.5 minutes, so the post-layout run time must be checked against its 2 CPU-minute budget when the stage exists.
+The first pass asks for 7.99 dBm of available input power (`first_pass.input_dbm`), and its output network passes 90.7 % of the drain power to the load.
 
-## Expected pair peaks
+The gate switches follow the feasibility point in proportion. The G3-to-VDDNOM switch is as wide as the cascode (3500 um) and the other three are half of it (1750 um). The fingers are 25 um long (`finger.width_um`). The gate resistance budget allows the series resistance of a gate strapped at both ends to reach 5 % of its reactance at f0. A 27.1 um finger meets it, and a finger contacted at one end meets it only up to 13.5 um. In the first-pass run each stack device has 140 fingers, 560 in the stack, and the switches add 350 more.
 
-The table records, for each terminal pair of M1 to M4 and the four switches, the larger voltage of two states (`expected_peak_v`). At the trough the stack carries its peak current, the knee is shared evenly over the four devices and the cascode gates sit at VDDNOM. At the OUT peak M1's drain is at the 3.142 V of the feasibility run, the rest of the swing is shared evenly over M2, M3 and M4, and each switched gate follows its drain. The worst pair is M1 gate to drain at 3.53 V, set by M1's gate swing of 1.49 V, which was chosen to keep that pair 0.1 V inside 3.63 V. These are estimates of an evenly shared swing, which the plan's naive stack does not reach, and the second part of the sizing replaces them with simulated peaks.
+### Expected pair peaks
 
-## Networks, pads and bond wires
+The table records, for each terminal pair of M1 to M4 and the four switches, the larger voltage of two states (`expected_peak_v`). At the trough the stack carries its peak current, the knee is shared evenly over the four devices and the cascode gates sit at VDDNOM. At the OUT peak M1's drain is at the 3.142 V of the feasibility run, the rest of the swing is shared evenly over M2, M3 and M4, and each switched gate follows its drain. The worst pair is M1 gate to drain at 3.53 V. It is set by M1's gate swing of 1.49 V (`bias.m1_gate_swing_v`), which was chosen to keep that pair 0.1 V inside 3.63 V. These are estimates of an evenly shared swing, which the plan's stack does not reach. The second pass replaces them with simulated peaks (`stack.peak_v`).
 
-The output network presents 25.0 ohm at the drain at f0 with 5.35 pF of drain capacitance tuned out, 0.28 ohm at 2f0 and 520 ohm at 3f0 (`network_report.fN_drain_ohm`). Looking into the network alone, without the drain capacitance, it shows 15.7 + j12.1 ohm at f0 and 0.23 + j10.8 ohm at 3f0, the inductance that resonates with the drain capacitance. An ngspice AC run of the written subcircuit gives the same three impedances (tests/test_networks.py).
+### Networks, pads and decoupling of the first pass
 
-| element | value | loss resistance |
+The second pass makes every network again, so the figures in this section come from the first-pass run given at the top, except where a key is named.
+
+The output network presents 25.0 ohm at the drain at f0 with 5.35 pF of drain capacitance tuned out, 0.28 ohm at 2f0 and 520 ohm at 3f0. Looking into the network alone, without the drain capacitance, it shows 15.7 + j12.1 ohm at f0 and 0.23 + j10.8 ohm at 3f0.
+
+| element | value | loss resistance (ohm) |
 |---|---|---|
-| OUT bond wires, 2 in parallel | 1 nH each | 0.133 ohm each |
-| OUT pads, 2 | 0.178 pF each | |
-| choke from VDDh | 22 nH | 2.53 ohm |
-| 2f0 trap to ground | 0.513 nH and 7.94 pF in series | 0.059 and 0.073 ohm |
-| 3f0 tank in series | 2.2 nH parallel 1.528 pF | 0.253 and 0.379 ohm |
-| series match element | 0.987 nH | 0.114 ohm |
-| shunt match element | 12.5 pF | 0.046 ohm |
-| DC block | 100 pF | 0.006 ohm |
+| trap inductor (trapl) | 0.513 nH | 0.059 |
+| trap capacitor (trapc) | 7.94 pF | 0.073 |
+| series match element (series) | 0.987 nH | 0.114 |
+| shunt match element (shunt) | 12.5 pF | 0.046 |
 
-Every inductor has a Q of 50 and every capacitor a Q of 300 at f0, as in the paper "A High Voltage Swing 1.9 GHz PA in Standard CMOS" (section VI.A), held by a fixed series resistor. The trap and the match are solved for the conditions at f0, 2f0 and 3f0, and the match orientation (series element first) is the one of the two that gives the higher efficiency. The trap inductor of 0.51 nH is near what a board trace adds by itself, so the trap will need a second look when the board is drawn.
+The OUT pads and bond wires, the choke, the 3f0 tank and the DC block are the same as in the second pass. The input network matches the gate of a 3500 um M1, modelled as 5.43 pF, with a series inductor of 15.05 nH and a shunt inductor of 8.35 nH. It passes 88.3 % of the available power to the gate.
 
-The input network is an L-match from the 50 ohm source to the gate of M1, with a 100 pF coupling capacitor so that the gate keeps its on-chip bias. The gate is modelled as its capacitance at bias (5.43 pF, with the gate to drain part doubled) in parallel with a 200 ohm bias feed resistor, which sets the real part and must be built into the bias mirror. The network shows 50.0 ohm at f0 and passes 88.3 % of the available power to the gate.
+| pads and wires | first pass | second pass |
+|---|---|---|
+| OUT bond wires | 2 | 2 |
+| VSS down-bonds | 4 | 16 |
+| VDDNOM bond wires | 2 | 4 |
 
-Each pad is 80 um square with metal 1 at the bottom, 0.178 pF from the kit's Magic extraction figures (25.78 aF/um2 and 40.57 aF/um). Each bond wire is 1 mm of 25 um gold, 1 nH with 0.133 ohm from the skin depth at 915 MHz. The first pass gave OUT 2 wires, VSS 4 (down-bonds) and VDDNOM 2, and the second pass raises VSS to 16 and VDDNOM to 4, because the stress row is set by the ripple between the die's VDDNOM and VSS. The board decouples VDDNOM and VDDh with 100 pF each. The mutual inductance between wires is not modelled, and RFIN has no pad or bond wire in this pass.
+The on-chip VDDNOM capacitance of the first pass is chosen so that it resonates with the two VDDNOM bond wires (0.5 nH) at 1.29 GHz, the geometric mean of f0 and 2f0. That needs 30.26 pF, of which two thirds (20.17 pF) sit at the gate of M2 and the rest (10.09 pF) at the pads. With the board side of the wires held at AC ground, as the benches' VDDNOM source holds it, M2's gate to drain and gate to source capacitance leave 0.29 V of ripple on G2 at f0 (`first_pass.decoupling.g2_ripple_f0_v`). The ripple comes from the swings of M2's drain (2.0 V) and source (1.5 V) in the first-pass states. That is a large share of M2's gate drive, and the capacitance that would cut it much further (about 300 pF) does not fit on the die. The second pass therefore takes the ripple into the stack's stress and forward rows.
 
-## Bias mirror and decoupling
+The bias mirror of the first pass gives M1, 350 times as wide as the reference, about 57 mA at rest. With the first pass's 4.0 V, the choke and the capacitance at OUT resonate at 449 MHz, and the power-good level of VDDh is 3.20 V.
 
-The bias mirror copies M1's gate bias from a diode-connected reference of 2 fingers of 5 um. The reference current is the diode figure at 1.1 V times its width, 162 uA (`mirror.ibias_a`), so the mirror gives 1.100 V at tt and M1, 350 times as wide, carries about 57 mA at rest. The enable switch of 10 um drops 35 mV at that current. The bias node needs 8.7 pF to ground for the 200 ohm gate feed to see an AC ground at f0, which the stage provides.
+## Second pass
 
-The on-chip VDDNOM capacitance is chosen so that it resonates with the two VDDNOM bond wires (0.5 nH) at 1.29 GHz, the geometric mean of f0 and 2f0, which needs 30.3 pF (`decoupling.total_farad`). Two thirds of it (20.2 pF) sits at the gate of M2 and the rest at the pads. With the board side of the wires held at AC ground, as the benches' VDDNOM source holds it, M2's gate to drain and gate to source capacitance leave 0.29 V of ripple on G2 at f0, from the swings of its drain (2.0 V) and source (1.5 V) in the first-pass states. That is a large share of M2's gate drive, and the capacitance that would cut it much further (about 300 pF) does not fit on the die, so the second part of the sizing must take the ripple into the stack's stress and forward rows.
+### Stack and pads
 
-## Supply sequencing
+The second pass redesigns the table for the stack that the study "Stack design" chose (`CHOSEN` in `garst.sizing.stack`). It sets the following.
 
-Both rails ramp in 0.5 us. With the second pass's stack the choke and the capacitance at OUT resonate at 559 MHz, so the ramp lasts 279 periods of that resonance. The power-good levels are 2.97 V for VDDNOM and 3.28 V for VDDh (0.8 times the nominal 4.1 V), 0.33 V and 0.41 V below the lowest corner rail (VDDNOM is 3.3 V at every corner, and VDDh falls to 3.69 V at ss_hot_low). The second pass writes these figures again for its own VDDh and output network.
+| quantity | value | key |
+|---|---|---|
+| M1 to M4 | 1750 um each | `widths_um` |
+| fingers of a stack device | 70 | `fingers.per_stack_device` |
+| G3-to-VDDNOM switch (SA3) | 1750 um | `widths_um.SA3` |
+| G3-to-D3 switch (SB3) | 875 um | `widths_um.SB3` |
+| G4 switches (SA4, SB4) | 1750 um each | `widths_um.SA4`, `widths_um.SB4` |
+| load seen at the drain at f0 | 35 ohm | `stack.drain_ohm` |
+| available input power | 5 dBm | `stack.input_dbm` |
+| G3 hold capacitance to VDDNOM | 3 units of 25 um MIM | `stack.g3_hold_units` |
+| G4 hold capacitance to G3 | 2 units of 25 um MIM | `stack.g4_hold_units` |
+| damping resistor of the pad-side decoupling | 2 ohm | `stack.decoupling_damping_ohm` |
+| nominal VDDh | 4.1 V | `vddh.nominal_v` |
 
-## What the first pass leaves out
+The pad counts are given in the first pass's section above. The stack devices and switches hold 525 fingers, against 910 in the first pass.
 
-Only tt sets the first-pass widths, and the second pass replaces them. The tub is the transistor's drawn extent with a 1.5 um margin, until the isolated p-well primitive reports its own. Every part of the drain capacitance is counted as if its far node were AC ground, which overstates the capacitance of the p-well junction and the switch.
+### Output network
+
+The output network presents 35.0 ohm at the drain at f0 with 3.33 pF of drain capacitance tuned out (`output_network.drain_farad`), 0.42 ohm at 2f0 and 753 ohm at 3f0 (`network_report.fN_drain_ohm`). Looking into the network alone, without the drain capacitance, it shows 24.2 + j16.2 ohm at f0 and 0.40 + j17.4 ohm at 3f0, the inductance that resonates with the drain capacitance. It passes 92.4 % of the drain power to the load (`network_report.output_efficiency`), a loss of 0.34 dB. An ngspice AC run of the written subcircuit gives the same three impedances (tests/test_networks.py).
+
+| element | name in the table | value | loss resistance (ohm) |
+|---|---|---|---|
+| OUT bond wires, 2 in parallel | bondout0, bondout1 | 1 nH each | 0.133 each |
+| OUT pads, 2 | padout0, padout1 | 0.178 pF each | |
+| choke from VDDh | choke | 22 nH | 2.53 |
+| 2f0 trap inductor, in series with the trap capacitor to ground | trapl | 1.11 nH | 0.128 |
+| 2f0 trap capacitor | trapc | 4.84 pF | 0.120 |
+| 3f0 tank inductor, in parallel with the tank capacitor | tankl | 2.2 nH | 0.253 |
+| 3f0 tank capacitor | tankc | 1.528 pF | 0.379 |
+| series match element | series | 2.21 nH | 0.254 |
+| shunt match element | shunt | 8.29 pF | 0.070 |
+| DC block | block | 100 pF | 0.006 |
+
+Every off-chip inductor has a Q of 50 and every capacitor a Q of 300 at f0, as in the paper "A High Voltage Swing 1.9 GHz PA in Standard CMOS" (section VI.A), held by a fixed series resistor. The trap and the match are solved for the conditions at f0, 2f0 and 3f0. The match orientation (series element first, `output_network.match_order`) is the one of the two that gives the higher efficiency. The trap inductor of 1.11 nH is close to what a board trace adds by itself, so the trap will need a second look when the board is drawn.
+
+Note that the second pass takes the drain capacitance at the first pass's VDDh of 4.0 V, because it redesigns the networks before it sets VDDh to 4.1 V. A run of `.venv/bin/python -m garst.sizing.stack --redesign` on the committed table takes it at 4.1 V instead (3.30 pF), so its match values differ from the table's by about 1 %.
+
+### Input network
+
+The input network is an L-match from the 50 ohm source to the gate of M1, with a 100 pF coupling capacitor so that the gate keeps its on-chip bias. The gate is modelled as its capacitance at bias (2.71 pF, with the gate to drain part doubled) in parallel with a 200 ohm bias feed resistor, which sets the real part and is built into the stage. The network shows 50.0 ohm at f0 (`network_report.input_ohm`) and passes 93.9 % of the available power to the gate (`network_report.input_efficiency`).
+
+| element | name in the table | value | loss resistance (ohm) |
+|---|---|---|---|
+| series inductor | inseries | 15.15 nH | 1.74 |
+| shunt inductor | inshunt | 27.0 nH | 3.10 |
+| coupling capacitor | inblock | 100 pF | 0.006 |
+
+### Pads and bond wires
+
+Each pad is 80 um square with metal 1 at the bottom, 0.178 pF from the kit's Magic extraction figures (25.78 aF/um2 and 40.57 aF/um). Each bond wire is 1 mm of 25 um gold, 1 nH with 0.133 ohm from the skin depth at 915 MHz. The second pass raises the VSS down-bonds from 4 to 16 and the VDDNOM wires from 2 to 4, because the stress row is set by the ripple between the die's VDDNOM and VSS. The board decouples VDDNOM and VDDh with 100 pF each. The mutual inductance between wires is not modelled, and RFIN has no pad or bond wire.
+
+### Bias mirror and decoupling
+
+The bias mirror copies M1's gate bias from a diode-connected reference of 2 fingers of 5 um. The reference current is the diode figure at 1.1 V times its width, 162 uA (`mirror.ibias_a`), so the mirror gives 1.100 V at tt. M1 is 175 times as wide as the reference (`mirror.ratio`) and carries about 28 mA at rest (`mirror.m1_quiescent_a`). The enable switch of 10 um drops 35 mV at the reference current. The bias node needs 8.7 pF to ground for the 200 ohm gate feed to see an AC ground at f0, which the stage provides.
+
+The on-chip VDDNOM capacitance is 30 pF (`decoupling.total_farad`), the first pass's 30.26 pF rounded to whole picofarads. With the four VDDNOM wires (0.25 nH) it resonates at 1.84 GHz (`decoupling.pad_resonance_hz`), close to 2f0, which is why the pad-side array sits behind the damping resistor. Two thirds of it sit at the gate of M2 and the rest at the pads. Each part is drawn as an array of 25 um MIM units.
+
+| part | key | asked (pF) | cell | array | nominal as drawn (pF) |
+|---|---|---|---|---|---|
+| at the gate of M2 | `decoupling.g2_farad` | 20 | decap_mim_g2 | 4 x 4 | 20.24 |
+| at the pads, behind the 2 ohm damping resistor | `decoupling.vddnom_farad` | 10 | decap_mim_vddnom | 4 x 2 | 10.12 |
+
+With the four VDDNOM wires (0.25 nH), the drawn 30.36 pF resonates at 1.83 GHz, which is 2f0. The damping resistor in series with the pad-side array damps that resonance. The study "Stack design" (section "Pads and decoupling") shows its effect, and the study "MIM decoupling capacitance" measures the drawn arrays.
+
+### Supply sequencing
+
+Both rails ramp in 0.5 us (`supply.ramp_s`). With the second pass's stack, the choke and the capacitance at OUT resonate at 559 MHz, so the ramp lasts 279 periods of that resonance.
+
+| rail | power-good level (V) | lowest rail over the corners (V) | margin (V) |
+|---|---|---|---|
+| VDDNOM | 2.97 | 3.30 | 0.33 |
+| VDDh | 3.28 | 3.69 | 0.41 |
+
+The power-good levels are 0.9 times the nominal VDDNOM and 0.8 times the nominal VDDh of 4.1 V. VDDNOM is 3.3 V at every corner. VDDh falls to 3.69 V at the three corners that scale it by 0.9 (ss_hot_low, fs_cold_low and ss_hot_low_rclow).
+
+### Corners and VDDh
+
+The second pass runs the chosen stack on the pa bench at all seven corners, at 4.1 V and 5 dBm, and keeps each corner's rows (`stack.corner`) and each terminal pair's largest voltage with its corner (`stack.peak_v`, `stack.peak_corner`). It stops with an error when a row fails at any corner or a run does not settle. It then sweeps the nominal VDDh from 3.1 V to 4.5 V in steps of 0.1 V (`stack.vddh_sweep`) and records the run of values around 4.1 V in which every row holds at every corner.
+
+| result | value | corner |
+|---|---|---|
+| Pout at tt | 19.90 dBm | tt |
+| PAE at tt | 32.8 % | tt |
+| least Pout | 17.54 dBm | ss_hot_low_rclow |
+| worst stress | 3.626 V | fs_cold_low |
+| worst forward bias | 0.281 V | fs_cold_low |
+| worst junction reverse ratio | 0.455 | ff_cold_high |
+| lowest VDDh that holds | 3.5 V | ss_hot_low_rclow |
+| highest VDDh that holds | 4.3 V | ff_cold_high |
+
+The study "Stack design" gives every corner's rows, the worst pairs and junctions, and how the window is bounded.
+
+## What the sizing leaves out
+
+Only tt sets the first-pass widths, and the second pass replaces them. The `tub` section is the first pass's tub, the transistor's drawn extent with a 1.5 um margin for a 3500 um device. The stage schematic takes its tubs from the isolated p-well primitive instead. Every part of the drain capacitance is counted as if its far node were AC ground, which overstates the capacitance of the p-well junction and the switch.

@@ -67,7 +67,7 @@ The estimate that prompted this study put 0.5 to 3 pF on the source node for 500
 
 ## Magic extraction
 
-A tub was drawn in Magic with the kit's tech file and extracted twice. The second time the deep n-well was left out and everything else was kept. The shapes are listed below in um.
+The Magic script benches/studies/tub_magic.tcl draws a tub with the kit's tech file and extracts it, and then draws and extracts the same cell again without the deep n-well. The shapes are listed below in um.
 
 | shape | layer | lower left | upper right | label |
 |---|---|---|---|---|
@@ -79,16 +79,18 @@ A tub was drawn in Magic with the kit's tech file and extracted twice. The secon
 | nfet, W 5 um, L 0.5 um | mvndiff, poly | (20, 30) and (21.25, 29.5) | (23, 35) and (21.75, 36) | S, D, G |
 | substrate tap outside | mvpsd, mvpsc, li | (-5, 30) | (-4, 40) | VSS |
 
-Every label is made a port (`port makeall`). The cell is then extracted with `extract all`, written with `ext2spice format ngspice`, `ext2spice subcircuit top on`, `ext2spice cthresh 0` and `ext2spice -o tub.spice`, and written again after `ext2spice lvs`.
+Every label is made a port by `port makeall`, with the box over the whole cell, because that command takes only the labels under the box. The cell is then extracted with `extract all` and written with `ext2spice format ngspice`, `ext2spice subcircuit top on`, `ext2spice cthresh 0` and `ext2spice -o tub.spice`. It is written again after `ext2spice lvs` as tub_lvs.spice. The cell without the deep n-well is written in the same way as nodnw.spice and nodnw_lvs.spice.
 
 | netlist element | with the tub | without the deep n-well |
 |---|---|---|
 | device | nfet_g5v0d10v5 with its bulk on PW | nfet_g5v0d10v5 with its bulk on PW, which is now the substrate |
-| p-well to deep n-well | `C DNW PW 0.53428p` | none |
-| deep n-well to substrate | `C DNW VSS 0.61389p` | `C DNW PW 80.1222f` (n-well ring to substrate) |
+| p-well to deep n-well | `C0 DNW PW 0.5343p` | none |
+| deep n-well to substrate | `C4 DNW VSS 0.61395p` | `C1 DNW PW 80.1902f` (n-well ring to substrate) |
 | ports | DNW PW S D G VSS | DNW PW S D G, and Magic warns that ports VSS and PW are shorted |
 | diode devices | none | none |
 | written after `ext2spice lvs` | the device only, no capacitors | the device only, no capacitors, VSS merged into PW |
+
+Both netlists with capacitance also carry capacitors of under 0.5 fF from the gate and the taps, which are left out of the table. An earlier script, which was kept in its run folder only, gave 0.53428 pF, 0.61389 pF and 80.1222 fF for the same three capacitors, within 0.1 % of the committed script.
 
 Both capacitors come from rules in the tech file's extract section. `defaultoverlap pwell well dnwell dwell 120` gives 120 aF/um2 over the p-well area (4450 um2, 0.534 pF). `defaultareacap dnwell dwell 120` and `defaultareacap nwell well dnwell dwell 120` give 120 aF/um2 over the deep n-well and the ring outside it (5114 um2, 0.614 pF). Every capacitance variant of the ngspice style uses the same 120, and none of the rules has a perimeter term. The only device line that names a tub junction model is `device ndiode sky130_fd_pr__model__parasitic__diode_ps2dn photo ...`, which applies to the photodiode layer, and pw2dn appears nowhere in the tech file.
 
@@ -119,9 +121,9 @@ Every figure above comes from one of three commands. You run the deck from the r
 python3 benches/studies/run.py tub_cap
 ```
 
-You run the other two commands in `build/studies/tub_cap/`. The Magic script `tub.tcl` gives the netlists in under 1 s. It is kept in the run folder only, and the shape table and extraction commands above are enough to redraw it. The last command lists the extract rules.
+The Magic figures come from the second command. Its driver needs `$PDK_ROOT` and `$PDK` set, and it fails when either is unset or the kit has no Magic startup file. It copies the script into `build/studies/tub_magic/` as tub.tcl and runs Magic there with the kit's startup file, in under 1 s. It fails when Magic does not reach the end of the script or a netlist lacks one of the three tub capacitors. It prints each capacitor as `name = number` in farad, and the number of capacitors in each LVS netlist. The last command lists the extract rules of the tech file.
 
 ```
-magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc tub.tcl
+.venv/bin/python benches/studies/tub_magic.py
 awk '/^extract/,/^end/' $PDK_ROOT/$PDK/libs.tech/magic/$PDK.tech | grep -n 'dnwell\|pw2dn\|ps2dn'
 ```
