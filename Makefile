@@ -8,7 +8,7 @@ STAMP := $(VENV)/.installed
 .PHONY: all setup build checks check-straps check-isolation netlists sizing test signoff clean
 
 # cells that the own layout checks hold
-STRAPPED_CELLS := $(shell sed -n 's/^name = "\([^"]*\)"/\1/p' design/cells.toml | grep -v '^decap_')
+STRAPPED_CELLS := $(shell sed -n 's/^name = "\([^"]*\)"/\1/p' design/cells.toml | grep -v '^\(decap\|res\)_')
 ISOLATED_CELLS := $(shell sed -n 's/^name = "\(\(iso\|switched_cascode\)_[^"]*\)"/\1/p' design/cells.toml)
 
 all: build checks signoff

@@ -37,10 +37,11 @@ Build steps
      - Repairs of the third review: settling by supply power, switch wells
        as drawn, the junction reverse ratio, seven corners (done).
    * - 9
-     - Documents and the newcomer's path.
+     - Documents and the newcomer's path (done).
    * - 10
      - Supply and package: coupled bond wires, the pad plan and its wiring,
-       the IBIAS pad, and the VDDNOM feed and decoupling at seven corners.
+       the IBIAS pad, and the VDDNOM feed and decoupling at seven corners
+       (done).
    * - 11
      - The sequencer and the ``ramp`` bench, and the vddh_first fault.
    * - 12
@@ -238,8 +239,10 @@ Review cases
        holds the bench deck to the network include, the pads instance and
        the stage on the die's VSS, with nothing else on that node but the
        output network and the 0 V substrate tie, and every VSS down-bond of
-       the table from the die's VSS to the board's ground. The coupling
-       between parallel wires is case G1.
+       the table from the die's VSS to the board's ground. Since build step
+       10 the pads, wires and runs are one package subcircuit with the
+       coupling of parallel wires (case G1), and the test holds the deck to
+       it.
    * - R11, gate-resistance annotation ignores m
      - A device written with m = 2 gets one resistor for both copies, twice
        the per-finger value of the extracted netlist.
@@ -500,8 +503,19 @@ Review cases
        write the coupling matrix and the on-chip runs to the pads, and the
        supply and package step chooses the pads, the VDDNOM feed and the
        decoupling at seven corners before the layout.
-     - Not covered yet. Build step 10. Until then every stress figure here
-       is optimistic about the ripple between the die's supplies.
+     - Covered on the schematic. ``tests/test_package.py`` holds the self
+       and mutual inductances to hand figures (0.4186 nH for two 1 mm wires
+       at 100 um pitch in free space, k = 0.342 between neighbouring
+       down-bonds over the paddle), the coupling matrix to symmetry and
+       every k under 1 in magnitude, and the written K elements to the matrix. The benches run
+       the stage inside the package subcircuit with the runs from its ports
+       to its pads. Run: ``make sizing`` and the study "Supply and package"
+       at seven corners. The stack of build step 9 on this model reached
+       3.78 V to 4.05 V. The chosen supply (short, wide runs, 60 pF with
+       40 pF behind 5 ohm, alternating VSS and VDDNOM pads) holds every row,
+       3.573 V at worst (ss_cold_high). Case G1's 156 pH over a ground plane
+       is not reproduced: the model gives 94.8 pH at G1's geometry, because
+       the image cancels the far couplings.
    * - G2, the full "rc" netlist is ten times over the CPU budget
      - The "rc" extraction of the M3 cascode cell has 9824 resistors for 175
        fingers, and its 12-cycle bench took 84.3 s of ngspice CPU, about
@@ -529,7 +543,9 @@ Review cases
      - The benches model the IBIAS pad, and the mirror holds IBIAS with
        capacitance of its own, tested at the dac_bridge's edge in the
        ``ramp`` bench.
-     - Not covered yet. Build steps 10 (the pad) and 11 (the edge).
+     - Partly covered. The IBIAS and BIAS_EN pads carry 0.178 pF each to
+       VSS in the package subcircuit, with their wires and runs, in every
+       bench. The test at the dac_bridge's edge waits for build step 11.
    * - G5, wires sized against current density rated at 90 C
      - The kit's current-density figures are given at 90 C. At 105 C
        Black's equation allows 0.57 to 0.64 of them, so wires sized at the

@@ -10,6 +10,7 @@ import gdstk
 from garst.netlist import SizingError, read_entries, subckt
 from garst.netlist.decap import decap_size
 from garst.netlist.networks import networks_text, read_stage
+from garst.netlist.resistor import resistor_size
 from garst.netlist.stage import stage_text
 from garst.primitives.cascode import draw_switched_cascode
 from garst.primitives.decap import draw_decap
@@ -18,6 +19,7 @@ from garst.primitives.guard import draw_guarded_fet
 from garst.primitives.iso import draw_iso
 from garst.primitives.mirror import draw_bias_mirror
 from garst.primitives.pair import draw_matched_pair
+from garst.primitives.resistor import draw_resistor
 
 # a fixed date in every GDS, so that the same sources give the same bytes
 GDS_TIMESTAMP = datetime(2000, 1, 1)
@@ -43,6 +45,8 @@ def draw(entry, stage=None):
     if primitive == "switched_cascode":
         drawn = draw_switched_cascode(name, entry["variant"], stage)
         return getattr(drawn, "cell", drawn)
+    if primitive == "resistor":
+        return draw_resistor(*resistor_size(entry)).cell
     raise SizingError(f"cell {name!r}: no layout generator for primitive {primitive!r}")
 
 

@@ -7,6 +7,7 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "poly_res": (66, 13),       # poly.res of the kit's KLayout layers, POLYRES of its Magic tech
     "licon": (66, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
@@ -64,6 +65,8 @@ RULES = {
     "poly.4": 0.075,            # poly to diffusion spacing
     "poly.7": 0.25,             # diffusion extension beyond gate
     "poly.8": 0.13,             # poly end cap beyond diffusion
+    "poly.3": 0.33,             # poly resistor width
+    "poly.9": 0.48,             # poly resistor to other poly or diffusion
     # contacts
     "licon.1": 0.17,
     "licon.2": 0.17,

@@ -210,7 +210,8 @@ def test_pdown_bench_reads_the_committed_table(pdown, root):
     (lambda text: sizing_tables.without_key(text, "mirror", "ibias_a"), "design/pa_stage.toml has no key mirror.ibias_a"),
     (lambda text: sizing_tables.cut_before(text, "mirror"), "design/pa_stage.toml has no section [mirror]"),
     (lambda text: sizing_tables.cut_before(text, "finger"), "design/pa_stage.toml has no section [finger]"),
-    (lambda text: sizing_tables.cut_inside(text, "vddh", "window_v"), "design/pa_stage.toml is not valid TOML (Unclosed array (at line "),
+    (lambda text: sizing_tables.cut_inside(text, "network_report", "f1_network_ohm"),
+     "design/pa_stage.toml is not valid TOML (Unclosed array (at "),
     (sizing_tables.cut_in_the_last_number, "design/pa_stage.toml ends mid-line"),
     (lambda text: None, "design/pa_stage.toml cannot be read (No such file or directory)"),
 ], ids=["no vddh.nominal_v", "no mirror.ibias_a", "cut before mirror", "cut before finger", "cut in a list",
@@ -235,20 +236,29 @@ def test_bench_deck_returns_vss_through_the_down_bonds(root):
     lines = deck.circuit_lines("header.spice", "dut.spice", networks, [], 4.1, 3.3, 1.6e-4, 1.0, True)
     print("\n".join(lines))
     assert f".include {networks}" in lines
-    assert [line for line in lines if line.endswith(" pa_supply_pads")] == ["xpads vss vddnom vddnom_board vddh 0 pa_supply_pads"]
+    assert [line for line in lines if line.endswith(" pa_package")] == [
+        "xpackage rfin out vddnom bias_en ibias vss rfin_lead out_lead vddnom_board bias_en_lead ibias_lead 0 pa_package"]
     assert [line for line in lines if line.endswith(" pa_stage")] == [f"xdut {' '.join(deck.PORTS)} pa_stage"]
 
-    # nothing but the pads, the output network and the 0 V substrate tie touches the die's VSS
-    on_vss = sorted(line.split()[0] for line in lines if not line.startswith(".") and "vss" in line.split()[1:])
-    assert on_vss == ["vsubtie", "xdut", "xout", "xpads"]
+    # nothing but the package and the 0 V substrate tie touches the die's VSS, and every stage port is a die node
+    words = [line.split() for line in lines if not line.startswith(".")]
+    on_vss = sorted(line[0] for line in words if "vss" in line[1:])
+    assert on_vss == ["vsubtie", "xdut", "xpackage"]
+    for port in ("rfin", "out", "vddnom", "bias_en", "ibias"):
+        assert sorted(line[0] for line in words if port in line[1:]) == ["xdut", "xpackage"], port
 
-    # every VSS down-bond of the sizing table runs from the die's VSS to the board's ground
+    # the board's sources and networks sit on the leads
+    assert [line for line in lines if line.endswith(" pa_output_network")] == ["xout out_lead vddh load 0 pa_output_network"]
+    assert [line for line in lines if line.endswith(" pa_input_network")] == ["xin src rfin_lead 0 pa_input_network"]
+    assert "ven bias_en_lead 0 3.3" in lines and any(line.startswith("bibias ibias_supply ibias_lead ") for line in lines)
+
+    # every VSS down-bond of the sizing table runs from the VSS pads to the paddle, the board's ground
     text = networks.read_text()
-    pads = text[text.index(".subckt pa_supply_pads"):]
-    pads = pads[:pads.index(".ends")]
-    wires = re.findall(r"^Lbondvss(\d+) VSS (\S+) ", pads, re.MULTILINE)
+    package = text[text.index(".subckt pa_package"):]
+    package = package[:package.index(".ends")]
+    wires = re.findall(r"^Lvss(\d+) VSS_PAD (\S+) ", package, re.MULTILINE)
     count = tomllib.loads((root / "design" / "pa_stage.toml").read_text())["pads"]["count"]["vss"]
-    print(f"{len(wires)} VSS down-bonds in pa_supply_pads, {count} in the sizing table")
+    print(f"{len(wires)} VSS down-bonds in pa_package, {count} in the sizing table")
     assert len(wires) == count >= 4
     for index, node in wires:
-        assert re.search(rf"^Rbondvss{index} {node} GND ", pads, re.MULTILINE)
+        assert re.search(rf"^Rvss{index} {node} GND ", package, re.MULTILINE)

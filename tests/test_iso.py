@@ -77,8 +77,8 @@ def test_listed_cells_pass_own_checks(root, tmp_path):
     stage = tomllib.loads((root / "design" / "pa_stage.toml").read_text())
     for entry in read_entries(root / "design" / "cells.toml"):
         name = entry["name"]
-        # pass over the decoupling arrays, which hold no transistor
-        if entry["primitive"] == "decap":
+        # pass over the decoupling arrays and the resistors, which hold no transistor
+        if entry["primitive"] in ("decap", "resistor"):
             continue
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(draw(entry, stage))

@@ -8,19 +8,25 @@ import pytest
 from garst.netlist.networks import networks_text, read_stage
 from garst.netlist.spice import SizingError
 from garst.sizing import first_pass
+from garst.sizing.kit import mosfet_library
 from garst.ngspice import parse_figures
 
 F0 = 915e6
 
 
 def ac_deck(spice, stage):
-    """Drive 1 A into OUT and into SRC at f0, 2f0 and 3f0, with the table's load and gate model."""
+    """Drive 1 A into the die's OUT and into SRC at f0, 2f0 and 3f0, through the package, with the table's load and gate model.
+
+    The die's VSS is held at 0 V, as the script takes it for AC ground, and every lead but OUT's and
+    RFIN's is grounded.
+    """
     network = stage["output_network"]
     entry = stage["input_network"]
-    lines = ["Network impedances", f".include {spice}",
-             "xout out 0 0 load 0 pa_output_network", f"rload load 0 {network['load_ohm']:g}",
+    lines = ["Network impedances", f".lib {mosfet_library()} tt", ".temp 27", f".include {spice}",
+             "xpackage rfin out vddnom bias_en ibias vss rfin_lead out_lead 0 0 0 0 pa_package", "vvss vss 0 0",
+             "xout out_lead 0 load 0 pa_output_network", f"rload load 0 {network['load_ohm']:g}",
              "iout 0 out dc 0 ac 1",
-             "xin src rfin 0 pa_input_network", f"cgate rfin 0 {entry['gate_farad']:g}", f"rgate rfin 0 {entry['gate_ohm']:g}",
+             "xin src rfin_lead 0 pa_input_network", f"cgate rfin 0 {entry['gate_farad']:g}", f"rgate rfin 0 {entry['gate_ohm']:g}",
              "isrc 0 src dc 0 ac 1", ".control", "set num_threads=1"]
     for harmonic in (1, 2, 3):
         frequency = harmonic * F0
@@ -70,6 +76,10 @@ def garbled(root, change):
     (lambda stage: stage["output_network"]["element"][1].update(kind="X"), "unknown kind 'X'"),
     (lambda stage: stage["supply_network"]["element"][0].update(value=-1e-9), "must be positive"),
     (lambda stage: stage.pop("input_network"), r"no \[\[input_network.element\]\]"),
+    (lambda stage: stage.pop("package"), r"no \[package\] section"),
+    (lambda stage: stage["package"]["pad"][3].update(edge="up"), r"package pad 3 \(\w+\): unknown edge 'up'"),
+    (lambda stage: stage["package"]["run"]["OUT"].update(metal="met9"), "unknown metal 'met9'"),
+    (lambda stage: stage["stage"].pop("frequency_hz"), r"sizing table \[stage\]: 'frequency_hz' must be a finite number, got None"),
 ])
 def test_garbled_table_refused(root, change, message):
     with pytest.raises(SizingError, match=message):
@@ -79,3 +89,20 @@ def test_garbled_table_refused(root, change, message):
 def test_missing_table_refused(tmp_path):
     with pytest.raises(SizingError, match="sizing table not found"):
         read_stage(tmp_path / "pa_stage.toml")
+
+
+def test_package_subcircuit_runs_each_port_through_a_kit_resistor_to_its_pads(root):
+    text = (root / "cells/pa_networks.spice").read_text()
+    body = text[text.index(".subckt pa_package"):text.index(".ends pa_package")].splitlines()
+    print("\n".join(line for line in body if line.startswith(("Lrun", "Rrun", ".subckt"))))
+    assert body[0] == ".subckt pa_package RFIN OUT VDDNOM BIAS_EN IBIAS VSS RFIN_LEAD OUT_LEAD VDDNOM_LEAD BIAS_EN_LEAD IBIAS_LEAD GND"
+    stage = read_stage(root / "design/pa_stage.toml")
+    for net, run in stage["package"]["run"].items():
+        name = net.lower()
+        assert f"Rrun{name} run{name}_q {net}_PAD sky130_fd_pr__res_generic_m{run['metal'][-1]} " \
+               f"w={run['width_um']:g} l={run['length_um']:g}" in body
+        assert any(line.startswith(f"Lrun{name} {net} run{name}_q ") for line in body)
+    # every pad's capacitance goes to the die's VSS, IBIAS and BIAS_EN included
+    pads = [line.split() for line in body if line.startswith("Cpad")]
+    assert len(pads) == len(stage["package"]["pad"]) and all(words[2] == "VSS" for words in pads)
+    assert {words[1] for words in pads} == {f"{net}_PAD" for net in ("VSS", "VDDNOM", "OUT", "RFIN", "IBIAS", "BIAS_EN")}

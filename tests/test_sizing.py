@@ -103,8 +103,8 @@ def test_tub_junction_against_hand(stage, corner, process, temp, volts, tag):
 
 
 def test_vss_down_bonds_at_least_four(stage, root):
-    wires = [entry for entry in stage["supply_network"]["element"] if entry["name"].startswith("bondvss")]
-    written = (root / "cells/pa_networks.spice").read_text().count("\nLbondvss")
+    wires = [entry for entry in stage["package"]["pad"] if entry["name"] == "VSS"]
+    written = len(re.findall(r"^Lvss\d+ VSS_PAD ", (root / "cells/pa_networks.spice").read_text(), re.MULTILINE))
     print(f"{len(wires)} VSS bond wires in the table, {written} in the subcircuit")
     assert stage["pads"]["count"]["vss"] >= 4
     assert len(wires) == stage["pads"]["count"]["vss"] == written
@@ -112,7 +112,8 @@ def test_vss_down_bonds_at_least_four(stage, root):
 
 def test_ramp_slow_against_choke_resonance(stage):
     choke = next(entry for entry in stage["output_network"]["element"] if entry["name"] == "choke")["value"]
-    pads = sum(entry["value"] for entry in stage["output_network"]["element"] if entry["name"].startswith("padout"))
+    pads = stage["package"]["pad_farad"] * sum(entry["name"] == "OUT" for entry in stage["package"]["pad"])
+    assert pads == pytest.approx(2 * 0.178e-12, rel=1e-3)
     period = 2 * math.pi * math.sqrt(choke * (stage["output_network"]["drain_farad"] + pads))
     ratio = stage["supply"]["ramp_s"] / period
     print(f"ramp {stage['supply']['ramp_s']} s over a resonance period of {period:.3e} s: {ratio:.0f}")
@@ -202,16 +203,21 @@ def test_table_is_current(root, tmp_path):
 
 
 def test_decoupling_against_hand(stage):
-    # two 1 nH VDDNOM wires in parallel resonate with the first pass's on-chip capacitance at sqrt(2) f0
+    # the supply loop of the first pass's pads resonates with its on-chip capacitance at sqrt(2) f0
     section = stage["first_pass"]["decoupling"]
-    bond = 1e-9 / section["vddnom_wires"]
+    bond = section["supply_loop_henry"]
+    plan = first_pass.package_plan(first_pass.PAD_COUNTS)
+    print(f"first pass supply loop {bond:.4e} H, {plan['group']['VDDNOM']['wires']} VDDNOM and {plan['group']['VSS']['wires']} VSS wires")
+    assert bond == pytest.approx(plan["coupling"]["supply_loop_henry"], rel=1e-4, abs=0)
     hand_total = 1 / ((2 * math.pi * math.sqrt(2) * F0) ** 2 * bond)
     print(f"on-chip VDDNOM {section['total_farad']:.4e} F, hand {hand_total:.4e} F")
     # the table rounds to five figures; pytest.approx would otherwise add its own 1e-12 absolute tolerance
     assert section["total_farad"] == pytest.approx(hand_total, rel=1e-4, abs=0)
-    assert section["g2_farad"] + section["vddnom_farad"] == pytest.approx(section["total_farad"], rel=1e-9, abs=0)
+    # each part is rounded to five figures on its own
+    assert section["g2_farad"] + section["vddnom_farad"] == pytest.approx(section["total_farad"], rel=1e-4, abs=0)
 
-    # below resonance the rail looks like wL / (1 - (f0/fr)^2), driven by M2's coupling current
+    # below resonance the rail looks like wL / (1 - (f0/fr)^2), driven by M2's coupling current, and at
+    # (f0/fr)^2 = 1/2 its magnitude stays 2 wL whatever the loop's resistance
     omega = 2 * math.pi * F0
     rail_ohm = omega * bond / (1 - 0.5)
     typical = stage["corner"]["tt"]
@@ -224,14 +230,18 @@ def test_decoupling_against_hand(stage):
 
 
 def test_second_pass_decoupling_against_hand(stage):
-    # four 1 nH VDDNOM wires in parallel, 0.25 nH, with the chosen 30 pF resonate at 1.838 GHz
+    # the supply loop of the chosen pads and runs with the chosen 60 pF, 20 pF of it at the gate of M2
     section = stage["decoupling"]
-    bond = stage["pads"]["wire_henry"] / stage["pads"]["count"]["vddnom"]
-    print(f"{section['vddnom_wires']} VDDNOM wires, {section['total_farad']:.4e} F, resonance {section['pad_resonance_hz']:.4e} Hz")
+    loop = stage["package"]["coupling"]["supply_loop_henry"]
+    print(f"{section['vddnom_wires']} VDDNOM wires, loop {loop:.4e} H, {section['total_farad']:.4e} F, "
+          f"resonance {section['pad_resonance_hz']:.4e} Hz")
     assert section["vddnom_wires"] == stage["pads"]["count"]["vddnom"] == 4
-    assert section["total_farad"] == pytest.approx(30e-12, rel=1e-9, abs=0)
-    assert section["pad_resonance_hz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(0.25e-9 * 30e-12)), rel=1e-4, abs=0)
-    assert section["pad_resonance_hz"] == pytest.approx(1.838e9, rel=1e-3, abs=0)
+    assert section["supply_loop_henry"] == loop
+    assert section["total_farad"] == pytest.approx(60e-12, rel=1e-9, abs=0)
+    assert section["g2_farad"] == pytest.approx(20e-12, rel=1e-9, abs=0)
+    assert section["pad_resonance_hz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(loop * 60e-12)), rel=1e-4, abs=0)
+    # 0.179 nH and 60 pF resonate at 1 / (2 pi sqrt(1.074e-20)) = 1.536 GHz
+    assert section["pad_resonance_hz"] == pytest.approx(1.536e9, rel=2e-3, abs=0)
     assert section["g2_farad"] + section["vddnom_farad"] == pytest.approx(section["total_farad"], rel=1e-9, abs=0)
 
 

@@ -116,6 +116,44 @@ def test_rows_hold_just_inside_and_fail_just_past_each_limit(change, verdict):
     assert stack.holds(results(**change)) is verdict
 
 
+@pytest.mark.parametrize("change, lines", [
+    ({}, []),
+    ({"tt__stress_v": 3.63}, []), ({"ss_hot_low__stress_v": 3.631}, ["ss_hot_low: stress 3.631 V over 3.63 V on an unnamed pair"]),
+    ({"ss_hot_low__forward_v": 0.401}, ["ss_hot_low: forward bias 0.401 V over 0.4 V"]),
+    ({"ss_hot_low__pout_dbm": 15.99}, ["ss_hot_low: Pout 15.99 dBm under 16 dBm"]), ({"ss_hot_low__pout_dbm": 16.0}, []),
+    ({"tt__pout_dbm": 17.99}, ["tt: Pout 17.99 dBm under 18 dBm"]), ({"tt__pae_pct": 14.99}, ["tt: PAE 14.99 % under 15 %"]),
+    ({"ss_hot_low__pae_pct": 14.99}, []),
+    ({"ss_hot_low__junction_reverse_ratio": 0.8}, []),
+    ({"ss_hot_low__junction_reverse_ratio": 0.801}, ["ss_hot_low: reverse ratio 0.801 over 0.8"]),
+    ({"tt__stress_v": 3.7, "tt__forward_v": 0.5}, ["tt: stress 3.7 V over 3.63 V on an unnamed pair", "tt: forward bias 0.5 V over 0.4 V"]),
+])
+def test_failing_rows_name_each_row_just_past_its_limit_as_holds_judges_it(change, lines):
+    found = results(**change)
+    print(found, stack.failing_rows(found))
+    assert stack.failing_rows(found) == lines
+    assert (not lines) == stack.holds(found)
+
+
+def test_failing_rows_name_the_pair_and_every_failure_of_a_run():
+    found = results(ss_hot_low__stress_v=3.8)
+    found["ss_hot_low"]["worst_pair"] = "xdut.xdg2.xc0 a-b"
+    found["tt"]["failures"] = ["not settled: vddnom power moved by 1.3 %"]
+    assert stack.failing_rows(found) == ["tt: not settled: vddnom power moved by 1.3 %",
+                                         "ss_hot_low: stress 3.8 V over 3.63 V on xdut.xdg2.xc0 a-b"]
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda figures: figures.pop("forward_v"), "tt: the figures have no number forward_v (found None)"),
+    (lambda figures: figures.update(stress_v=float("nan")), "tt: the figures have no number stress_v (found nan)"),
+    (lambda figures: figures.update(pout_dbm="19"), "tt: the figures have no number pout_dbm (found '19')"),
+])
+def test_failing_rows_refuse_a_missing_or_garbled_figure(garble, message):
+    found = results()
+    garble(found["tt"])
+    with pytest.raises(ValueError, match=re.escape(message)):
+        stack.failing_rows(found)
+
+
 def test_a_failed_run_is_not_settled():
     found = results()
     assert stack.settled(found)
@@ -137,10 +175,11 @@ def test_redesign_keeps_whole_fingers_and_counts_its_wires(table):
     print(changed["widths_um"])
     assert all(width % finger == 0 for width in changed["widths_um"].values())
     assert changed["widths_um"]["M1"] == 1500 and changed["widths_um"]["SB3"] == 450
-    names = [entry["name"] for entry in changed["supply_network"]["element"]]
-    assert sum(name.startswith("bondvss") for name in names) == 6
-    assert sum(name.startswith("bondvddnom") for name in names) == 3
-    assert table["pads"]["count"]["vss"] == 16
+    names = [entry["name"] for entry in changed["package"]["pad"]]
+    assert names.count("VSS") == 6 and names.count("VDDNOM") == 3
+    assert changed["package"]["supply_order"] == ["VSS"] * 3 + ["VDDNOM"] * 3 + ["VSS"] * 3
+    assert changed["package"]["group"]["VSS"]["wires"] == 6
+    assert table["pads"]["count"]["vss"] == 16 and [entry["name"] for entry in table["package"]["pad"]].count("VSS") == 16
 
 
 def test_redesign_with_no_changes_keeps_the_chosen_stack(table):
@@ -184,12 +223,27 @@ def test_unknown_option_refused(table, options, message):
 
 def test_table_records_the_second_pass(table):
     assert "provisional" not in table["vddh"]
-    low, high = table["vddh"]["window_v"]
-    assert low <= table["vddh"]["nominal_v"] <= high
     limits = tomllib.loads((ROOT / "signoff" / "pa_stage.limits.toml").read_text())
     assert list(table["stack"]["corner"]) == [corner["name"] for corner in limits["corner"]]
-    assert all(figures["junction_reverse_ratio"] <= 0.8 for figures in table["stack"]["corner"].values())
     assert max(table["stack"]["peak_v"].values()) == max(figures["stress_v"] for figures in table["stack"]["corner"].values())
+
+    # the failing rows are those of the recorded figures, and a window is recorded only around a nominal that holds
+    recorded = {name: dict(figures, failures=[]) for name, figures in table["stack"]["corner"].items()}
+    failing = table["stack"]["failing_rows"]
+    print("\n".join(failing) or "no failing rows")
+    # compare the corner and the row only, as the recorded figures are rounded to five figures
+    rows = lambda lines: {tuple(line.split()[:2]) for line in lines}
+    assert rows(stack.failing_rows(recorded)) <= rows(failing)
+    assert (not failing) == stack.holds(recorded)
+    window = table["vddh"]["window_v"]
+    assert window == [] or window[0] <= table["vddh"]["nominal_v"] <= window[1]
+    assert window or failing or any(figures["stress_v"] > 3.63 for figures in table["stack"]["vddh_sweep"].values())
+
+
+def test_chosen_stack_holds_every_row_in_a_window_around_its_nominal(table):
+    assert table["stack"]["failing_rows"] == []
+    low, high = table["vddh"]["window_v"]
+    assert low <= table["vddh"]["nominal_v"] <= high
 
 
 # inputs of the stack tool
@@ -274,7 +328,7 @@ def write_table(tmp_path, text):
      "{path} has no key corner.tt.n_cgs_ff_um_vgs1p1_vds1"),
     (lambda text: sizing_tables.cut_before(text, "mirror"), "{path} has no section [mirror]"),
     (lambda text: sizing_tables.cut_before(text, "stack"), "{path} has no section [stack]"),
-    (lambda text: sizing_tables.cut_inside(text, "vddh", "window_v"), "{path} is not valid TOML"),
+    (lambda text: sizing_tables.cut_inside(text, "network_report", "f1_network_ohm"), "{path} is not valid TOML"),
     (sizing_tables.cut_in_the_last_number, "{path} ends mid-line"),
     (lambda text: "", "{path} has no section [vddh]"),
 ], ids=["no vddh.nominal_v", "no corner.tt key", "cut before mirror", "cut before stack", "cut in a list",

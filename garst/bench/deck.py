@@ -12,6 +12,8 @@ POINTS_PER_CYCLE = 200
 R_LOAD = 25.0
 R_SOURCE = 50.0
 PORTS = ("rfin", "out", "vddnom", "bias_en", "ibias", "vss")
+# board side of the package in the order of pa_package's ports, the VSS wires landing on the paddle at node 0
+LEADS = tuple("vddnom_board" if port == "vddnom" else f"{port}_lead" for port in PORTS if port != "vss")
 SUPPLIES = ("vvddh", "vvddnom", "vibias")
 
 
@@ -21,7 +23,7 @@ def source_amplitude(available_dbm):
 
 
 def circuit_lines(header, netlist, networks, models, vddh, vdd, ibias, amplitude, enable):
-    """The stage between its networks, pads, supplies and sources."""
+    """The stage in its package, between the board's networks, supplies and sources."""
     return [
         f".include {header}",
         *models,
@@ -31,15 +33,16 @@ def circuit_lines(header, netlist, networks, models, vddh, vdd, ibias, amplitude
         f"vvddh vddh 0 {vddh:.6g}",
         f"vvddnom vddnom_board 0 {vdd:.6g}",
         f"vibias ibias_supply 0 {vdd:.6g}",
-        "xpads vss vddnom vddnom_board vddh 0 pa_supply_pads",
-        "xout out vss vddh load 0 pa_output_network",
+        f"xpackage {' '.join(PORTS)} {' '.join(LEADS)} 0 pa_package",
+        "xsupply vddnom_board vddh 0 pa_board_supply",
+        "xout out_lead vddh load 0 pa_output_network",
         f"rload load 0 {R_LOAD:g}",
         f"vsrc source_open 0 dc 0 sin(0 {amplitude:.6g} {FREQUENCY:g})",
         f"rsrc source_open src {R_SOURCE:g}",
-        "xin src rfin 0 pa_input_network",
+        "xin src rfin_lead 0 pa_input_network",
         # the reference current runs out of headroom as its pin nears the rail, as a real source would
-        f"bibias ibias_supply ibias i = {ibias:.6g}*(1-exp(-max(v(ibias_supply)-v(ibias),0)/0.05))",
-        f"ven bias_en 0 {vdd if enable else 0:.6g}",
+        f"bibias ibias_supply ibias_lead i = {ibias:.6g}*(1-exp(-max(v(ibias_supply)-v(ibias_lead),0)/0.05))",
+        f"ven bias_en_lead 0 {vdd if enable else 0:.6g}",
         f"xdut {' '.join(PORTS)} pa_stage",
         "vsubtie sub_tub vss 0",
     ]

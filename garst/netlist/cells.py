@@ -5,6 +5,7 @@ from garst.netlist.decap import decap_size, decap_subckt
 from garst.netlist.guard import guard_subckt
 from garst.netlist.mirror import mirror_subckt
 from garst.netlist.pair import pair_subckt
+from garst.netlist.resistor import resistor_size, resistor_subckt
 from garst.netlist.spice import HEADER, SizingError, entry_field, fet_subckt, iso_subckt
 
 
@@ -42,6 +43,7 @@ WRITERS = {
     "bias_mirror": _mirror,
     "decap": _decap,
     "switched_cascode": _cascode,
+    "resistor": lambda entry, stage: resistor_subckt(*resistor_size(entry)),
 }
 
 

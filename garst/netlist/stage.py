@@ -15,6 +15,12 @@ ISOLATED = "pa_iso_stack"
 
 # poly resistor of the gate feed, 1 um wide
 FEED_WIDTH = 1.0
+# res_generic_po at tt from the kit's model: sheet resistance in ohm a square and the width lost to its edges
+POLY_SHEET_OHM = 48.2
+POLY_WIDTH_LOSS_UM = 0.056
+# the shortest body that the resistor primitive draws, and the step that resistor sizes are rounded to
+POLY_LENGTH_MIN_UM = 1.65
+POLY_SIZE_STEP_UM = 0.5
 FEED_LENGTH = 3.9
 
 
@@ -35,6 +41,16 @@ def device_line(name, nodes, device, finger, fingers):
     average = {key: sum(values[key] for values in shares) / fingers for key in ("ad", "as", "pd", "ps")}
     return (f"{name} {' '.join(nodes)} {device} L={tech.FET_GATE_LENGTH:g} W={finger:g} m={fingers} "
             f"ad={average['ad']:.4g} as={average['as']:.4g} pd={average['pd']:.4g} ps={average['ps']:.4g}")
+
+
+def poly_size(ohm, width=None, length=None):
+    """Width and length of a res_generic_po body for a resistance, one of them given, on the resistor cells' step."""
+    step = lambda value: round(value / POLY_SIZE_STEP_UM) * POLY_SIZE_STEP_UM
+    if width is not None:
+        length = max(POLY_LENGTH_MIN_UM, step(ohm * (width - POLY_WIDTH_LOSS_UM) / POLY_SHEET_OHM))
+    else:
+        width = step(POLY_SHEET_OHM * length / ohm + POLY_WIDTH_LOSS_UM)
+    return width, length
 
 
 def mim_units(farad, unit):
@@ -64,6 +80,17 @@ def stage_text(stage):
     coupling_unit = float(options.get("out_to_g4_unit_um", COUPLING_UNIT))
     hold_units, g4_hold_units = (whole(options, key) for key in ("g3_hold_units", "g4_hold_units"))
     damping = float(options.get("decoupling_damping_ohm", 0))
+    feed_ohm = float(options.get("vddnom_feed_ohm", 0))
+    feed_width = float(options.get("vddnom_feed_width_um", 50.0))
+    hold_to = options.get("g3_hold_to", "VDDNOM")
+    if hold_to not in ("VDDNOM", "VSS"):
+        raise SizingError(f"sizing table stack.g3_hold_to {hold_to!r} is neither VDDNOM nor VSS")
+    if feed_ohm < 0 or not feed_width > 0:
+        raise SizingError(f"sizing table stack.vddnom_feed_ohm {feed_ohm:g} and vddnom_feed_width_um {feed_width:g} "
+                          "must be zero or positive and positive")
+
+    # the die's own VDDNOM, behind the feed resistor when the table asks for one
+    die = "VDDNOM_DIE" if feed_ohm > 0 else "VDDNOM"
     from garst.primitives.cascode import switch_well
     from garst.primitives.iso import iso_tub
 
@@ -92,41 +119,48 @@ def stage_text(stage):
 
     # common-source device in the substrate and the stack of isolated cascodes
     lines += [device_line("XM1", ("D1", "RFIN", "VSS", "VSS"), NFET, finger, counts["M1"]),
-              f"XM2 D2 VDDNOM D1 D2 {ISOLATED}",
+              f"XM2 D2 {die} D1 D2 {ISOLATED}",
               f"XM3 D3 G3 D2 D3 {ISOLATED}",
               f"XM4 OUT G4 D3 OUT {ISOLATED}"]
 
     # gate switches, their n-wells on the cascode gate they drive
-    switches = {"SA3": ("G3", "D3", "VDDNOM", "G3"), "SB3": ("G3", "VDDNOM", "D3", "G3"),
+    switches = {"SA3": ("G3", "D3", die, "G3"), "SB3": ("G3", die, "D3", "G3"),
                 "SA4": ("G4", "OUT", "G3", "G4"), "SB4": ("G4", "G3", "OUT", "G4")}
     if drive == "sb4_on_d3":
         switches["SB4"] = ("G4", "D3", "OUT", "G4")
     sa3_gate = options.get("sa3_gate", "D3")
     if sa3_gate not in ("D3", "D2"):
         raise SizingError(f"sizing table stack.sa3_gate {sa3_gate!r} is neither D3 nor D2")
-    switches["SA3"] = ("G3", sa3_gate, "VDDNOM", "G3")
+    switches["SA3"] = ("G3", sa3_gate, die, "G3")
     if drive == "no_drain_switches":
         del switches["SB3"], switches["SB4"]
     lines += [device_line(f"X{name}", nodes, PFET, finger, counts[name]) for name, nodes in switches.items()]
 
-    # OUT to G4 capacitor, top plate on OUT, and G3's hold capacitance to VDDNOM
+    # OUT to G4 capacitor, top plate on OUT, and G3's hold capacitance to VDDNOM or VSS
     if coupling_unit > 0:
         lines.append(f"XCG4 OUT G4 {MIM} W={coupling_unit:g} L={coupling_unit:g}")
-    lines += [f"XCG3H{index} G3 VDDNOM {MIM} W={BIAS_DECOUPLING_UNIT:g} L={BIAS_DECOUPLING_UNIT:g}" for index in range(hold_units)]
+    hold_node = die if hold_to == "VDDNOM" else "VSS"
+    lines += [f"XCG3H{index} G3 {hold_node} {MIM} W={BIAS_DECOUPLING_UNIT:g} L={BIAS_DECOUPLING_UNIT:g}" for index in range(hold_units)]
     lines += [f"XCG4H{index} G4 G3 {MIM} W={BIAS_DECOUPLING_UNIT:g} L={BIAS_DECOUPLING_UNIT:g}" for index in range(g4_hold_units)]
 
     # bias mirror, gate feed and the bias node's AC ground
     units = mim_units(_number(stage, "mirror", "bias_decoupling_farad"), BIAS_DECOUPLING_UNIT)
-    lines += ["XBIAS IBIAS BIAS_EN BIAS VDDNOM VSS bias_mirror",
+    lines += [f"XBIAS IBIAS BIAS_EN BIAS {die} VSS bias_mirror",
               f"XRFEED BIAS RFIN {POLY_RESISTOR} W={FEED_WIDTH:g} L={FEED_LENGTH:g}"]
     lines += [f"XCB{index} BIAS VSS {MIM} W={BIAS_DECOUPLING_UNIT:g} L={BIAS_DECOUPLING_UNIT:g}" for index in range(units)]
+
+    # feed from the VDDNOM pads to the die's VDDNOM, a low-pass with the decoupling at the gate of M2
+    if feed_ohm > 0:
+        width, length = poly_size(feed_ohm, width=feed_width)
+        lines.append(f"XRVFEED VDDNOM {die} {POLY_RESISTOR} W={width:g} L={length:g}")
 
     # on-chip decoupling of VDDNOM, at the gate of M2 and at the pads
     # The pad-side array sits behind a poly resistor, when one is asked for, to damp the ring of the
     # VDDNOM bond wires with the on-chip capacitance.
     if damping > 0:
-        lines += [f"XRDAMP VDDNOM VDAMP {POLY_RESISTOR} W={FEED_WIDTH * 48.2 / damping:.4g} L={FEED_WIDTH:g}",
-                  "XDG2 VDDNOM VSS decap_mim_g2", "XDVN VDAMP VSS decap_mim_vddnom", ".ends pa_stage"]
+        width, length = poly_size(damping, length=POLY_LENGTH_MIN_UM)
+        lines += [f"XRDAMP VDDNOM VDAMP {POLY_RESISTOR} W={width:g} L={length:g}",
+                  f"XDG2 {die} VSS decap_mim_g2", "XDVN VDAMP VSS decap_mim_vddnom", ".ends pa_stage"]
     else:
-        lines += ["XDG2 VDDNOM VSS decap_mim_g2", "XDVN VDDNOM VSS decap_mim_vddnom", ".ends pa_stage"]
+        lines += [f"XDG2 {die} VSS decap_mim_g2", "XDVN VDDNOM VSS decap_mim_vddnom", ".ends pa_stage"]
     return "\n".join(lines) + "\n"

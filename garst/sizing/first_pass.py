@@ -6,10 +6,10 @@ from pathlib import Path
 
 from garst import tech
 from garst.primitives.fet import draw_fet
-from garst.sizing import classf, devices
+from garst.sizing import classf, devices, package
 from garst.sizing.kit import SizingError, pick_corners, read_corners, run_deck
-from garst.sizing.network import (OUTPUT_GROUNDS, Element, Network, bond_wire_ohm, capacitor, design_input, design_output,
-                                  input_network, output_network, pad_farad, supply_network)
+from garst.sizing.network import (OUTPUT_GROUNDS, Element, Network, capacitor, design_input, design_output, input_network,
+                                  output_network, pad_farad, supply_network)
 
 FREQUENCY = 915e6
 LOAD_OHM = 25.0
@@ -33,11 +33,26 @@ FINGER_STEP = 5.0
 # tub drawn this far outside the transistor until the isolated p-well primitive reports its own
 TUB_MARGIN = 1.5
 
-# pads and bond wires
-WIRE = {"length_mm": 1.0, "diameter_um": 25.0, "henry": 1e-9}
+# pads
 PAD_SIDE = 80.0
 PAD_COUNTS = {"out": 2, "vss": 4, "vddnom": 2}
 MET1_AREA_AF_UM2, MET1_PERIMETER_AF_UM = 25.78, 40.57
+
+# package and bond wires
+# A wire's loop height is its mean height above the paddle, which is where its image is taken.
+PACKAGE = {"kind": "QFN with an exposed paddle as the board's ground, VSS down-bonded to the paddle", "ground_plane": True,
+           "die_side_um": 2500.0, "pad_pitch_um": 100.0, "pad_side_um": PAD_SIDE, "wire_diameter_um": 25.0,
+           "down_bond": {"length_mm": 0.6, "loop_height_um": 200.0},
+           "lead_wire": {"length_mm": 1.0, "loop_height_um": 250.0},
+           "supply_edge": "south", "out_edge": "east", "rfin_edge": "west", "bias_edge": "north"}
+
+# on-chip runs from each port to its pads
+RUNS = {"VSS": {"length_um": 100.0, "width_um": 1000.0, "metal": "met4"},
+        "VDDNOM": {"length_um": 100.0, "width_um": 400.0, "metal": "met4"},
+        "OUT": {"length_um": 150.0, "width_um": 100.0, "metal": "met4"},
+        "RFIN": {"length_um": 150.0, "width_um": 30.0, "metal": "met4"},
+        "IBIAS": {"length_um": 300.0, "width_um": 5.0, "metal": "met4"},
+        "BIAS_EN": {"length_um": 300.0, "width_um": 5.0, "metal": "met4"}}
 
 # fixed off-chip parts
 CHOKE_HENRY = 22e-9
@@ -152,21 +167,31 @@ def gate_farad(figures, width_um):
     return width_um * (figures["n_cgs_ff_um_vgs1p1_vds1"] + 2 * figures["n_cgd_ff_um_vgs1p1_vds1"]) * 1e-15
 
 
-def wire():
-    return {"henry": WIRE["henry"], "ohm": bond_wire_ohm(WIRE["length_mm"], WIRE["diameter_um"], FREQUENCY)}
+def package_plan(counts, order=None, runs=None):
+    """The package section for pad counts, with the supply pads in the given order or the default one."""
+    order = package.default_order(counts["vss"], counts["vddnom"]) if order is None else order
+    section = package.plan(PACKAGE, counts, order, runs or RUNS, pad_farad(PAD_SIDE, MET1_AREA_AF_UM2, MET1_PERIMETER_AF_UM))
+    return dict(section, **package.summary(section, FREQUENCY))
 
 
-def fixed_output():
+def out_path(section):
+    return package.path_elements(section, "OUT", "out", "board", "vss", FREQUENCY)
+
+
+def rfin_path(section):
+    return package.path_elements(section, "RFIN", "gate", "lead", "vss", FREQUENCY)
+
+
+def fixed_output(section):
     tank_farad = 1 / ((2 * math.pi * 3 * FREQUENCY) ** 2 * TANK_HENRY)
-    return {"pad_farad": pad_farad(PAD_SIDE, MET1_AREA_AF_UM2, MET1_PERIMETER_AF_UM), "out_wires": PAD_COUNTS["out"],
-            "wire": wire(), "choke_henry": CHOKE_HENRY, "tank_henry": TANK_HENRY, "tank_farad": tank_farad,
+    return {"package": out_path(section), "choke_henry": CHOKE_HENRY, "tank_henry": TANK_HENRY, "tank_farad": tank_farad,
             "block_farad": BLOCK_FARAD, "load_ohm": LOAD_OHM}
 
 
-def drive(figures, width_um, swing):
+def drive(figures, width_um, swing, section):
     """Input network, its values, the gate capacitance and the available power that gives M1 its swing."""
     gate_farads = gate_farad(figures, width_um)
-    values = design_input(BLOCK_FARAD, gate_farads, GATE_SHUNT_OHM, SOURCE_OHM, FREQUENCY)
+    values = design_input(BLOCK_FARAD, gate_farads, GATE_SHUNT_OHM, SOURCE_OHM, FREQUENCY, rfin_path(section))
     entry = input_network(values, FREQUENCY, gate_farads, GATE_SHUNT_OHM)
     watts = swing ** 2 / (2 * GATE_SHUNT_OHM) / entry.efficiency(FREQUENCY, "src", "gateshunt")
     return entry, values, gate_farads, watts
@@ -178,15 +203,15 @@ def check_width(width_um):
     return float(width_um)
 
 
-def evaluate(figures, width_um, drain_ohm, vddh, finger_um):
-    """Power, efficiency and network of one stack width and drain load at one corner's figures."""
+def evaluate(figures, width_um, drain_ohm, vddh, finger_um, section):
+    """Power, efficiency and network of one stack width and drain load at one corner's figures and package."""
     width_um = check_width(width_um)
     knee = classf.knee(vddh, drain_ohm, width_um, stack_curve(figures))
     if knee is None:
         return None
     tub = tub_geometry(width_um, finger_um)
     drain = drain_farad(figures, width_um, width_um / 2, tub, vddh)
-    values = design_output(fixed_output(), drain["total"], drain_ohm, FREQUENCY)
+    values = design_output(fixed_output(section), drain["total"], drain_ohm, FREQUENCY)
     network = output_network(values, FREQUENCY, drain["total"])
     efficiency = network.efficiency(FREQUENCY, "out", "load")
     drain_watts = classf.drain_power(vddh, knee, drain_ohm)
@@ -195,10 +220,11 @@ def evaluate(figures, width_um, drain_ohm, vddh, finger_um):
             "pout_dbm": classf.dbm(drain_watts * efficiency), "drain": drain, "tub": tub, "output": values}
 
 
-def choose(figures, vddh, finger_um, gap_db):
+def choose(figures, vddh, finger_um, gap_db, section):
     """Narrowest stack, with its best drain load, whose model power less the gap reaches the target."""
     for width in WIDTHS:
-        options = [result for result in (evaluate(figures, width, ohm, vddh, finger_um) for ohm in DRAIN_OHMS) if result]
+        options = [result for result in (evaluate(figures, width, ohm, vddh, finger_um, section) for ohm in DRAIN_OHMS)
+                   if result]
         if not options:
             continue
         best = max(options, key=lambda result: result["pout_dbm"])
@@ -265,21 +291,28 @@ def mirror_plan(figures, m1_width):
             "bias_decoupling_farad": BIAS_DECOUPLING_RATIO / (2 * math.pi * FREQUENCY * GATE_SHUNT_OHM)}
 
 
-def decoupling_plan(figures, width_um, states, supply):
+def supply_loop(section):
+    """The loop out on the VDDNOM wires and back on the VSS wires, runs included, as one lossy inductor."""
+    groups = section["group"]
+    loss = sum(groups[net]["ohm"] + groups[net]["run_ohm"] for net in ("VDDNOM", "VSS"))
+    return Element("supplyloop", "L", "vddnom", "vddnom_board", section["coupling"]["supply_loop_henry"], loss)
+
+
+def decoupling_plan(figures, width_um, states, section):
     """On-chip VDDNOM and G2 capacitance, and the ripple that M2's coupling leaves on G2."""
-    wire_count = PAD_COUNTS["vddnom"]
-    bond_henry = WIRE["henry"] / wire_count
-    total = 1 / ((2 * math.pi * VDDNOM_RESONANCE_RATIO * FREQUENCY) ** 2 * bond_henry)
+    wire_count = section["group"]["VDDNOM"]["wires"]
+    loop = supply_loop(section)
+    total = 1 / ((2 * math.pi * VDDNOM_RESONANCE_RATIO * FREQUENCY) ** 2 * loop.value)
     trough, peak = states
     swing_d2 = (peak["D2"] - trough["D2"]) / 2
     swing_s2 = (peak["D1"] - trough["D1"]) / 2
     coupling_farad = width_um * 1e-15 * (figures["n_cgd_ff_um_vgs3p3_vds1"] * swing_d2 + figures["n_cgs_ff_um_vgs3p3_vds1"] * swing_s2)
     # hold the board side at AC ground, as the benches' ideal VDDNOM source does
-    rail = Network(supply.elements + [capacitor("ondie", "vddnom", "vss", total, FREQUENCY)], ("0", "vss", "vddh", "vddnom_board"))
+    rail = Network([loop, capacitor("ondie", "vddnom", "0", total, FREQUENCY)], ("0", "vddnom_board"))
     ripple = {f"f{harmonic}_v": abs(rail.impedance(harmonic * FREQUENCY, "vddnom")) * 2 * math.pi * harmonic * FREQUENCY * coupling_farad
               for harmonic in (1,)}
     return {"total_farad": total, "g2_farad": total * G2_SHARE, "vddnom_farad": total * (1 - G2_SHARE), "vddnom_wires": wire_count,
-            "m2_width_um": width_um,
+            "m2_width_um": width_um, "supply_loop_henry": loop.value,
             "pad_resonance_hz": VDDNOM_RESONANCE_RATIO * FREQUENCY, "m2_swing_v": swing_d2, "m2_source_swing_v": swing_s2,
             "g2_ripple_f0_v": ripple["f1_v"]}
 
@@ -297,10 +330,10 @@ BENCH_SIDE = ("load", "gate", "gateshunt", "drain")
 
 
 def elements_table(network):
-    """The elements that the network subcircuit holds, without the load, the gate or the drain."""
+    """The elements that the board's network subcircuit holds, without the package, the load, the gate or the drain."""
     return [{"name": element.name, "kind": element.kind, "node_a": element.node_a, "node_b": element.node_b,
              "value": element.value, "series_ohm": element.series_ohm}
-            for element in network.elements if element.name not in BENCH_SIDE]
+            for element in network.elements if element.name not in BENCH_SIDE and not element.name.startswith(package.ELEMENT_PREFIX)]
 
 
 def sized(limits, folder):
@@ -311,28 +344,28 @@ def sized(limits, folder):
     typical = figures["tt"]
     vddh = FEASIBILITY["vddh_v"]
     finger, longest, longest_one_end = finger_width(typical)
+    section = package_plan(PAD_COUNTS)
 
     # compare the model with the feasibility run, then size for the target less that gap
-    reference = evaluate(typical, FEASIBILITY["width_um"], FEASIBILITY["drain_ohm"], vddh, finger)
+    reference = evaluate(typical, FEASIBILITY["width_um"], FEASIBILITY["drain_ohm"], vddh, finger, section)
     if reference is None:
         raise SizingError("the stack model has no knee at the feasibility point")
     gap = reference["pout_dbm"] - FEASIBILITY["pout_dbm"]
-    chosen = choose(typical, vddh, finger, gap)
-    same_load = evaluate(typical, chosen["width_um"], FEASIBILITY["drain_ohm"], vddh, finger)
+    chosen = choose(typical, vddh, finger, gap, section)
+    same_load = evaluate(typical, chosen["width_um"], FEASIBILITY["drain_ohm"], vddh, finger, section)
 
     # match the source to the gate of M1 and find the drive it needs
     swing = gate_amplitude()
-    entry, _, gate_farads, input_watts = drive(typical, chosen["width_um"], swing)
+    entry, _, gate_farads, input_watts = drive(typical, chosen["width_um"], swing, section)
     entry_efficiency = entry.efficiency(FREQUENCY, "src", "gateshunt")
-    reference_input = drive(typical, FEASIBILITY["width_um"], swing)[3]
+    reference_input = drive(typical, FEASIBILITY["width_um"], swing, section)[3]
     reference_pae = 100 * (reference["drain_watts"] * reference["network_efficiency"] - reference_input) / reference["supply_watts"]
 
     pout_watts = chosen["drain_watts"] * chosen["network_efficiency"]
     peak_out, peaks, states = expected_peaks(vddh, chosen["knee_v"], swing)
-    supply = supply_network({"vss_wires": PAD_COUNTS["vss"], "vddnom_wires": PAD_COUNTS["vddnom"], "wire": wire(),
-                             "pad_farad": fixed_output()["pad_farad"], "decoupling_farad": DECOUPLING_FARAD}, FREQUENCY)
+    supply = supply_network({"decoupling_farad": DECOUPLING_FARAD}, FREQUENCY)
     out_net = output_network(chosen["output"], FREQUENCY)
-    board_out = chosen["drain"]["total"] + fixed_output()["pad_farad"] * PAD_COUNTS["out"]
+    board_out = chosen["drain"]["total"] + section["pad_farad"] * PAD_COUNTS["out"]
     fingers, tub_area, tub_perimeter = chosen["tub"]
 
     table = {
@@ -370,9 +403,8 @@ def sized(limits, folder):
         },
         "drain_farad": chosen["drain"],
         "expected_peak_v": peaks,
-        "pads": {"side_um": PAD_SIDE, "farad": fixed_output()["pad_farad"], "wire_henry": WIRE["henry"],
-                 "wire_ohm": wire()["ohm"], "wire_length_mm": WIRE["length_mm"], "wire_diameter_um": WIRE["diameter_um"],
-                 "count": dict(PAD_COUNTS)},
+        "pads": {"side_um": PAD_SIDE, "farad": section["pad_farad"], "count": dict(PAD_COUNTS)},
+        "package": section,
         "supply": supply_plan(corners, vddh, board_out),
         "output_network": {"drain_farad": chosen["drain"]["total"], "load_ohm": LOAD_OHM,
                            "match_order": chosen["output"]["match_order"], "element": elements_table(out_net)},
@@ -380,7 +412,7 @@ def sized(limits, folder):
                           "element": elements_table(entry)},
         "supply_network": {"element": elements_table(supply)},
         "mirror": mirror_plan(typical, chosen["width_um"]),
-        "decoupling": decoupling_plan(typical, chosen["width_um"], states, supply),
+        "decoupling": decoupling_plan(typical, chosen["width_um"], states, section),
         "corner": {corner["name"]: {"process": corner["process"], "temp_c": corner["temp"],
                                     "vddh_scale": corner["vddh_scale"], **figures[corner["name"]]} for corner in corners},
     }
@@ -393,18 +425,20 @@ def network_from(entries, extra=(), grounds=("0",)):
 
 
 def output_from(table, drain=False):
-    """The output network of the table, loaded, and with the drain capacitance when asked."""
+    """The output network of the table behind the package's OUT path, loaded, and with the drain capacitance when asked."""
     section = table["output_network"]
-    extra = [Element("load", "R", "load", "0", section["load_ohm"])]
+    extra = out_path(table["package"]) + [Element("load", "R", "load", "0", section["load_ohm"])]
     if drain:
         extra.append(Element("drain", "C", "out", "vss", section["drain_farad"]))
     return network_from(section["element"], extra, OUTPUT_GROUNDS)
 
 
 def input_from(table):
+    """The input network of the table with the package's RFIN path and the gate model."""
     section = table["input_network"]
-    extra = [Element("gate", "C", "gate", "0", section["gate_farad"]), Element("gateshunt", "R", "gate", "0", section["gate_ohm"])]
-    return network_from(section["element"], extra)
+    extra = rfin_path(table["package"]) + [Element("gate", "C", "gate", "0", section["gate_farad"]),
+                                           Element("gateshunt", "R", "gate", "0", section["gate_ohm"])]
+    return network_from(section["element"], extra, ("0", "vss"))
 
 
 def network_report(table):

@@ -114,11 +114,6 @@ def pad_farad(side_um, area_af_um2, perimeter_af_um):
     return (side_um ** 2 * area_af_um2 + 4 * side_um * perimeter_af_um) * 1e-18
 
 
-def bond_wires(prefix, die_node, board_node, count, wire):
-    """Parallel bond wires, each its own inductor and resistor."""
-    return [Element(f"{prefix}{index}", "L", die_node, board_node, wire["henry"], wire["ohm"]) for index in range(count)]
-
-
 def match_elements(values, frequency):
     """The L-section between the tank and the DC block, shunt element first or series element first."""
     if values["match_order"] == "shunt_first":
@@ -132,13 +127,16 @@ OUTPUT_GROUNDS = (GROUND, "vss", "vddh")
 
 
 def output_network(values, frequency, drain_farad=None):
-    """The output network seen from the die's OUT node, with VDDh and the die's VSS as AC ground."""
+    """The output network seen from the die's OUT node, with VDDh and the die's VSS as AC ground.
+
+    values["package"] holds the path from the die's OUT node through its run, pads and wires to the
+    OUT lead (node board), where the board's parts begin.
+    """
     f0 = frequency
     elements = []
     if drain_farad:
         elements.append(Element("drain", "C", "out", "vss", drain_farad))
-    elements += [Element(f"padout{index}", "C", "out", "vss", values["pad_farad"]) for index in range(values["out_wires"])]
-    elements += bond_wires("bondout", "out", "board", values["out_wires"], values["wire"])
+    elements += list(values["package"])
     elements += [
         inductor("choke", "vddh", "board", values["choke_henry"], f0),
         inductor("trapl", "board", "trap", values["trap_henry"], f0),
@@ -242,32 +240,35 @@ def design_output(fixed, drain_farad, drain_ohm, frequency):
 
 
 def input_network(values, frequency, gate_farad, gate_ohm):
-    """The input network from the 50 ohm source to the gate of M1, with the gate as a shunt RC."""
+    """The input network from the 50 ohm source to the gate of M1, with the gate as a shunt RC.
+
+    values["package"] holds the path from the RFIN lead (node lead) through its wire, pad and run to
+    the gate, with the die's VSS as AC ground.
+    """
     f0 = frequency
     return Network([
         series("inseries", "src", "mid", values["series_ohm"], f0),
         shunt("inshunt", "mid", GROUND, values["shunt_siemens"], f0),
-        capacitor("inblock", "mid", "gate", values["block_farad"], f0),
+        capacitor("inblock", "mid", "lead", values["block_farad"], f0),
+        *values["package"],
         Element("gate", "C", "gate", GROUND, gate_farad),
         Element("gateshunt", "R", "gate", GROUND, gate_ohm),
-    ])
+    ], (GROUND, "vss"))
 
 
 def supply_network(values, frequency):
-    """Bond wires and pads of VSS and VDDNOM, and the board's decoupling of both rails."""
+    """The board's decoupling of VDDNOM at its lead and of VDDh."""
     return Network([
-        *bond_wires("bondvss", "vss", GROUND, values["vss_wires"], values["wire"]),
-        *bond_wires("bondvddnom", "vddnom", "vddnom_board", values["vddnom_wires"], values["wire"]),
-        *[Element(f"padvddnom{index}", "C", "vddnom", "vss", values["pad_farad"]) for index in range(values["vddnom_wires"])],
         capacitor("decvddnom", "vddnom_board", GROUND, values["decoupling_farad"], frequency),
         capacitor("decvddh", "vddh", GROUND, values["decoupling_farad"], frequency),
     ])
 
 
-def design_input(block_farad, gate_farad, gate_ohm, source_ohm, frequency):
-    """Series and shunt values that match the source to the gate at f0."""
+def design_input(block_farad, gate_farad, gate_ohm, source_ohm, frequency, path):
+    """Series and shunt values that match the source through the RFIN path to the gate at f0."""
     def values_of(unknowns):
-        return {"series_ohm": unknowns[0] * source_ohm, "shunt_siemens": unknowns[1] / source_ohm, "block_farad": block_farad}
+        return {"series_ohm": unknowns[0] * source_ohm, "shunt_siemens": unknowns[1] / source_ohm, "block_farad": block_farad,
+                "package": list(path)}
 
     def residuals(unknowns):
         z = input_network(values_of(unknowns), frequency, gate_farad, gate_ohm).impedance(frequency, "src")

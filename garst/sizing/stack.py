@@ -271,11 +271,14 @@ def main(argv=None):
 
 
 def redesign(stage, width=None, drain_ohm=None, out_wires=None, vss_wires=None, vddnom_wires=None,
-             switch_ratios=None, decoupling_farad=None):
-    """A copy of the sizing table with the stack, the networks and the pads made again for new values."""
+             switch_ratios=None, decoupling_farad=None, supply_order=None, g2_farad=None):
+    """A copy of the sizing table with the stack, the networks and the package made again for new values.
+
+    The supply pads keep the table's order unless a new order is given or the counts change, in which
+    case the VDDNOM pads go between two halves of the VSS pads. The runs keep the table's geometry.
+    """
     from garst.sizing import first_pass
-    from garst.sizing.network import (bond_wire_ohm, design_input, design_output, input_network, output_network,
-                                      pad_farad, supply_network)
+    from garst.sizing.network import design_input, design_output, input_network, output_network, supply_network
 
     result = copy.deepcopy(stage)
     typical = result["corner"]["tt"]
@@ -290,6 +293,15 @@ def redesign(stage, width=None, drain_ohm=None, out_wires=None, vss_wires=None, 
     ratios = switch_ratios or {name: result["widths_um"][name] / result["widths_um"]["M3"] for name in switches}
     result["pads"]["count"] = counts
 
+    # place the pads and their wires for the counts and the supply order
+    kept = result.get("package", {}).get("supply_order")
+    if supply_order is None and isinstance(kept, list) and sorted(kept) == sorted(["VSS"] * counts["vss"] + ["VDDNOM"] * counts["vddnom"]):
+        supply_order = kept
+    runs = {net: {key: run[key] for key in ("length_um", "width_um", "metal")}
+            for net, run in result.get("package", {}).get("run", {}).items()} or None
+    result["package"] = first_pass.package_plan(counts, supply_order, runs)
+    result["pads"]["farad"] = result["package"]["pad_farad"]
+
     # size the stack and the switches on whole fingers
     whole = lambda value: max(1, round(value / finger)) * finger
     result["widths_um"] = {"M1": whole(width), "M2": whole(width), "M3": whole(width), "M4": whole(width),
@@ -298,10 +310,7 @@ def redesign(stage, width=None, drain_ohm=None, out_wires=None, vss_wires=None, 
     result["fingers"] = {"per_stack_device": fingers, "stack_total": 4 * fingers}
 
     # output network for the new drain capacitance and OUT wires
-    wire = {"henry": result["pads"]["wire_henry"],
-            "ohm": bond_wire_ohm(result["pads"]["wire_length_mm"], result["pads"]["wire_diameter_um"], first_pass.FREQUENCY)}
-    pad = pad_farad(result["pads"]["side_um"], first_pass.MET1_AREA_AF_UM2, first_pass.MET1_PERIMETER_AF_UM)
-    fixed = dict(first_pass.fixed_output(), out_wires=counts["out"], wire=wire, pad_farad=pad)
+    fixed = first_pass.fixed_output(result["package"])
     tub = first_pass.tub_geometry(result["widths_um"]["M4"], finger)
     result["tub"] = {"area_um2": tub[1], "perimeter_um": tub[2], "margin_um": first_pass.TUB_MARGIN}
     drain = first_pass.drain_farad(typical, result["widths_um"]["M4"], result["widths_um"]["SB4"], tub, result["vddh"]["nominal_v"])
@@ -314,23 +323,24 @@ def redesign(stage, width=None, drain_ohm=None, out_wires=None, vss_wires=None, 
     # input network for the new gate
     gate = first_pass.gate_farad(typical, result["widths_um"]["M1"])
     entry = input_network(design_input(first_pass.BLOCK_FARAD, gate, first_pass.GATE_SHUNT_OHM, first_pass.SOURCE_OHM,
-                                       first_pass.FREQUENCY),
+                                       first_pass.FREQUENCY, first_pass.rfin_path(result["package"])),
                           first_pass.FREQUENCY, gate, first_pass.GATE_SHUNT_OHM)
     result["input_network"].update(gate_farad=gate, efficiency=entry.efficiency(first_pass.FREQUENCY, "src", "gateshunt"),
                                    element=first_pass.elements_table(entry))
 
-    # pads, board decoupling and on-chip decoupling
-    supply = supply_network({"vss_wires": counts["vss"], "vddnom_wires": counts["vddnom"], "wire": wire, "pad_farad": pad,
-                             "decoupling_farad": first_pass.DECOUPLING_FARAD}, first_pass.FREQUENCY)
+    # board decoupling and on-chip decoupling
+    supply = supply_network({"decoupling_farad": first_pass.DECOUPLING_FARAD}, first_pass.FREQUENCY)
     result["supply_network"] = {"element": first_pass.elements_table(supply)}
 
     # keep the first pass's decoupling plan where it belongs, and record the decoupling of this design
     result["first_pass"].setdefault("decoupling", copy.deepcopy(stage["decoupling"]))
     total = decoupling_farad or result["decoupling"]["total_farad"]
-    bond_henry = result["pads"]["wire_henry"] / counts["vddnom"]
-    result["decoupling"] = {"total_farad": total, "g2_farad": total * first_pass.G2_SHARE,
-                            "vddnom_farad": total * (1 - first_pass.G2_SHARE), "vddnom_wires": counts["vddnom"],
-                            "pad_resonance_hz": 1 / (2 * math.pi * math.sqrt(bond_henry * total))}
+    loop = result["package"]["coupling"]["supply_loop_henry"]
+    g2 = g2_farad or total * first_pass.G2_SHARE
+    if not 0 < g2 < total:
+        raise SizingError(f"the decoupling at the gate of M2 ({g2:.4g} F) must be a part of the total ({total:.4g} F)")
+    result["decoupling"] = {"total_farad": total, "g2_farad": g2, "vddnom_farad": total - g2, "vddnom_wires": counts["vddnom"],
+                            "supply_loop_henry": loop, "pad_resonance_hz": 1 / (2 * math.pi * math.sqrt(loop * total))}
     result["mirror"]["ratio"] = result["widths_um"]["M1"] / result["mirror"]["reference_width_um"]
     result["mirror"]["m1_quiescent_a"] = result["mirror"]["ibias_a"] * result["mirror"]["ratio"]
     return result
@@ -339,10 +349,12 @@ def redesign(stage, width=None, drain_ohm=None, out_wires=None, vss_wires=None, 
 # the stack as the study "Stack design" chose it
 CHOSEN = {
     "width_um": 1750.0, "drain_ohm": 35.0, "out_wires": 2, "vss_wires": 16, "vddnom_wires": 4,
+    "supply_order": ["VSS", "VSS", "VDDNOM", "VSS", "VSS", "VSS", "VDDNOM", "VSS", "VSS", "VSS",
+                     "VSS", "VDDNOM", "VSS", "VSS", "VSS", "VDDNOM", "VSS", "VSS", "VSS", "VSS"],
     "switch_ratios": {"SA3": 1.0, "SB3": 0.5, "SA4": 1.0, "SB4": 1.0},
-    "decoupling_farad": 30e-12,
-    "stack": {"drive": "plan", "sa3_gate": "D3", "g3_hold_units": 3, "g4_hold_units": 2, "decoupling_damping_ohm": 2.0,
-              "input_dbm": 5.0},
+    "decoupling_farad": 60e-12, "g2_farad": 20e-12,
+    "stack": {"drive": "plan", "sa3_gate": "D3", "g3_hold_units": 3, "g4_hold_units": 2, "decoupling_damping_ohm": 5.0,
+              "input_dbm": 5.0, "vddnom_feed_ohm": 0.0, "vddnom_feed_width_um": 50.0, "g3_hold_to": "VDDNOM"},
     "vddh_v": 4.1,
 }
 WINDOW_STEP = 0.1
@@ -374,19 +386,46 @@ def span(values, inside):
     return [values[low], values[high]]
 
 
+def failing_rows(results, stress_limit=3.63, forward_limit=0.4, reverse_limit=0.8):
+    """One line for every row that a corner fails, on the limits of holds(), and for every failure of a run."""
+    lines = []
+    for name, figures in results.items():
+        for key in ("stress_v", "forward_v", "junction_reverse_ratio", "pout_dbm", "pae_pct"):
+            value = figures.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{name}: the figures have no number {key} (found {value!r})")
+        least = 18 if name == "tt" else 16
+        rows = [(figures["stress_v"] > stress_limit,
+                 f"stress {figures['stress_v']:.4g} V over {stress_limit:g} V on {figures.get('worst_pair', 'an unnamed pair')}"),
+                (figures["forward_v"] > forward_limit, f"forward bias {figures['forward_v']:.4g} V over {forward_limit:g} V"),
+                (figures["junction_reverse_ratio"] > reverse_limit,
+                 f"reverse ratio {figures['junction_reverse_ratio']:.4g} over {reverse_limit:g}"),
+                (figures["pout_dbm"] < least, f"Pout {figures['pout_dbm']:.4g} dBm under {least} dBm"),
+                (name == "tt" and figures["pae_pct"] < 15, f"PAE {figures['pae_pct']:.4g} % under 15 %")]
+        lines += [f"{name}: {text}" for failed, text in rows if failed]
+        lines += [f"{name}: {failure}" for failure in figures["failures"]]
+    return lines
+
+
 def second_pass(stage, limits, runs, chosen=CHOSEN):
-    """The chosen stack with its figures at every corner, its pair peaks and the window of VDDh that holds."""
+    """The chosen stack with its figures at every corner, its pair peaks and the window of VDDh that holds.
+
+    Rows that the chosen stack fails at its nominal VDDh are listed in the table's stack.failing_rows
+    and in a warning line, and a window that holds nowhere is recorded as empty, so that the table is
+    written for the redesign that follows.
+    """
     corners = corners_with_rescap(limits)
     result = redesign(stage, width=chosen["width_um"], drain_ohm=chosen["drain_ohm"], out_wires=chosen["out_wires"],
                       vss_wires=chosen["vss_wires"], vddnom_wires=chosen["vddnom_wires"],
-                      switch_ratios=chosen["switch_ratios"], decoupling_farad=chosen["decoupling_farad"])
+                      switch_ratios=chosen["switch_ratios"], decoupling_farad=chosen["decoupling_farad"],
+                      supply_order=chosen["supply_order"], g2_farad=chosen["g2_farad"])
     result["stack"].update(chosen["stack"])
     result["vddh"] = {"nominal_v": chosen["vddh_v"]}
 
     # ramp and power-good levels for the chosen VDDh and the capacitance now at OUT
     from garst.sizing import first_pass
 
-    pads = sum(entry["value"] for entry in result["output_network"]["element"] if entry["name"].startswith("padout"))
+    pads = result["package"]["pad_farad"] * result["package"]["group"]["OUT"]["wires"]
     result["supply"] = first_pass.supply_plan(corners, chosen["vddh_v"], result["output_network"]["drain_farad"] + pads)
 
     # count the runs at the nominal VDDh and over the window
@@ -397,8 +436,11 @@ def second_pass(stage, limits, runs, chosen=CHOSEN):
     # run the chosen stack at every corner and keep each pair's peak over them
     progress.note("running the chosen stack at every corner")
     nominal = sweep(result, corners, Path(runs) / "nominal", chosen["stack"]["input_dbm"], progress=progress)
-    if not holds(nominal) or not settled(nominal):
-        raise SizingError("the chosen stack does not hold its rows at every corner; see " + str(Path(runs) / "nominal"))
+    failing = failing_rows(nominal)
+    if failing:
+        progress.note(f"warning: the chosen stack fails {len(failing)} rows at its nominal VDDh; see {Path(runs) / 'nominal'}: "
+                      + "; ".join(failing))
+    result["stack"]["failing_rows"] = failing
     peaks = {}
     for name in nominal:
         for line in (Path(runs) / "nominal" / name / "pairs.txt").read_text().splitlines():
@@ -440,8 +482,9 @@ def second_pass(stage, limits, runs, chosen=CHOSEN):
                                   "pout_least_dbm": least[1]["pout_dbm"], "pout_least_corner": least[0]}
     window = span(holding, chosen["vddh_v"])
     if window is None:
-        raise SizingError(f"the chosen VDDh {chosen['vddh_v']} V lies outside the window that holds ({holding})")
-    result["vddh"]["window_v"] = window
+        progress.note(f"warning: the chosen VDDh {chosen['vddh_v']} V lies outside every window that holds "
+                      f"({', '.join(map(str, holding)) or 'none'}), so the window is recorded as empty")
+    result["vddh"]["window_v"] = window or []
     result["vddh"]["window_step_v"] = WINDOW_STEP
     result["vddh"]["unsettled_v"] = unsettled
     result["stack"]["vddh_sweep"] = limits

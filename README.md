@@ -51,9 +51,11 @@ Built files go to build/ and are never committed.
 | matched_pair | two sky130_fd_pr__nfet_g5v0d10v5 in A B B A order, a dummy at each end, in a p+ ring | 4 a device | 5 um | DA DB GA GB S B |
 | bias_mirror | reference, enable switch, pull-down and inverter, from the sizing table | 7 | 2 to 5 um | IBIAS BIAS_EN BIAS VDDNOM VSS |
 | decap_mim_g2 | 4 x 4 sky130_fd_pr__cap_mim_m3_1 units of 25 um, 20.24 pF | | | TOP BOT |
-| decap_mim_vddnom | 4 x 2 sky130_fd_pr__cap_mim_m3_1 units of 25 um, 10.12 pF | | | TOP BOT |
+| decap_mim_vddnom | 8 x 4 sky130_fd_pr__cap_mim_m3_1 units of 25 um, 40.48 pF | | | TOP BOT |
 | switched_cascode_m3 | M3 in its isolated p-well with its two gate switches and 3.8 pF from G to REF | 70, 70 and 35 | 25 um | D G S REF DNW |
 | switched_cascode_m4 | M4 in its isolated p-well with its two gate switches, 2.5 pF from G to REF and 1.0 pF from D to G | 70, 70 and 70 | 25 um | D G S REF DNW |
+| res_po_w16_l1p65 | sky130_fd_pr__res_generic_po, 16 um by 1.65 um, 4.99 ohm at tt, the damping resistor | 1 | 16 um | A B |
+| res_po_w1_l3p9 | sky130_fd_pr__res_generic_po, 1 um by 3.9 um, 199 ohm at tt, the gate feed of M1 | 1 | 1 um | A B |
 
 The cells are listed in design/cells.toml. The transistor primitive (garst/primitives/fet.py) draws each finger's poly with a contact beyond both ends of the diffusion, joins the contacts in li and met1 at both ends, and ties the two gate straps together with met1 runs on both sides. Sources and drains are strapped in met2, and a contacted tap ring in li and met1 forms the body terminal. The pfet sits in its own n-well. The narrowest finger that the primitive draws is 1.09 um, because a narrower one leaves no room for separate source and drain straps with their vias, and a narrower request is refused with that reason (the kit's models start at 0.42 um). The isolated p-well primitive (garst/primitives/iso.py) places the same transistor, with its body ring tied to its source in met2, in a p-well closed by a contacted n-well ring over a deep n-well. The ring is the DNW port, so the stage can tie each tub as the stack design decides. The primitive reports the area and perimeter of the p-well to deep n-well junction, of the deep n-well to substrate junction, and of the n-well ring where it reaches past the deep n-well, and the netlist writer puts them in the cell's schematic as `* tub` and `* well` comment lines for the benches. Every other drawn n-well (the pfet cells, the n guard ring, the mirror's pfet and the switch wells of the cascode cells) is noted the same way, and a test holds every note to the GDS within 1 %. The 20-finger cell uses the 25 um finger of the sizing table.
 
@@ -66,6 +68,8 @@ The guard ring (garst/primitives/guard.py) closes a contacted p+ substrate ring 
 
 The bias mirror (garst/primitives/mirror.py) sets the gate bias of M1 from IBIAS. IBIAS enters through the enable switch into the diode-connected reference, whose gate and drain are BIAS. With BIAS_EN low the switch opens, so the still connected IBIAS source draws no current, and the pull-down, driven by the inverter, holds BIAS at VSS. Its sizes come from the sizing table (IBIAS 162 uA into a 10 um reference, 1.10 V at tt, 175 times that width in M1, which gives 28 mA of quiescent current). The decoupling arrays (garst/primitives/decap.py) hold enough cap_mim_m3_1 units of 25 um for the G2 and VDDNOM capacitance of the sizing table, with every top plate strapped in met4 and the bottom plates one met3 sheet.
 
+The resistor primitive (garst/primitives/resistor.py) draws one sky130_fd_pr__res_generic_po body under the poly.res marker, with two rows of contacts at each end under li and a met1 plate (ports A and B). The shortest body it draws is 1.65 um, as the kit's own generator does. The stage's schematic sizes its poly resistors on a 0.5 um step so that each one is a cell of this primitive. Note that the kit's model counts no resistance in the contacts and heads: an "rc" extraction of a 40 um wide trial cell added about 1.1 ohm at each end, which matters for a damping resistor of a few ohms.
+
 | cell | area (um2) |
 |---|---|
 | guard_ring_p_fet_n_w10_nf4 | 136.6 |
@@ -73,9 +77,11 @@ The bias mirror (garst/primitives/mirror.py) sets the gate bias of M1 from IBIAS
 | matched_pair | 108.4 |
 | bias_mirror | 172.6 |
 | decap_mim_g2 | 10979 |
-| decap_mim_vddnom | 5666 |
+| decap_mim_vddnom | 22018 |
 | switched_cascode_m3 | 9848 |
 | switched_cascode_m4 | 9958 |
+| res_po_w16_l1p65 | 59.6 |
+| res_po_w1_l3p9 | 6.3 |
 
 The switched-cascode cell (garst/primitives/cascode.py) is the isolated cascode with its two pfet gate switches, as the study "Stack design" left them. Switch A joins G to REF with its gate on D, switch B joins G to D with its gate on REF, and one n-well under both switches sits on G. In the stage REF is VDDNOM for M3 and G3 for M4. The cells are extracted with "rc". Their own bench (the command `python -m garst.bench cascode --variant m3` or `m4`, which runs only under signoff) drives D, REF and the device below the cell with one period of the stage's node voltages at tt, and their own rows hold every junction of the cell to 0.4 V forward, every pair to 3.63 V and every tub and well diode to 0.8 of its breakdown voltage at all seven corners. The drive is written by `.venv/bin/python -m garst.bench.drive` into garst/bench/cascode_drive.csv, which `make sizing` refreshes and a test holds current.
 
@@ -89,15 +95,18 @@ The sizing table design/pa_stage.toml holds the device figures per um of width a
 
 | subcircuit | ports | contents |
 |---|---|---|
-| pa_output_network | OUT VSS VDDH LOAD GND | OUT pads and bond wires, choke, 2f0 trap, 3f0 tank, L-match and DC block; the 25 ohm load is the bench's |
-| pa_input_network | SRC RFIN GND | L-match and coupling capacitor from the 50 ohm source to the gate of M1 |
-| pa_supply_pads | VSS VDDNOM VDDNOM_BOARD VDDH GND | VSS and VDDNOM bond wires and pads, and the board decoupling of both rails |
+| pa_package | RFIN OUT VDDNOM BIAS_EN IBIAS VSS on the die, RFIN_LEAD OUT_LEAD VDDNOM_LEAD BIAS_EN_LEAD IBIAS_LEAD GND on the board | every pad with its capacitance, the on-chip run from each port to its pads (a kit metal resistor with the run's inductance), and every bond wire with its skin-effect resistance and a K element for each coupled pair on the same edge |
+| pa_output_network | OUT VDDH LOAD GND | choke, 2f0 trap, 3f0 tank, L-match and DC block on the board; the 25 ohm load is the bench's |
+| pa_input_network | SRC RFIN GND | L-match and coupling capacitor from the 50 ohm source to the RFIN lead |
+| pa_board_supply | VDDNOM VDDH GND | the board decoupling of both rails |
+
+The package is a QFN whose exposed paddle is the board's ground. VSS has 16 down-bonds of 0.6 mm to the paddle, and the other pads have 1.0 mm wires to leads. The pad plan in the sizing table's [package] section gives each pad's edge and position, the wires' length, loop height and diameter, and the run from each port to its pads. The wires' self and mutual inductances are computed with the paddle's image (garst/sizing/package.py), which gives k = 0.34 between neighbouring down-bonds and 0.39 between neighbouring lead wires.
 
 `make sizing` runs in two passes. The first sizes the stack from device figures and the class-F wave. The second replaces the first-pass stack with the one that the study "Stack design" chose, runs the pa bench on it at every corner, records each terminal pair's simulated peak over the corners (`stack.peak_v`), and sweeps nominal VDDh in steps of 0.1 V to find the window in which every steady-state row holds (`vddh.window_v`). The document "Sizing" in doc describes both passes and which pass writes each section of the table. `.venv/bin/python -m garst.sizing.stack` runs the same bench on a variant of the table (`--set`, `--redesign`, `--vddh`) for studies, for example `.venv/bin/python -m garst.sizing.stack --corner tt --vddh 3.9 4.1` in about 5 s.
 
 ## Stage and benches
 
-The stage's schematic cells/pa_stage.spice is written from the sizing table: M1 in the substrate, M2, M3 and M4 as one isolated cell each with its deep n-well on its own drain, the four gate switches with one n-well under the two switches of each cascode gate, on that gate, the capacitors at the switched gates (1.0 pF from OUT to G4, 3.8 pF from G3 to VDDNOM, 2.5 pF from G4 to G3), the bias mirror with its 200 ohm poly feed to RFIN and 8.8 pF on BIAS, and both decoupling arrays, the pad-side one behind a poly resistor of about 2 ohm. Large devices are single kit instances with m, with the junctions of one finger. The tub and switch-well junctions are `* tub` and `* well` notes in the schematic. The stack, its drive and VDDh come from the study "Stack design" in doc/studies.
+The stage's schematic cells/pa_stage.spice is written from the sizing table: M1 in the substrate, M2, M3 and M4 as one isolated cell each with its deep n-well on its own drain, the four gate switches with one n-well under the two switches of each cascode gate, on that gate, the capacitors at the switched gates (1.0 pF from OUT to G4, 3.8 pF from G3 to VDDNOM, 2.5 pF from G4 to G3), the bias mirror with its 200 ohm poly feed to RFIN and 8.8 pF on BIAS, and both decoupling arrays, the pad-side one behind a poly resistor of 5 ohm. Large devices are single kit instances with m, with the junctions of one finger. The tub and switch-well junctions are `* tub` and `* well` notes in the schematic. The stack, its drive and VDDh come from the study "Stack design" in doc/studies.
 
 Two command benches run under signoff with the netlist under test (`python -m garst.bench pa` and `pdown`, which need the environment that signoff gives them and fail outside it). Each adds the kit's pw2dn, ps2dn and ps2nw diodes from the notes inside the cells that they belong to, read from the stage's schematic and from the schematic in cells of every other cell that the netlist defines, with the corner's multipliers, and fails on a cell with a DNW port and no tub. Each drives the stage through cells/pa_networks.spice with VDDh at the table's nominal value times the corner's scale, VDDNOM at the corner's value, and IBIAS from a source on VDDNOM that runs out of headroom at the rail.
 
@@ -108,19 +117,19 @@ Two command benches run under signoff with the netlist under test (`python -m ga
 
 The primary figures of the pa bench come from its ngspice control script: every terminal pair of every kit device (never a bare R or C) and every body, well and tub junction is measured over the window, and junction_reverse_ratio is the largest reverse voltage of a tub or well diode over the breakdown voltage (bv) of that diode's model in the kit's parasitics folder. `garst.analysis.recheck` then re-reads the raw file with its own code, and the bench fails when the two disagree by more than 0.05 dB, 0.5 percentage points, 5 mV or 0.001 of reverse ratio. It also fails when, against the window ending 16 cycles earlier, Pout moves by more than 0.05 dB, the mean of V(OUT) by more than 10 mV, or the mean power of any supply by more than 1.16 % of the total DC power of the measured window (0.05 dB of the total), so that a supply that carries almost no current cannot mark a settled run as moving. The bench's `--long` option runs the datasheet's form of 150 cycles with the last 20 measured. Each run prints its netlist's size and its ngspice CPU time (1.5 s at tt in `signoff run`, with 532 MOSFET fingers written as 15 instances).
 
-On the schematic the rows pout_tt, pout, pae_tt, stress, stress_tt, junction_forward, pdown_current and the two mismatch rows hold at all seven corners at the nominal VDDh of 4.1 V (window 3.5 V to 4.3 V) and an available input power of 5 dBm, and so does the stage's reverse ratio under its goal of 0.8. The swing stretch row misses at five of the seven corners. The figures below are from `signoff run signoff/pa_stage.toml`, except PAE at corners other than tt, which signoff's table does not give and which is read from each corner's pa bench log. `make sizing` gives the same figures.
+On the schematic the rows pout_tt, pout, pae_tt, stress, stress_tt, junction_forward, pdown_current and the two mismatch rows hold at all seven corners at the nominal VDDh of 4.1 V (window 3.5 V to 4.4 V) and an available input power of 5 dBm, with the package's coupled bond wires and the runs from the ports to the pads, and so does the stage's reverse ratio under its goal of 0.8. The swing stretch row misses at five of the seven corners. The figures below are from the second pass of `make sizing` (table section `stack.corner`), which runs the same bench as `signoff run`. PAE at corners other than tt is not in signoff's table and comes from each corner's pa bench log. The study "Supply and package" in doc/studies gives the supply, the pad plan and the options that were compared.
 
-| corner | Pout (dBm) | PAE (%) | stress (V) | forward (V) | reverse ratio | swing ratio | pdown (uA) |
-|---|---|---|---|---|---|---|---|
-| tt | 19.90 | 32.8 | 3.510 | 0.181 | 0.406 | 1.99 | 0.0014 |
-| ss_hot_low | 17.98 | 26.3 | 3.494 | 0.227 | 0.361 | 1.70 | 0.050 |
-| ss_cold_high | 21.61 | 38.1 | 3.544 | 0.181 | 0.445 | 2.25 | 0.0003 |
-| ff_cold_high | 21.26 | 36.5 | 3.581 | 0.208 | 0.455 | 2.24 | 0.0003 |
-| ff_hot_high | 18.81 | 25.5 | 3.549 | 0.118 | 0.398 | 2.00 | 0.199 |
-| fs_cold_low | 19.74 | 35.0 | 3.626 | 0.281 | 0.394 | 1.88 | 0.0002 |
-| ss_hot_low_rclow | 17.54 | 25.2 | 3.510 | 0.230 | 0.359 | 1.66 | 0.050 |
+| corner | Pout (dBm) | PAE (%) | stress (V) | forward (V) | reverse ratio | swing ratio |
+|---|---|---|---|---|---|---|
+| tt | 19.93 | 33.6 | 3.523 | 0.187 | 0.409 | 1.94 |
+| ss_hot_low | 17.99 | 26.8 | 3.495 | 0.219 | 0.363 | 1.66 |
+| ss_cold_high | 21.66 | 39.1 | 3.573 | 0.166 | 0.452 | 2.20 |
+| ff_cold_high | 21.32 | 37.8 | 3.537 | 0.204 | 0.456 | 2.18 |
+| ff_hot_high | 18.90 | 26.5 | 3.480 | 0.138 | 0.397 | 1.99 |
+| fs_cold_low | 19.78 | 35.8 | 3.492 | 0.278 | 0.391 | 1.85 |
+| ss_hot_low_rclow | 17.62 | 25.9 | 3.461 | 0.250 | 0.361 | 1.64 |
 
-The worst pair at every corner is VDDNOM to VSS across the decoupling arrays, so the ripple between the die's supplies sets the stress row, and the stage needs its 16 VSS down-bonds and 4 VDDNOM wires. At fs_cold_low that ripple leaves 4.2 mV of the 3.63 V limit. The rows stay open in signoff/pending until the stage has a layout.
+The worst pair at every corner is VDDNOM to VSS across the decoupling at the gate of M2, so the ripple between the die's supplies sets the stress row. It leaves 57 mV of the 3.63 V limit at ss_cold_high. The rows stay open in signoff/pending until the stage has a layout.
 
 To run one bench at one corner while you work, use `signoff sim`, which prints what the bench prints and each row's verdict:
 

@@ -117,58 +117,54 @@ The second pass redesigns the table for the stack that the study "Stack design" 
 | available input power | 5 dBm | `stack.input_dbm` |
 | G3 hold capacitance to VDDNOM | 3 units of 25 um MIM | `stack.g3_hold_units` |
 | G4 hold capacitance to G3 | 2 units of 25 um MIM | `stack.g4_hold_units` |
-| damping resistor of the pad-side decoupling | 2 ohm | `stack.decoupling_damping_ohm` |
+| damping resistor of the pad-side decoupling | 5 ohm | `stack.decoupling_damping_ohm` |
 | nominal VDDh | 4.1 V | `vddh.nominal_v` |
 
 The pad counts are given in the first pass's section above. The stack devices and switches hold 525 fingers, against 910 in the first pass.
 
 ### Output network
 
-The output network presents 35.0 ohm at the drain at f0 with 3.33 pF of drain capacitance tuned out (`output_network.drain_farad`), 0.42 ohm at 2f0 and 753 ohm at 3f0 (`network_report.fN_drain_ohm`). Looking into the network alone, without the drain capacitance, it shows 24.2 + j16.2 ohm at f0 and 0.40 + j17.4 ohm at 3f0, the inductance that resonates with the drain capacitance. It passes 92.4 % of the drain power to the load (`network_report.output_efficiency`), a loss of 0.34 dB. An ngspice AC run of the written subcircuit gives the same three impedances (tests/test_networks.py).
+The output network, seen from the die's OUT node through the OUT run, pads and coupled wires, presents 35.0 ohm at the drain at f0 with 3.33 pF of drain capacitance tuned out (`output_network.drain_farad`), 0.49 ohm at 2f0 and 645 ohm at 3f0 (`network_report.fN_drain_ohm`). Looking into the network alone, without the drain capacitance, it shows 24.2 + j16.2 ohm at f0 and 0.47 + j17.4 ohm at 3f0, the inductance that resonates with the drain capacitance. It passes 92.2 % of the drain power to the load (`network_report.output_efficiency`), a loss of 0.35 dB. An ngspice AC run of the written subcircuit gives the same three impedances (tests/test_networks.py).
 
 | element | name in the table | value | loss resistance (ohm) |
 |---|---|---|---|
-| OUT bond wires, 2 in parallel | bondout0, bondout1 | 1 nH each | 0.133 each |
-| OUT pads, 2 | padout0, padout1 | 0.178 pF each | |
 | choke from VDDh | choke | 22 nH | 2.53 |
-| 2f0 trap inductor, in series with the trap capacitor to ground | trapl | 1.11 nH | 0.128 |
-| 2f0 trap capacitor | trapc | 4.84 pF | 0.120 |
+| 2f0 trap inductor, in series with the trap capacitor to ground | trapl | 1.12 nH | 0.129 |
+| 2f0 trap capacitor | trapc | 4.80 pF | 0.121 |
 | 3f0 tank inductor, in parallel with the tank capacitor | tankl | 2.2 nH | 0.253 |
 | 3f0 tank capacitor | tankc | 1.528 pF | 0.379 |
-| series match element | series | 2.21 nH | 0.254 |
-| shunt match element | shunt | 8.29 pF | 0.070 |
+| series match element | series | 2.22 nH | 0.255 |
+| shunt match element | shunt | 8.23 pF | 0.070 |
 | DC block | block | 100 pF | 0.006 |
 
-Every off-chip inductor has a Q of 50 and every capacitor a Q of 300 at f0, as in the paper "A High Voltage Swing 1.9 GHz PA in Standard CMOS" (section VI.A), held by a fixed series resistor. The trap and the match are solved for the conditions at f0, 2f0 and 3f0. The match orientation (series element first, `output_network.match_order`) is the one of the two that gives the higher efficiency. The trap inductor of 1.11 nH is close to what a board trace adds by itself, so the trap will need a second look when the board is drawn.
+Every off-chip inductor has a Q of 50 and every capacitor a Q of 300 at f0, as in the paper "A High Voltage Swing 1.9 GHz PA in Standard CMOS" (section VI.A), held by a fixed series resistor. The trap and the match are solved for the conditions at f0, 2f0 and 3f0. The match orientation (series element first, `output_network.match_order`) is the one of the two that gives the higher efficiency. The OUT pads, wires and run are in the package subcircuit, not in this table. The trap inductor of 1.12 nH is close to what a board trace adds by itself, so the trap will need a second look when the board is drawn.
 
 Note that the second pass takes the drain capacitance at the first pass's VDDh of 4.0 V, because it redesigns the networks before it sets VDDh to 4.1 V. A run of `.venv/bin/python -m garst.sizing.stack --redesign` on the committed table takes it at 4.1 V instead (3.30 pF), so its match values differ from the table's by about 1 %.
 
 ### Input network
 
-The input network is an L-match from the 50 ohm source to the gate of M1, with a 100 pF coupling capacitor so that the gate keeps its on-chip bias. The gate is modelled as its capacitance at bias (2.71 pF, with the gate to drain part doubled) in parallel with a 200 ohm bias feed resistor, which sets the real part and is built into the stage. The network shows 50.0 ohm at f0 (`network_report.input_ohm`) and passes 93.9 % of the available power to the gate (`network_report.input_efficiency`).
+The input network is an L-match from the 50 ohm source to the gate of M1, with a 100 pF coupling capacitor so that the gate keeps its on-chip bias. The gate is modelled as its capacitance at bias (2.71 pF, with the gate to drain part doubled) in parallel with a 200 ohm bias feed resistor, which sets the real part and is built into the stage. The network, with the RFIN lead, wire, pad and run in the path, shows 50.0 ohm at f0 (`network_report.input_ohm`) and passes 92.2 % of the available power to the gate (`network_report.input_efficiency`).
 
 | element | name in the table | value | loss resistance (ohm) |
 |---|---|---|---|
-| series inductor | inseries | 15.15 nH | 1.74 |
-| shunt inductor | inshunt | 27.0 nH | 3.10 |
+| series inductor | inseries | 13.67 nH | 1.57 |
+| shunt inductor | inshunt | 21.8 nH | 2.51 |
 | coupling capacitor | inblock | 100 pF | 0.006 |
 
-### Pads and bond wires
+### Package, pads and bond wires
 
-Each pad is 80 um square with metal 1 at the bottom, 0.178 pF from the kit's Magic extraction figures (25.78 aF/um2 and 40.57 aF/um). Each bond wire is 1 mm of 25 um gold, 1 nH with 0.133 ohm from the skin depth at 915 MHz. The second pass raises the VSS down-bonds from 4 to 16 and the VDDNOM wires from 2 to 4, because the stress row is set by the ripple between the die's VDDNOM and VSS. The board decouples VDDNOM and VDDh with 100 pF each. The mutual inductance between wires is not modelled, and RFIN has no pad or bond wire.
+The package is a QFN whose exposed paddle is the board's ground, and the table's [package] section holds its pad plan. Each pad is 80 um square at a 100 um pitch, with metal 1 at the bottom, 0.178 pF from the kit's Magic extraction figures (25.78 aF/um2 and 40.57 aF/um), and every pad carries it, IBIAS and BIAS_EN included. VSS has 16 down-bonds of 0.6 mm to the paddle, and the other pads have 1.0 mm wires to leads, all 25 um gold. The VSS and VDDNOM pads share the south edge in an alternating order (`package.supply_order`), OUT is on the east edge, RFIN on the west and IBIAS and BIAS_EN on the north. The wires' self and mutual inductances are computed with the paddle's image at twice the loop height (garst/sizing/package.py), and cells/pa_networks.spice writes each wire with its skin-effect resistance and a K element for every coupled pair on the same edge. Each port reaches its pads through a met4 run (`package.run`), which the benches add as the kit's metal resistor with the inductance of a flat strip. The loop from the die's VDDNOM through its pads and back through VSS is 0.179 nH (`package.coupling.supply_loop_henry`). The board decouples VDDNOM and VDDh with 100 pF each. The study "Supply and package" compares the pad plans and supplies that were tried.
 
 ### Bias mirror and decoupling
 
 The bias mirror copies M1's gate bias from a diode-connected reference of 2 fingers of 5 um. The reference current is the diode figure at 1.1 V times its width, 162 uA (`mirror.ibias_a`), so the mirror gives 1.100 V at tt. M1 is 175 times as wide as the reference (`mirror.ratio`) and carries about 28 mA at rest (`mirror.m1_quiescent_a`). The enable switch of 10 um drops 35 mV at the reference current. The bias node needs 8.7 pF to ground for the 200 ohm gate feed to see an AC ground at f0, which the stage provides.
 
-The on-chip VDDNOM capacitance is 30 pF (`decoupling.total_farad`), the first pass's 30.26 pF rounded to whole picofarads. With the four VDDNOM wires (0.25 nH) it resonates at 1.84 GHz (`decoupling.pad_resonance_hz`), close to 2f0, which is why the pad-side array sits behind the damping resistor. Two thirds of it sit at the gate of M2 and the rest at the pads. Each part is drawn as an array of 25 um MIM units.
+The on-chip VDDNOM capacitance is 60 pF (`decoupling.total_farad`), of which 20 pF sit at the gate of M2 and 40 pF at the pads behind a 5 ohm damping resistor, which damps the loop's resonance at 1.54 GHz (`decoupling.pad_resonance_hz`). Each part is drawn as an array of 25 um MIM units. The first pass's 30.26 pF, sized to resonate with two uncoupled wires between f0 and 2f0, is kept in `first_pass.decoupling`.
 
 | part | key | asked (pF) | cell | array | nominal as drawn (pF) |
 |---|---|---|---|---|---|
 | at the gate of M2 | `decoupling.g2_farad` | 20 | decap_mim_g2 | 4 x 4 | 20.24 |
-| at the pads, behind the 2 ohm damping resistor | `decoupling.vddnom_farad` | 10 | decap_mim_vddnom | 4 x 2 | 10.12 |
-
-With the four VDDNOM wires (0.25 nH), the drawn 30.36 pF resonates at 1.83 GHz, which is 2f0. The damping resistor in series with the pad-side array damps that resonance. The study "Stack design" (section "Pads and decoupling") shows its effect, and the study "MIM decoupling capacitance" measures the drawn arrays.
+| at the pads, behind the 5 ohm damping resistor | `decoupling.vddnom_farad` | 40 | decap_mim_vddnom | 8 x 4 | 40.48 |
 
 ### Supply sequencing
 

@@ -2,6 +2,8 @@
 
 The stage's stack is four nfet_g5v0d10v5 devices of 1750 um (70 fingers of 25 um), M2 to M4 each in its own isolated p-well with the deep n-well on its own drain. The gate of M3 is switched between VDDNOM and D3 and the gate of M4 between G3 and OUT, by pfet switches whose n-wells sit on the gate they drive (the plan's drive). Nominal VDDh is 4.1 V, inside a window of 3.5 V to 4.3 V in which every steady-state row holds at all seven corners of the specification. Every figure in this study is a schematic run of the `pa` bench (45 cycles from the DC operating point, the last 8 measured), with the tub, well and body junctions, the pads and bond wires and the off-chip networks of the sizing table. The sizing's second pass (`make sizing`) and `.venv/bin/python -m garst.sizing.stack` make these runs, and `signoff run signoff/pa_stage.toml` repeats the nominal ones. Each table below names the command that makes it, and the section "Commands" gives the options.
 
+Every figure in this study was made with the bond wires as uncoupled inductors and without the runs from the stage's ports to its pads. The study "Supply and package" adds both, changes the pads, the runs and the decoupling, and gives the figures of the stage as it is now. The stack, its drive and VDDh chosen here are unchanged.
+
 ## The chosen stack
 
 | quantity | value |
