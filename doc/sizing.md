@@ -48,11 +48,11 @@ This model is optimistic, and the feasibility point of the plan shows by how muc
 
 | at 1500 um, 40 ohm and VDDh 4.0 V | model | feasibility run |
 |---|---|---|
-| Pout | 20.70 dBm | 19.05 dBm |
+| Pout | 20.69 dBm | 19.05 dBm |
 | knee | 1.26 V | 1.5 V |
-| PAE | 55.5 % | 32.9 % |
+| PAE | 55.3 % | 32.9 % |
 
-The first pass therefore aims the model at 22 dBm plus this gap of 1.65 dB (`first_pass.model_gap_db`), and scales its PAE by the same comparison. VDDh is held at the 4.0 V of the feasibility point.
+The first pass therefore aims the model at 22 dBm plus this gap of 1.64 dB (`first_pass.model_gap_db`), and scales its PAE by the same comparison. VDDh is held at the 4.0 V of the feasibility point.
 
 The narrowest equal stack that reaches the target is 3500 um a device into 25 ohm at the drain. Its knee is 0.89 V, the peak drain current 0.288 A and the OUT peak 7.11 V. The extra 3 dB over the feasibility point come from three places (`power_budget_db`).
 
@@ -60,14 +60,14 @@ The narrowest equal stack that reaches the target is 3500 um a device into 25 oh
 |---|---|---|
 | knee | 1500 to 3500 um, knee 1.26 to 0.89 V at 40 ohm | +1.97 |
 | load at the drain | 40 to 25 ohm, so the output network no longer steps the load up | +1.19 |
-| output network | efficiency 94.1 % to 90.7 %, because the drain capacitance grows to 5.35 pF | -0.16 |
+| output network | efficiency 93.9 % to 90.4 %, because the drain capacitance grows to 5.35 pF | -0.17 |
 
 | result at tt (`first_pass`) | model | expected after the feasibility gap |
 |---|---|---|
-| Pout | 23.70 dBm | 22.05 dBm |
-| PAE | 62.3 % | 36.9 % |
+| Pout | 23.68 dBm | 22.04 dBm |
+| PAE | 62.0 % | 36.8 % |
 
-The first pass asks for 7.99 dBm of available input power (`first_pass.input_dbm`), and its output network passes 90.7 % of the drain power to the load.
+The first pass asks for 8.21 dBm of available input power (`first_pass.input_dbm`), and its output network passes 90.4 % of the drain power to the load. Both figures already include the package model of the section "Package, pads and bond wires" below.
 
 The gate switches follow the feasibility point in proportion. The G3-to-VDDNOM switch is as wide as the cascode (3500 um) and the other three are half of it (1750 um). The fingers are 25 um long (`finger.width_um`). The gate resistance budget allows the series resistance of a gate strapped at both ends to reach 5 % of its reactance at f0. A 27.1 um finger meets it, and a finger contacted at one end meets it only up to 13.5 um. In the first-pass run each stack device has 140 fingers, 560 in the stack, and the switches add 350 more.
 
@@ -77,7 +77,7 @@ The table records, for each terminal pair of M1 to M4 and the four switches, the
 
 ### Networks, pads and decoupling of the first pass
 
-The second pass makes every network again, so the figures in this section come from the first-pass run given at the top, except where a key is named.
+The second pass makes every network again, so the figures in this section come from the first-pass run given at the top, except where a key is named. That run was made before the package model with coupled wires and runs existed, and was not repeated, so its network figures describe the first pass with uncoupled wires and no runs.
 
 The output network presents 25.0 ohm at the drain at f0 with 5.35 pF of drain capacitance tuned out, 0.28 ohm at 2f0 and 520 ohm at 3f0. Looking into the network alone, without the drain capacitance, it shows 15.7 + j12.1 ohm at f0 and 0.23 + j10.8 ohm at 3f0.
 
@@ -96,7 +96,7 @@ The OUT pads and bond wires, the choke, the 3f0 tank and the DC block are the sa
 | VSS down-bonds | 4 | 16 |
 | VDDNOM bond wires | 2 | 4 |
 
-The on-chip VDDNOM capacitance of the first pass is chosen so that it resonates with the two VDDNOM bond wires (0.5 nH) at 1.29 GHz, the geometric mean of f0 and 2f0. That needs 30.26 pF, of which two thirds (20.17 pF) sit at the gate of M2 and the rest (10.09 pF) at the pads. With the board side of the wires held at AC ground, as the benches' VDDNOM source holds it, M2's gate to drain and gate to source capacitance leave 0.29 V of ripple on G2 at f0 (`first_pass.decoupling.g2_ripple_f0_v`). The ripple comes from the swings of M2's drain (2.0 V) and source (1.5 V) in the first-pass states. That is a large share of M2's gate drive, and the capacitance that would cut it much further (about 300 pF) does not fit on the die. The second pass therefore takes the ripple into the stack's stress and forward rows.
+The on-chip VDDNOM capacitance of the first pass is chosen so that it resonates with the first pass's supply loop (its two VDDNOM wires, four VSS down-bonds and the runs, 0.431 nH in `first_pass.decoupling.supply_loop_henry`) at 1.29 GHz, the geometric mean of f0 and 2f0. That needs 35.10 pF, of which two thirds (23.40 pF) sit at the gate of M2 and the rest (11.70 pF) at the pads. With the board side of the wires held at AC ground, as the benches' VDDNOM source holds it, M2's gate to drain and gate to source capacitance leave 0.25 V of ripple on G2 at f0 (`first_pass.decoupling.g2_ripple_f0_v`). The ripple comes from the swings of M2's drain (2.0 V) and source (1.5 V) in the first-pass states. That is a large share of M2's gate drive, and the capacitance that would cut it much further (about 300 pF) does not fit on the die. The second pass therefore takes the ripple into the stack's stress and forward rows.
 
 The bias mirror of the first pass gives M1, 350 times as wide as the reference, about 57 mA at rest. With the first pass's 4.0 V, the choke and the capacitance at OUT resonate at 449 MHz, and the power-good level of VDDh is 3.20 V.
 
@@ -159,7 +159,7 @@ The package is a QFN whose exposed paddle is the board's ground, and the table's
 
 The bias mirror copies M1's gate bias from a diode-connected reference of 2 fingers of 5 um. The reference current is the diode figure at 1.1 V times its width, 162 uA (`mirror.ibias_a`), so the mirror gives 1.100 V at tt. M1 is 175 times as wide as the reference (`mirror.ratio`) and carries about 28 mA at rest (`mirror.m1_quiescent_a`). The enable switch of 10 um drops 35 mV at the reference current. The bias node needs 8.7 pF to ground for the 200 ohm gate feed to see an AC ground at f0, which the stage provides.
 
-The on-chip VDDNOM capacitance is 60 pF (`decoupling.total_farad`), of which 20 pF sit at the gate of M2 and 40 pF at the pads behind a 5 ohm damping resistor, which damps the loop's resonance at 1.54 GHz (`decoupling.pad_resonance_hz`). Each part is drawn as an array of 25 um MIM units. The first pass's 30.26 pF, sized to resonate with two uncoupled wires between f0 and 2f0, is kept in `first_pass.decoupling`.
+The on-chip VDDNOM capacitance is 60 pF (`decoupling.total_farad`), of which 20 pF sit at the gate of M2 and 40 pF at the pads behind a 5 ohm damping resistor, which damps the loop's resonance at 1.54 GHz (`decoupling.pad_resonance_hz`). Each part is drawn as an array of 25 um MIM units. The first pass's 35.10 pF, sized to resonate with its own supply loop between f0 and 2f0, is kept in `first_pass.decoupling`.
 
 | part | key | asked (pF) | cell | array | nominal as drawn (pF) |
 |---|---|---|---|---|---|
