@@ -2,7 +2,7 @@
 
 from garst import tech
 from garst.netlist.spice import junctions
-from garst.sizing.kit import mosfet_library, run_deck, tub_model_lines
+from garst.sizing.kit import mosfet_library, tub_model_lines
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -139,9 +139,3 @@ def corner_deck(corner, gate_peak, cascode_gate):
              "op", *[line for part in parts[:2] for line in part[1]],
              f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", *parts[2][1], *stack[1], ".endc", ".end", ""]
     return "\n".join(lines), names
-
-
-def corner_figures(corner, folder, gate_peak, cascode_gate):
-    deck, names = corner_deck(corner, gate_peak, cascode_gate)
-    print(f"sizing: device figures at {corner['name']} in {folder}", flush=True)
-    return run_deck(folder, deck, names)

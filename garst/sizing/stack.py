@@ -363,10 +363,8 @@ WINDOW_SPAN = (3.1, 4.5)
 
 def holds(results, stress_limit=3.63, forward_limit=0.4, reverse_limit=0.8):
     """Whether every corner holds the stress, forward-bias, reverse-ratio, Pout and PAE rows."""
-    return all(figures["stress_v"] <= stress_limit and figures["forward_v"] <= forward_limit
-               and figures["junction_reverse_ratio"] <= reverse_limit and figures["pout_dbm"] >= 16
-               and (name != "tt" or (figures["pout_dbm"] >= 18 and figures["pae_pct"] >= 15))
-               for name, figures in results.items())
+    return not any(row_failures(name, figures, stress_limit, forward_limit, reverse_limit)
+                   for name, figures in results.items())
 
 
 def settled(results):
@@ -386,23 +384,28 @@ def span(values, inside):
     return [values[low], values[high]]
 
 
+def row_failures(name, figures, stress_limit=3.63, forward_limit=0.4, reverse_limit=0.8):
+    """One line for every row that one corner's figures fail."""
+    for key in ("stress_v", "forward_v", "junction_reverse_ratio", "pout_dbm", "pae_pct"):
+        value = figures.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name}: the figures have no number {key} (found {value!r})")
+    least = 18 if name == "tt" else 16
+    rows = [(figures["stress_v"] > stress_limit,
+             f"stress {figures['stress_v']:.4g} V over {stress_limit:g} V on {figures.get('worst_pair', 'an unnamed pair')}"),
+            (figures["forward_v"] > forward_limit, f"forward bias {figures['forward_v']:.4g} V over {forward_limit:g} V"),
+            (figures["junction_reverse_ratio"] > reverse_limit,
+             f"reverse ratio {figures['junction_reverse_ratio']:.4g} over {reverse_limit:g}"),
+            (figures["pout_dbm"] < least, f"Pout {figures['pout_dbm']:.4g} dBm under {least} dBm"),
+            (name == "tt" and figures["pae_pct"] < 15, f"PAE {figures['pae_pct']:.4g} % under 15 %")]
+    return [f"{name}: {text}" for failed, text in rows if failed]
+
+
 def failing_rows(results, stress_limit=3.63, forward_limit=0.4, reverse_limit=0.8):
-    """One line for every row that a corner fails, on the limits of holds(), and for every failure of a run."""
+    """One line for every row that a corner fails, and for every failure of a run."""
     lines = []
     for name, figures in results.items():
-        for key in ("stress_v", "forward_v", "junction_reverse_ratio", "pout_dbm", "pae_pct"):
-            value = figures.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ValueError(f"{name}: the figures have no number {key} (found {value!r})")
-        least = 18 if name == "tt" else 16
-        rows = [(figures["stress_v"] > stress_limit,
-                 f"stress {figures['stress_v']:.4g} V over {stress_limit:g} V on {figures.get('worst_pair', 'an unnamed pair')}"),
-                (figures["forward_v"] > forward_limit, f"forward bias {figures['forward_v']:.4g} V over {forward_limit:g} V"),
-                (figures["junction_reverse_ratio"] > reverse_limit,
-                 f"reverse ratio {figures['junction_reverse_ratio']:.4g} over {reverse_limit:g}"),
-                (figures["pout_dbm"] < least, f"Pout {figures['pout_dbm']:.4g} dBm under {least} dBm"),
-                (name == "tt" and figures["pae_pct"] < 15, f"PAE {figures['pae_pct']:.4g} % under 15 %")]
-        lines += [f"{name}: {text}" for failed, text in rows if failed]
+        lines += row_failures(name, figures, stress_limit, forward_limit, reverse_limit)
         lines += [f"{name}: {failure}" for failure in figures["failures"]]
     return lines
 
