@@ -3,8 +3,8 @@ Design review
 
 This table holds every case raised against the stage plan: R1 to R13 by the
 design review, S1 to S3 by its second review, F1 to F4 by the schematic
-feasibility run, F5 to F9 by the third review, and G1 to G5 by a reviewer who
-had no part in the plan. Each row gives the failing case, its severity, the fix that
+feasibility run, F5 to F9 by the third review, G1 to G5 by a reviewer who
+had no part in the plan, and H1 to H4 by the runs of build step 11. Each row gives the failing case, its severity, the fix that
 the plan now carries, and the test or run that covers it. A severity is high
 where the case lets a wrong design pass or makes the stage fail its rows,
 medium where it costs a check, a fault or the CI budget, and low where it
@@ -43,7 +43,8 @@ Build steps
        the IBIAS pad, and the VDDNOM feed and decoupling at seven corners
        (done).
    * - 11
-     - The sequencer and the ``ramp`` bench, and the vddh_first fault.
+     - The sequencer and the ``ramp`` bench, and the vddh_first fault
+       (done).
    * - 12
      - The post-layout netlist form and its annotation (tub and well diodes
        from the GDS, gate resistance), proven on the cascode cells.
@@ -118,9 +119,9 @@ Review cases
        it guards and caught in ``signoff run`` (section "Planted faults"):
        gate_switch_removed on spec:stress/schematic (4.187 V at
        ss_cold_high), finger_strap_open on lvs, finger_strap_one_end and
-       dnw_dropped on the own layout checks. vddh_first keeps its pending
-       row garst:fault:vddh_first until the ``ramp`` bench of build step 11
-       exists. Build step 14 moves every fault to its extracted item.
+       dnw_dropped on the own layout checks. vddh_first is caught on
+       spec:ramp_stress/schematic (case R4). Build step 14 moves every fault
+       to its extracted item.
    * - R4, vddh_first may not break the ramp row
      - With VDDNOM at 0 V and the bias off, the switches make M3 and M4
        diodes, so the worst pair sees VDDh less a few hundred millivolts. At a
@@ -135,11 +136,15 @@ Review cases
        shortened to force a catch.
      - ``tests/test_sizing.py::test_ramp_slow_against_choke_resonance`` holds
        the ramp time in the sizing table, with its ratio to the choke's
-       resonance stated. The fault itself waits for build step 11, the
-       sequencer and the ``ramp`` bench. The third review found that
-       vddh_first breaks the ramp row by physics (the G3-to-D3 switch sees
-       4.11 V from gate to source at ss_cold_high with VDDNOM at 0 V), so the
-       case is no longer marginal.
+       resonance stated. The vddh_first patch swaps the sequencer's enable
+       wires, so that VDDh comes up and VDDNOM never does, and ``signoff
+       run`` catches it on spec:ramp_stress/schematic at six of the seven
+       corners: SB3's gate to source reaches 4.463 V at ff_hot_high and
+       4.255 V at ss_cold_high (4.11 V there by the third review's static
+       calculation), and stays at 3.393 V at fs_cold_low. A patch that only swapped the order of the rails was
+       not caught, because VDDNOM is at 0.9 V by the time VDDh ends its ramp
+       (3.083 V at worst, study "Power sequence", section "The vddh_first
+       fault").
    * - R5, ramp row passes when the sequence never runs
      - At ss_hot_low VDDh is 0.9 times nominal. A power-good level near 90 %
        never asserts, the sequencer waits, BIAS_EN and the RF drive never
@@ -152,7 +157,13 @@ Review cases
        never reaches power-good must fail.
      - ``tests/test_sizing.py::test_power_good_below_lowest_rail`` holds the
        levels below the lowest corner rail, with the margin stated.
-       sequence_done and the case without power-good wait for build step 11.
+       ``tests/test_sequencer.py::test_stalled_power_good_holds_vddh_up``
+       runs the sequencer alone with VDDh stopping under its power-good
+       level, which holds state 2 with BIAS_EN and the envelope off, and
+       ``tests/test_sequence.py`` fails sequence_done on every state never
+       entered and on too few full-power cycles. ``signoff run`` prints
+       ramp_sequence at 1 at all seven corners, with 80.1 full-power cycles
+       against the set 64.
    * - R6, isolation check skips the faulty device
      - A tub without its deep n-well puts its p-well tap in the substrate,
        which M1's guard ring ties to VSS. A check that picks the devices whose
@@ -221,8 +232,16 @@ Review cases
        with at least 100 points a cycle, so its breakpoints force fine steps
        in the RF windows only. The bench is compared once at tt with a run at
        a TMAX of a hundredth of a cycle, within 5 mV.
-     - Not covered yet. Build step 11, the sequencer and the ``ramp`` bench
-       with its comparison at tt.
+     - Covered by the study "Power sequence", section "Time step". The
+       bench steps the supply phases at a five-hundredth of the 1 ms ramp
+       and the RF window at the carrier's 100 points a cycle, which leaves
+       time points 2.7 ps apart on average, finer than a hundredth of a
+       cycle (10.9 ps). 200 points a cycle move stress by 0.4 mV at
+       fs_cold_low, and 300 steps a ramp agree with 500 within 0.3 mV. The
+       burst's stress at tt agrees with the pa bench fed through the same
+       0.1 ohm within 0.4 mV. A whole sequence at a TMAX of a hundredth of a
+       cycle (3.5e8 steps) was not run. A ramp run takes 21.5 s to 25.2 s of
+       ngspice CPU in ``signoff run``.
    * - R10, ground return not modelled
      - VSS carries about 80 mA DC and the stack's on-resistance is about
        4.5 ohm, so an ideal VSS overstates Pout and PAE against four 1 nH
@@ -535,7 +554,13 @@ Review cases
      - high
      - The sequencer ramps the RF envelope over a number of cycles held in
        the sizing table, chosen with margin, and the datasheet states it.
-     - Not covered yet. Build step 11.
+     - Covered by the study "Power sequence", section "RF envelope ramp",
+       and by the rows ramp_stress and ramp_junction_forward at seven
+       corners. With the present stage an abrupt enable reaches 3.557 V at
+       ss_cold_high and 0.502 V forward at fs_cold_low. The first cycles'
+       junctions hold 0.4 V from between 8 and 20 cycles, and the table's 48
+       cycles (``supply.rf_ramp_cycles``) leave the worst junction to the
+       power-up, 0.383 V at fs_cold_low.
    * - G4, the BIAS_EN edge lifts the floating IBIAS node
      - A 1 ns BIAS_EN edge puts 3.895 V at tt and 4.142 V at fs_cold_low on
        the drain-to-body pair of the mirror's enable switch.
@@ -543,9 +568,13 @@ Review cases
      - The benches model the IBIAS pad, and the mirror holds IBIAS with
        capacitance of its own, tested at the dac_bridge's edge in the
        ``ramp`` bench.
-     - Partly covered. The IBIAS and BIAS_EN pads carry 0.178 pF each to
-       VSS in the package subcircuit, with their wires and runs, in every
-       bench. The test at the dac_bridge's edge waits for build step 11.
+     - Covered. The IBIAS and BIAS_EN pads carry 0.178 pF each to VSS in
+       the package subcircuit, with their wires and runs, in every bench.
+       The ``ramp`` bench drives BIAS_EN's lead from the sequencer's
+       dac_bridge with its 1 ns edges, and the drain-to-body pair of the
+       enable switch reaches 3.303 V at tt and 3.317 V at worst
+       (ff_cold_high) in ``signoff run``, on the falling edge. The mirror has
+       no IBIAS capacitance of its own, because the pad's was enough.
    * - G5, wires sized against current density rated at 90 C
      - The kit's current-density figures are given at 90 C. At 105 C
        Black's equation allows 0.57 to 0.64 of them, so wires sized at the
@@ -554,13 +583,58 @@ Review cases
      - Each high-current wire is sized for the largest ratio of current to
        derated density over the corners, and the datasheet gives the table.
      - Not covered yet. Build step 13.
+   * - H1, the bias wait ends before BIAS and VDDh have settled
+     - IBIAS charges the 100 pF DC block of the input network as well as the
+       BIAS capacitor, 0.74 us by hand, and VDDh still has 27 % of its ramp
+       to go at the highest corner when it passes its power-good level. A
+       wait of 8 clocks started the burst with BIAS at 0.63 V of 1.10 V.
+     - high
+     - The bias wait is a 13-bit counter of 8192 clocks (286.5 us), longer
+       than VDDh's remaining ramp and twice the charge time (274.2 us), and
+       the sizing table holds all three.
+     - ``tests/test_ramp.py::test_bias_wait_covers_vddh_settling_and_the_bias_charge``
+       and ``tests/test_sequencer.py::test_counter_alone_ends_the_bias_wait``.
+   * - H2, fast supply ramps forward-bias the stack's junctions
+     - With VDDh at 0 V, VDDNOM's ramp pulls D3 above OUT through SA3's gate
+       capacitance and leaves the G3 switch well behind VDDNOM, and both
+       charge through junctions. A 0.5 us ramp gives 0.597 V forward at
+       fs_cold_low.
+     - high
+     - The regulators ramp in 1 ms (``supply.ramp_s``), and the datasheet
+       states it as a requirement. The worst junction is then 0.383 V at
+       fs_cold_low (M4's body to drain, during VDDNOM's ramp), 17 mV under
+       the row. Bleed resistors across the stacked devices, which would hold
+       D3 to OUT at power-up, were not tried.
+     - Study "Power sequence", section "Supply ramp time", and the row
+       ramp_junction_forward at seven corners in ``signoff run``.
+   * - H3, ngspice stops with too small a time step
+     - With an analog clock, or with fine steps as VDDNOM passes 0.6 V to
+       0.8 V at the cold corners or at BIAS_EN's falling edge, ngspice stops
+       the ramp run. No single device was found to cause it.
+     - medium
+     - The sequencer's clock is digital (``d_osc``), the control script
+       keeps the pa bench's truncation tolerance (``xtrtol=7``), and the
+       bench steps at 500 points a ramp and 100 an RF cycle, which finish at
+       all seven corners. A stopped run fails the bench. A mismatch sample or
+       a new corner may still stop it.
+     - Study "Power sequence", section "Time step", lists the six stopped
+       runs and the options that let two of them finish.
+   * - H4, the pa bench's ideal supplies overstate the ripple
+     - The pa bench feeds VDDNOM from an ideal source at the board, and the
+       ramp bench through 0.1 ohm, which takes 18.6 mV off the stress on the
+       VDDNOM decoupling at tt.
+     - low
+     - None. The pa bench stays the pessimistic one, and the two agree
+       within 0.4 mV with the same resistance.
+     - Study "Power sequence", section "Agreement with the pa bench".
 
 Planted faults
 --------------
 
 Each fault is a patch in tests/faults/ that ``signoff run`` applies to a
 copy of the project before ``make build`` (``make netlists`` for
-gate_switch_removed, whose target reads the committed schematic). The table gives what catches it
+gate_switch_removed, whose target reads the committed schematic, and no
+build for vddh_first, whose sequencer the ``ramp`` bench reads as it is). The table gives what catches it
 and what the other checks do with the same fault, from ``signoff run
 signoff/pa_stage.toml`` on a patched copy.
 
@@ -589,6 +663,14 @@ signoff/pa_stage.toml`` on a patched copy.
        ties G3 to VDDNOM.
      - spec:stress/schematic (4.187 V at ss_cold_high)
      - The stage has no layout yet, so only its schematic rows see it.
+   * - vddh_first
+     - The sequencer's enable wires for VDDNOM and VDDh are swapped at their
+       dac_bridge, so that VDDh comes up and VDDNOM never does.
+     - spec:ramp_stress/schematic (4.463 V at ff_hot_high, SB3's gate to
+       source, and over 3.63 V at six of the seven corners)
+     - The sequence stops in vddnom_up, so ramp_sequence would fail too
+       (``signoff sim`` at ss_cold_high on the patched copy).
+       The stage has no layout yet, so only its schematic rows see it.
    * - dnw_dropped
      - The isolated p-well primitive draws no deep n-well.
      - ``make check-isolation`` (``no deep n-well under``)

@@ -515,3 +515,91 @@ def test_recheck_runs_as_a_command(bench_run, root):
         print(done.stdout, done.stderr)
         codes.append(done.returncode)
     assert codes == [0, 1]
+
+
+# the ramp bench's whole-run figures
+
+BREAKDOWN = {"sky130_fd_pr__model__parasitic__diode_pw2dn": 16.38, "sky130_fd_pr__model__parasitic__diode_ps2dn": 16.9,
+             "sky130_fd_pr__model__parasitic__diode_ps2nw": 16.95}
+
+def window_run(folder):
+    time, _ = raw.read(folder / "analysis_bench.raw", ["out"])
+    return recheck.window_figures(folder / "analysis_bench.raw", STAGE, "analysis_stage", BENCH_PORTS.split(),
+                                  time[0], time[-1], BENCH_GLOBALS, breakdown=BREAKDOWN)
+
+
+def test_whole_run_vector_probes_agree_with_the_recheck(bench_run, tmp_path):
+    from garst.bench import deck
+
+    # run the bench again with the ramp bench's vector probes in place of its control block
+    devices = kit_devices(STAGE, "analysis_stage", ports=BENCH_PORTS, global_nodes=BENCH_GLOBALS)
+    for name in ("analysis_stage.spice", "analysis_stubs.spice"):
+        shutil.copy(CASES / name, tmp_path / name)
+    text = (CASES / "analysis_bench.spice").read_text().split(".control")[0]
+    lines = [".control", "set num_threads=1", "tran 10p 49.18033n", *deck.whole_run_probe_lines(devices), ".endc", ".end"]
+    (tmp_path / "probe.spice").write_text(text + "\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "probe.spice"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    from garst.ngspice import parse_figures
+
+    names = [f"{kind}{index}" for kind, rows in (("pair", deck.pairs(devices)), ("junction", deck.junctions(devices)))
+             for index in range(len(rows))]
+    printed = parse_figures(result.stdout, names)
+
+    # compare the worst of each kind with the recheck over the same whole run
+    pairs = [printed[f"pair{index}"] for index in range(len(deck.pairs(devices)))]
+    junctions = [printed[f"junction{index}"] for index in range(len(deck.junctions(devices)))]
+    figures = window_run(bench_run)
+    print(f"vector probes: stress {max(pairs):.6f} V, forward {max(junctions):.6f} V; recheck {figures}")
+    assert max(pairs) == pytest.approx(figures["stress_v"], abs=1e-4)
+    assert max(junctions) == pytest.approx(figures["forward_v"], abs=1e-4)
+
+
+def test_window_recheck_agrees_then_fails_just_past_each_tolerance(bench_run, capsys):
+    figures = window_run(bench_run)
+    primary = {name: figures[name] for name in ("stress_v", "forward_v", "junction_reverse_ratio")}
+    time, _ = raw.read(bench_run / "analysis_bench.raw", ["out"])
+    options = dict(deck=bench_run / "analysis_bench.spice",
+                   breakdown=BREAKDOWN)
+
+    def compared(changed):
+        return recheck.compare_window(bench_run / "analysis_bench.raw", STAGE, "analysis_stage", BENCH_PORTS.split(),
+                                      changed, time[0], time[-1], **options)
+
+    assert compared(primary) == []
+    for name, offset in (("stress_v", 0.006), ("stress_v", -0.006), ("forward_v", 0.006),
+                         ("junction_reverse_ratio", 0.0011), ("stress_v", 0.004)):
+        mismatches = compared(dict(primary, **{name: primary[name] + offset}))
+        print(name, offset, mismatches)
+        assert (len(mismatches) == 1) == (abs(offset) > TOLERANCE_OF[name])
+    print(capsys.readouterr().out)
+
+
+TOLERANCE_OF = recheck.TOLERANCES
+
+
+@pytest.mark.parametrize("change, cause", [
+    ({"stress_v": None}, "no number stress_v"),
+    ({"forward_v": "nokit"}, "no number forward_v"),
+    ({"junction_reverse_ratio": float("nan")}, "no number junction_reverse_ratio"),
+])
+def test_window_recheck_refuses_a_missing_or_garbled_primary_figure(bench_run, change, cause):
+    primary = dict({"stress_v": 1.0, "forward_v": 0.1, "junction_reverse_ratio": 0.1}, **change)
+    time, _ = raw.read(bench_run / "analysis_bench.raw", ["out"])
+    with pytest.raises(AnalysisError) as caught:
+        recheck.compare_window(bench_run / "analysis_bench.raw", STAGE, "analysis_stage", BENCH_PORTS.split(), primary,
+                               time[0], time[-1], deck=bench_run / "analysis_bench.spice",
+                               breakdown=BREAKDOWN)
+    refused(caught, cause)
+
+
+def test_window_recheck_without_a_raw_file_or_a_breakdown_fails(bench_run, tmp_path):
+    with pytest.raises(AnalysisError) as caught:
+        recheck.window_figures(tmp_path / "absent.raw", STAGE, "analysis_stage", BENCH_PORTS.split(), 0.0, 1e-9,
+                               BENCH_GLOBALS)
+    refused(caught, "not found")
+    time, _ = raw.read(bench_run / "analysis_bench.raw", ["out"])
+    with pytest.raises(AnalysisError) as caught:
+        recheck.window_figures(bench_run / "analysis_bench.raw", STAGE, "analysis_stage", BENCH_PORTS.split(),
+                               time[0], time[-1], BENCH_GLOBALS, breakdown={"sky130_fd_pr__model__parasitic__diode_pw2dn": 16.38})
+    refused(caught, "no breakdown voltage")

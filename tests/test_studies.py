@@ -248,3 +248,34 @@ def test_magic_unfinished_run_fails(tmp_path):
 
     with pytest.raises(driver.MagicError, match="magic failed \\(exit 0, no 'SCRIPT FINISHED'\\)"):
         driver.run_magic(script, driver.kit_rcfile(os.environ))
+
+
+# power sequence study
+
+def test_power_sequence_study_covers_the_chosen_values(root):
+    import csv
+    import importlib.util
+
+    from garst.bench import ramp
+    from garst.sizing.table import load
+
+    print("checking the power sequence study against the table and the bench")
+    spec = importlib.util.spec_from_file_location("power_sequence", root / "benches" / "studies" / "power_sequence.py")
+    study = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(study)
+    supply = load(root / "design" / "pa_stage.toml")["supply"]
+    chosen = {"ramp_s": supply["ramp_s"], "rf_ramp_cycles": supply["rf_ramp_cycles"],
+              "steps_per_ramp": ramp.STEPS_PER_RAMP, "rf_points_per_cycle": ramp.RF_POINTS_PER_CYCLE}
+    assert set(chosen) == set(study.SWEEPS)
+    for name, value in chosen.items():
+        assert value in study.SWEEPS[name], name
+
+    # the committed runs hold the rows at the chosen point at every corner
+    with open(root / "doc" / "studies" / "power_sequence.csv", newline="") as stream:
+        rows = [row for row in csv.DictReader(stream)
+                if row["varied"] == "ramp_s" and float(row["value"]) == supply["ramp_s"]]
+    assert sorted(row["corner"] for row in rows) == sorted(study.CORNERS)
+    for row in rows:
+        print(row["corner"], row["stress_v"], row["forward_v"], row["sequence_done"])
+        assert not row["failures"] and float(row["stress_v"]) < 3.63 and float(row["forward_v"]) < 0.4
+        assert row["sequence_done"] == "1"

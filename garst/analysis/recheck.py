@@ -106,17 +106,37 @@ def figures(raw_path, netlist, top, ports, load, r_load, source_amplitude, r_sou
 
     # reverse bias of the tub and well diodes against their breakdown voltages
     if breakdown is not None:
-        models = {device.path: device.model.lower() for device in devices}
-        limits = {model.lower(): volts for model, volts in breakdown.items()}
-        rows = stress.diode_reverse(devices, vectors, time, t0, t1)
-        missing = sorted({models[row.device] for row in rows} - set(limits))
-        if missing:
-            raise AnalysisError(f"no breakdown voltage for {', '.join(missing)}")
-        ratios = [stress.Row(row.device, row.pair, row.volts / limits[models[row.device]]) for row in rows]
-        worst_ratio = stress.worst(ratios)
-        result["junction_reverse_ratio"] = worst_ratio.volts
-        result["reverse_at"] = worst_ratio.device
+        result.update(_reverse(devices, vectors, time, t0, t1, breakdown))
     return result
+
+
+def window_figures(raw_path, netlist, top, ports, t0, t1, global_nodes=(), breakdown=None):
+    """Worst stress, worst forward bias and, with breakdown, the worst reverse ratio over [t0, t1] from the raw file."""
+    devices = kit_devices(netlist, top, ports=ports, global_nodes=global_nodes)
+    if not devices:
+        raise AnalysisError(f".subckt {top} holds no kit device")
+    time, vectors = raw.read(raw_path, nodes(devices))
+    worst_pair = stress.worst(stress.pair_peaks(devices, vectors, time, t0, t1))
+    worst_junction = stress.worst(stress.forward(devices, vectors, time, t0, t1))
+    result = {"stress_v": worst_pair.volts, "forward_v": worst_junction.volts,
+              "stress_at": f"{worst_pair.device} {worst_pair.pair}",
+              "forward_at": f"{worst_junction.device} {worst_junction.pair}"}
+    if breakdown is not None:
+        result.update(_reverse(devices, vectors, time, t0, t1, breakdown))
+    return result
+
+
+def _reverse(devices, vectors, time, t0, t1, breakdown):
+    """The worst ratio of a diode's reverse voltage to its model's breakdown voltage, and its diode."""
+    models = {device.path: device.model.lower() for device in devices}
+    limits = {model.lower(): volts for model, volts in breakdown.items()}
+    rows = stress.diode_reverse(devices, vectors, time, t0, t1)
+    missing = sorted({models[row.device] for row in rows} - set(limits))
+    if missing:
+        raise AnalysisError(f"no breakdown voltage for {', '.join(missing)}")
+    ratios = [stress.Row(row.device, row.pair, row.volts / limits[models[row.device]]) for row in rows]
+    worst_ratio = stress.worst(ratios)
+    return {"junction_reverse_ratio": worst_ratio.volts, "reverse_at": worst_ratio.device}
 
 
 def primary_figures(primary):
@@ -144,11 +164,14 @@ def primary_figures(primary):
     return result
 
 
-def compare(recheck, primary):
-    """One line for every figure that differs from the primary by more than its tolerance."""
+def compare(recheck, primary, core=CORE):
+    """One line for every figure that differs from the primary by more than its tolerance.
+
+    Every figure of core must be in both sets, and every other figure that the recheck gives.
+    """
     mismatches = []
     for name, tolerance in TOLERANCES.items():
-        if name not in CORE and name not in recheck:
+        if name not in core and name not in recheck:
             continue
         if name not in recheck or name not in primary:
             mismatches.append(f"{name} is missing from the {'recheck' if name not in recheck else 'primary'} figures")
@@ -184,6 +207,34 @@ def compare_run(raw_path, netlist, top, ports, primary, load="load", r_load=25.0
         for line in mismatches:
             print(f"recheck mismatch: {line}", file=stream)
     return mismatches
+
+
+def compare_window(raw_path, netlist, top, ports, primary, t0, t1, deck=None, breakdown=None, stream=None):
+    """Mismatches between the primary stress, forward and reverse figures and the ones recomputed over [t0, t1]."""
+    stream = sys.stdout if stream is None else stream
+    global_nodes = read_deck(deck)[1] if deck is not None else ()
+    rechecked = window_figures(raw_path, netlist, top, ports, t0, t1, global_nodes, breakdown)
+    for name in TOLERANCES:
+        if name in rechecked:
+            print(f"recheck_{name} = {rechecked[name]:.6g}", file=stream)
+    print(f"recheck worst pair: {rechecked['stress_at']}", file=stream)
+    print(f"recheck worst junction: {rechecked['forward_at']}", file=stream)
+    core = ("stress_v", "forward_v") + (("junction_reverse_ratio",) if breakdown is not None else ())
+    mismatches = compare(rechecked, _window_primary(primary, core), core)
+    for line in mismatches:
+        print(f"recheck mismatch: {line}", file=stream)
+    return mismatches
+
+
+def _window_primary(primary, names):
+    """The named figures of a dict of primary figures, each a finite number."""
+    result = {}
+    for name in names:
+        value = primary.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise AnalysisError(f"primary figures have no number {name} (found {value!r})")
+        result[name] = float(value)
+    return result
 
 
 class _Parser(argparse.ArgumentParser):

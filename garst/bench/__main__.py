@@ -1,4 +1,4 @@
-"""pa, pdown and cascode benches"""
+"""pa, pdown, ramp and cascode benches"""
 
 import argparse
 import json
@@ -139,8 +139,8 @@ def run_pdown(env, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the pa, pdown or cascode bench for signoff.")
-    parser.add_argument("bench", choices=("pa", "pdown", "cascode"))
+    parser = argparse.ArgumentParser(description="Run the pa, pdown, ramp or cascode bench for signoff.")
+    parser.add_argument("bench", choices=("pa", "pdown", "ramp", "cascode"))
     parser.add_argument("--variant", choices=("m3", "m4"), help="the switched-cascode cell of the cascode bench")
     parser.add_argument("--long", action="store_true", help="the datasheet's form: 150 cycles, the last 20 measured")
     args = parser.parse_args(argv)
@@ -152,6 +152,10 @@ def main(argv=None):
         print(f"bench {args.bench} at {env['SIGNOFF_CORNER']}", flush=True)
         if args.bench == "pdown":
             failures = run_pdown(env, folder)
+        elif args.bench == "ramp":
+            from garst.bench.ramp import run_ramp
+
+            failures = run_ramp(env, folder)
         elif args.bench == "cascode":
             from garst.bench.cascode import run_cascode
 

@@ -25,31 +25,50 @@ def source_amplitude(available_dbm):
 def circuit_lines(header, netlist, networks, models, vddh, vdd, ibias, amplitude, enable):
     """The stage in its package, between the board's networks, supplies and sources."""
     return [
+        *stage_lines(header, netlist, networks, models),
+        f"vvddh vddh 0 {vddh:.6g}",
+        f"vvddnom vddnom_board 0 {vdd:.6g}",
+        f"vibias ibias_supply 0 {vdd:.6g}",
+        f"vsrc source_open 0 dc 0 sin(0 {amplitude:.6g} {FREQUENCY:g})",
+        reference_line("ibias_supply", ibias),
+        f"ven bias_en_lead 0 {vdd if enable else 0:.6g}",
+    ]
+
+
+def stage_lines(header, netlist, networks, models):
+    """The stage in its package between the board's networks, the load and the source resistance.
+
+    The supplies go on nodes vddh and vddnom_board, the RF source's open-circuit voltage on
+    source_open, the reference current into ibias_lead and BIAS_EN on bias_en_lead.
+    """
+    return [
         f".include {header}",
         *models,
         ".global sub_tub",
         f".include {netlist}",
         f".include {networks}",
-        f"vvddh vddh 0 {vddh:.6g}",
-        f"vvddnom vddnom_board 0 {vdd:.6g}",
-        f"vibias ibias_supply 0 {vdd:.6g}",
         f"xpackage {' '.join(PORTS)} {' '.join(LEADS)} 0 pa_package",
         "xsupply vddnom_board vddh 0 pa_board_supply",
         "xout out_lead vddh load 0 pa_output_network",
         f"rload load 0 {R_LOAD:g}",
-        f"vsrc source_open 0 dc 0 sin(0 {amplitude:.6g} {FREQUENCY:g})",
         f"rsrc source_open src {R_SOURCE:g}",
         "xin src rfin_lead 0 pa_input_network",
-        # the reference current runs out of headroom as its pin nears the rail, as a real source would
-        f"bibias ibias_supply ibias_lead i = {ibias:.6g}*(1-exp(-max(v(ibias_supply)-v(ibias_lead),0)/0.05))",
-        f"ven bias_en_lead 0 {vdd if enable else 0:.6g}",
         f"xdut {' '.join(PORTS)} pa_stage",
         "vsubtie sub_tub vss 0",
     ]
 
 
+def reference_line(supply, ibias):
+    """The reference current from its supply node into IBIAS's lead.
+
+    The current runs out of headroom as its pin nears the supply, as a real source would.
+    """
+    return f"bibias {supply} ibias_lead i = {ibias:.6g}*(1-exp(-max(v({supply})-v(ibias_lead),0)/0.05))"
+
+
 def voltage(node):
-    return f"v({node})"
+    """A node's voltage in a control script, where ground has no vector."""
+    return "0" if node == "0" else f"v({node})"
 
 
 def measure_lines(name, expression, t0, t1):
@@ -105,6 +124,21 @@ def probe_lines(devices, t0, t1):
         name = f"reverse{index}"
         lines += [f"let {name}_expr = {expression}", f"meas tran {name} max {name}_expr from={t0:.6g} to={t1:.6g}",
                   f'echo "{name} = $&{name}"']
+    return lines
+
+
+def whole_run_probe_lines(devices):
+    """The largest |V| of every terminal pair, forward bias of every junction and reverse voltage of every diode over the run.
+
+    Vector operations take every time point, the run's last one included, as the recheck does.
+    """
+    lines = []
+    for index, (_, expression) in enumerate(pairs(devices)):
+        lines += [f"let pair{index} = vecmax(abs({expression}))", f'echo "pair{index} = $&pair{index}"']
+    for index, (_, expression) in enumerate(junctions(devices)):
+        lines += [f"let junction{index} = vecmax({expression})", f'echo "junction{index} = $&junction{index}"']
+    for index, (_, expression, _) in enumerate(reverses(devices)):
+        lines += [f"let reverse{index} = vecmax({expression})", f'echo "reverse{index} = $&reverse{index}"']
     return lines
 
 

@@ -71,8 +71,20 @@ VDDNOM_RESONANCE_RATIO = math.sqrt(2)
 G2_SHARE = 2 / 3
 
 # supply sequencing
-RAMP_SECONDS = 0.5e-6
+# a soft start of 1 ms keeps the charging currents of the wells and tubs small enough that no junction
+# reaches 0.4 V forward as the rails come up
+RAMP_SECONDS = 1e-3
 POWER_GOOD_FRACTION = {"vddnom": 0.9, "vddh": 0.8}
+OFF_FRACTION = 0.1
+REGULATOR_OHM = 0.1
+# the sequencer's clock is the RF synthesiser's divided by 32, and its burst is two clocks
+CLOCK_RF_CYCLES = 32
+RF_BURST_CYCLES = 64
+RF_RAMP_CYCLES = 48
+# the bias wait is the sequencer counter's end count plus one; it must cover the rest of VDDh's ramp
+# after its power-good at the highest corner, and twice the time that IBIAS takes to charge the
+# input's DC block and the BIAS capacitor to the bias voltage
+BIAS_WAIT_CLOCKS = 8192
 
 # search grid of the first pass
 WIDTHS = tuple(float(width) for width in range(1500, 4001, 250))
@@ -317,13 +329,29 @@ def decoupling_plan(figures, width_um, states, section):
             "g2_ripple_f0_v": ripple["f1_v"]}
 
 
-def supply_plan(corners, vddh, out_farad):
+def supply_plan(corners, vddh, out_farad, mirror=None):
     resonance = 1 / (2 * math.pi * math.sqrt(CHOKE_HENRY * out_farad))
     lowest_scale = min(corner["vddh_scale"] for corner in corners)
     good = {"vddnom": POWER_GOOD_FRACTION["vddnom"] * VDDNOM, "vddh": POWER_GOOD_FRACTION["vddh"] * vddh}
     lowest = {"vddnom": VDDNOM, "vddh": lowest_scale * vddh}
     return {"ramp_s": RAMP_SECONDS, "choke_resonance_hz": resonance, "ramp_over_resonance_period": RAMP_SECONDS * resonance,
-            "power_good_v": good, "lowest_rail_v": lowest, "margin_v": {rail: lowest[rail] - good[rail] for rail in good}}
+            "regulator_ohm": REGULATOR_OHM, "clock_rf_cycles": CLOCK_RF_CYCLES, "rf_ramp_cycles": RF_RAMP_CYCLES,
+            "rf_burst_cycles": RF_BURST_CYCLES, "bias_wait_clocks": BIAS_WAIT_CLOCKS,
+            "bias_wait_s": BIAS_WAIT_CLOCKS * CLOCK_RF_CYCLES / FREQUENCY, **bias_charge(mirror, corners, vddh, good["vddh"]),
+            "power_good_v": good,
+            "off_v": {"vddnom": OFF_FRACTION * VDDNOM, "vddh": OFF_FRACTION * vddh},
+            "lowest_rail_v": lowest, "margin_v": {rail: lowest[rail] - good[rail] for rail in good}}
+
+
+def bias_charge(mirror, corners, vddh, vddh_good):
+    """The time that the bias wait must cover, by hand, and the parts of it."""
+    if mirror is None:
+        return {}
+    farad = BLOCK_FARAD + mirror["bias_decoupling_farad"]
+    charge = farad * mirror["bias_v"] / mirror["ibias_a"]
+    highest = max(corner["vddh_scale"] for corner in corners) * vddh
+    settle = (1 - vddh_good / highest) * RAMP_SECONDS
+    return {"bias_charge_s": charge, "vddh_settle_s": settle, "bias_wait_needed_s": settle + 2 * charge}
 
 
 BENCH_SIDE = ("load", "gate", "gateshunt", "drain")

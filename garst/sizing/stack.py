@@ -429,7 +429,8 @@ def second_pass(stage, limits, runs, chosen=CHOSEN):
     from garst.sizing import first_pass
 
     pads = result["package"]["pad_farad"] * result["package"]["group"]["OUT"]["wires"]
-    result["supply"] = first_pass.supply_plan(corners, chosen["vddh_v"], result["output_network"]["drain_farad"] + pads)
+    result["supply"] = first_pass.supply_plan(corners, chosen["vddh_v"], result["output_network"]["drain_farad"] + pads,
+                                              result["mirror"])
 
     # count the runs at the nominal VDDh and over the window
     steps = round((WINDOW_SPAN[1] - WINDOW_SPAN[0]) / WINDOW_STEP)

@@ -13,7 +13,7 @@ make test   # runs the test suite
 
 A design is signed off only when the last line of `signoff run signoff/pa_stage.toml` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which is not a sign-off.
 
-`make` ends SIGNOFF OPEN today. The stage has no layout yet, so its rows are met only on the schematic, and the ramp bench, the sequencer and the later steps of the plan are not built. Each of these has a row in signoff/pending with its reason.
+`make` ends SIGNOFF OPEN today. The stage has no layout yet, so its rows are met only on the schematic, and the later steps of the plan are not built. Each of these has a row in signoff/pending with its reason.
 
 | command | eight cores | two cores |
 |---|---|---|
@@ -108,12 +108,13 @@ The package is a QFN whose exposed paddle is the board's ground. VSS has 16 down
 
 The stage's schematic cells/pa_stage.spice is written from the sizing table: M1 in the substrate, M2, M3 and M4 as one isolated cell each with its deep n-well on its own drain, the four gate switches with one n-well under the two switches of each cascode gate, on that gate, the capacitors at the switched gates (1.0 pF from OUT to G4, 3.8 pF from G3 to VDDNOM, 2.5 pF from G4 to G3), the bias mirror with its 200 ohm poly feed to RFIN and 8.8 pF on BIAS, and both decoupling arrays, the pad-side one behind a poly resistor of 5 ohm. Large devices are single kit instances with m, with the junctions of one finger. The tub and switch-well junctions are `* tub` and `* well` notes in the schematic. The stack, its drive and VDDh come from the study "Stack design" in doc/studies.
 
-Two command benches run under signoff with the netlist under test (`python -m garst.bench pa` and `pdown`, which need the environment that signoff gives them and fail outside it). Each adds the kit's pw2dn, ps2dn and ps2nw diodes from the notes inside the cells that they belong to, read from the stage's schematic and from the schematic in cells of every other cell that the netlist defines, with the corner's multipliers, and fails on a cell with a DNW port and no tub. Each drives the stage through cells/pa_networks.spice with VDDh at the table's nominal value times the corner's scale, VDDNOM at the corner's value, and IBIAS from a source on VDDNOM that runs out of headroom at the rail.
+Three command benches run under signoff with the netlist under test (`python -m garst.bench pa`, `pdown` and `ramp`, which need the environment that signoff gives them and fail outside it). Each adds the kit's pw2dn, ps2dn and ps2nw diodes from the notes inside the cells that they belong to, read from the stage's schematic and from the schematic in cells of every other cell that the netlist defines, with the corner's multipliers, and fails on a cell with a DNW port and no tub. Each drives the stage through cells/pa_networks.spice with VDDh at the table's nominal value times the corner's scale, VDDNOM at the corner's value, and IBIAS from a source on VDDNOM that runs out of headroom at the rail.
 
 | bench | what it runs | figures |
 |---|---|---|
 | pa | a transient of 45 cycles from the DC operating point, the last 8 measured, with the table's available input power from a 50 ohm source | pout_dbm, pae_pct, drain_eff_pct, h3_dbc, h5_dbc, swing_ratio, stress_v, forward_v, junction_reverse_ratio, settle_db |
 | pdown | the operating point with BIAS_EN low and no drive | current_ua, the sum of the VDDh, VDDNOM and IBIAS currents |
+| ramp | power-up, an RF burst and power-down, run by the sequencer of sequencer/ on 1 ms regulator ramps, in two ngspice runs | stress_v, forward_v and junction_reverse_ratio over the whole sequence, sequence_done, and t_STATE_us for each state entered |
 
 The primary figures of the pa bench come from its ngspice control script: every terminal pair of every kit device (never a bare R or C) and every body, well and tub junction is measured over the window, and junction_reverse_ratio is the largest reverse voltage of a tub or well diode over the breakdown voltage (bv) of that diode's model in the kit's parasitics folder. `garst.analysis.recheck` then re-reads the raw file with its own code, and the bench fails when the two disagree by more than 0.05 dB, 0.5 percentage points, 5 mV or 0.001 of reverse ratio. It also fails when, against the window ending 16 cycles earlier, Pout moves by more than 0.05 dB, the mean of V(OUT) by more than 10 mV, or the mean power of any supply by more than 1.16 % of the total DC power of the measured window (0.05 dB of the total), so that a supply that carries almost no current cannot mark a settled run as moving. The bench's `--long` option runs the datasheet's form of 150 cycles with the last 20 measured. Each run prints its netlist's size and its ngspice CPU time (1.5 s at tt in `signoff run`, with 532 MOSFET fingers written as 15 instances).
 
@@ -131,11 +132,14 @@ On the schematic the rows pout_tt, pout, pae_tt, stress, stress_tt, junction_for
 
 The worst pair at every corner is VDDNOM to VSS across the decoupling at the gate of M2, so the ripple between the die's supplies sets the stress row. It leaves 57 mV of the 3.63 V limit at ss_cold_high. The rows stay open in signoff/pending until the stage has a layout.
 
+The ramp bench and the sequencer are described in the document "Power sequencer and the ramp bench" in doc. In `signoff run` the ramp rows hold at all seven corners on the schematic: ramp_stress at 3.5516 V at worst (ss_cold_high), ramp_junction_forward at 0.383 V (fs_cold_low, M4's body to drain while VDDNOM ramps up), ramp_sequence at 1, and the stretch row ramp_junction_reverse at 0.455 (ff_cold_high) under its goal of 0.8. A ramp run takes 21.5 s to 25.2 s of ngspice CPU. The study "Power sequence" in doc/studies chose the regulators' 1 ms ramp and the envelope's 48-cycle ramp that these figures need.
+
 To run one bench at one corner while you work, use `signoff sim`, which prints what the bench prints and each row's verdict:
 
 | command | what it runs | time on this machine |
 |---|---|---|
 | `signoff sim signoff/pa_stage.toml pa --corner tt --schematic` | the pa bench on the stage's schematic at tt, with five mismatch samples | about 3 s |
+| `signoff sim signoff/pa_stage.toml ramp --corner tt --schematic` | the ramp bench's whole sequence on the stage's schematic at tt | about 25 s |
 | `signoff sim signoff/pa_stage.toml cascode_m3 --corner tt` | the extraction of switched_cascode_m3 and its bench at tt (cascode_m4 the same) | about 1.5 min |
 
 ## Own layout checks
@@ -146,4 +150,4 @@ Two checks that signoff does not make are the project's own, written in klayout.
 
 On two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) CI takes 20.5 minutes at the seven corners of the specification: 31 s for `make build`, 4 min 38 s for `make test` and 15 min 16 s for `signoff run`, most of it the fourteen "rc" runs of the switched-cascode cells. On eight cores it takes 9.7 minutes (26 s, 3 min 56 s and 5 min 20 s).
 
-signoff/pa_stage.toml includes the locked specification signoff/pa_stage.limits.toml and lists the cells. The rows of the stage fail until its benches and layout exist, and they are listed in signoff/pending with their reasons. The project's design review table is the document "Design review" in doc. It holds the cases of every review of the plan and of its feasibility run, each with the test or run that covers it. The studies behind those cases are in doc/studies. Their decks are in benches/studies, and you run each through `python3 benches/studies/run.py NAME`, where NAME is switch_well, switch_well_alt or tub_cap (each takes a few seconds).
+signoff/pa_stage.toml includes the locked specification signoff/pa_stage.limits.toml and lists the cells. The rows of the stage fail until its benches and layout exist, and they are listed in signoff/pending with their reasons. The project's design review table is the document "Design review" in doc. It holds the cases of every review of the plan and of its feasibility run, each with the test or run that covers it. The studies behind those cases are in doc/studies. Their decks are in benches/studies, and you run each through `python3 benches/studies/run.py NAME`, where NAME is switch_well, switch_well_alt or tub_cap (each takes a few seconds). The study "Power sequence" has its own driver, `.venv/bin/python benches/studies/power_sequence.py`, which runs the ramp bench about a hundred times.

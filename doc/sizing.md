@@ -168,7 +168,7 @@ The on-chip VDDNOM capacitance is 60 pF (`decoupling.total_farad`), of which 20 
 
 ### Supply sequencing
 
-Both rails ramp in 0.5 us (`supply.ramp_s`). With the second pass's stack, the choke and the capacitance at OUT resonate at 559 MHz, so the ramp lasts 279 periods of that resonance.
+Both rails ramp in 1 ms (`supply.ramp_s`), behind a regulator output resistance of 0.1 ohm (`supply.regulator_ohm`). With the second pass's stack, the choke and the capacitance at OUT resonate at 559 MHz, so the ramp lasts 558960 periods of that resonance. A 0.5 us ramp, the first choice, drove the charging currents of the switch wells and tubs through their junctions, up to 0.597 V forward at fs_cold_low in the study "Power sequence", where 1 ms leaves 0.383 V at worst.
 
 | rail | power-good level (V) | lowest rail over the corners (V) | margin (V) |
 |---|---|---|---|
@@ -176,6 +176,8 @@ Both rails ramp in 0.5 us (`supply.ramp_s`). With the second pass's stack, the c
 | VDDh | 3.28 | 3.69 | 0.41 |
 
 The power-good levels are 0.9 times the nominal VDDNOM and 0.8 times the nominal VDDh of 4.1 V. VDDNOM is 3.3 V at every corner. VDDh falls to 3.69 V at the three corners that scale it by 0.9 (ss_hot_low, fs_cold_low and ss_hot_low_rclow).
+
+The sequencer switches each rail off at 0.1 times its nominal value (`supply.off_v`, 0.33 V and 0.41 V). It runs on a clock of 32 RF cycles (`supply.clock_rf_cycles`). Its bias wait of 8192 clocks (`supply.bias_wait_clocks`, 286.5 us in `supply.bias_wait_s`) must cover the rest of VDDh's ramp after its power-good level at the highest corner, 0.273 ms (`supply.vddh_settle_s`), and twice the time in which IBIAS charges the input's 100 pF DC block and the BIAS capacitor to the bias voltage, 0.74 us by hand (`supply.bias_charge_s`). Together they need 274.2 us (`supply.bias_wait_needed_s`). The RF envelope ramps over 48 RF cycles (`supply.rf_ramp_cycles`), and the burst holds at least 64 cycles at full power (`supply.rf_burst_cycles`). The document "Power sequencer and the ramp bench" describes the sequencer, and the study "Power sequence" the choice of the ramps.
 
 ### Corners and VDDh
 
