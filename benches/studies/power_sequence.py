@@ -72,7 +72,7 @@ def one_run(job):
         row.update({name: figures[name] for name in FIELDS if name in figures})
         row["failures"] = "; ".join(failures)
     except Exception as error:  # a run that stops is a row of the study, not the end of it
-        row["failures"] = f"{type(error).__name__}: {error}"
+        row["failures"] = f"{type(error).__name__}: {error}".replace(f"{ROOT}/", "")
     print(f"power sequence: {varied} = {value:g} at {corner}: stress {row.get('stress_v', '-')}, "
           f"forward {row.get('forward_v', '-')} {row['failures']}", flush=True)
     return row
