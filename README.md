@@ -83,7 +83,7 @@ The resistor primitive (garst/primitives/resistor.py) draws one sky130_fd_pr__re
 | res_po_w16_l1p65 | 59.6 |
 | res_po_w1_l3p9 | 6.3 |
 
-The switched-cascode cell (garst/primitives/cascode.py) is the isolated cascode with its two pfet gate switches, as the study "Stack design" left them. Switch A joins G to REF with its gate on D, switch B joins G to D with its gate on REF, and one n-well under both switches sits on G. In the stage REF is VDDNOM for M3 and G3 for M4. The cells are extracted with "rc". Their own bench (the command `python -m garst.bench cascode --variant m3` or `m4`, which runs only under signoff) drives D, REF and the device below the cell with one period of the stage's node voltages at tt, and their own rows hold every junction of the cell to 0.4 V forward, every pair to 3.63 V and every tub and well diode to 0.8 of its breakdown voltage at all seven corners. The drive is written by `.venv/bin/python -m garst.bench.drive` into garst/bench/cascode_drive.csv, which `make sizing` refreshes and a test holds current.
+The switched-cascode cell (garst/primitives/cascode.py) is the isolated cascode with its two pfet gate switches, as the study "Stack design" left them. Switch A joins G to REF with its gate on D, switch B joins G to D with its gate on REF, and one n-well under both switches sits on G. In the stage REF is VDDNOM for M3 and G3 for M4. The cells are extracted with "rc". Their own bench (the command `python -m garst.bench cascode --variant m3` or `m4`, which runs only under signoff) drives D, REF and the device below the cell with one period of the stage's node voltages at tt, and their own rows hold every junction of the cell to 0.4 V forward, every pair to 3.63 V and every tub and well diode to 0.8 of its breakdown voltage at all ten corners. The drive is written by `.venv/bin/python -m garst.bench.drive` into garst/bench/cascode_drive.csv, which `make sizing` refreshes and a test holds current.
 
 The mirror has its own testbench (benches/mirror.sp) and its own rows beside the specification's, run on the extracted cell at every corner. With BIAS_EN high, a replica of the reference at 1 V of drain must carry IBIAS within 10 % (mirror_copy). With BIAS_EN low and IBIAS fed from a source on VDDNOM that runs out of headroom at the rail, the current from VDDNOM must stay under 1 uA (mirror_off_current).
 
@@ -118,7 +118,7 @@ Three command benches run under signoff with the netlist under test (`python -m 
 
 The primary figures of the pa bench come from its ngspice control script: every terminal pair of every kit device (never a bare R or C) and every body, well and tub junction is measured over the window, and junction_reverse_ratio is the largest reverse voltage of a tub or well diode over the breakdown voltage (bv) of that diode's model in the kit's parasitics folder. `garst.analysis.recheck` then re-reads the raw file with its own code, and the bench fails when the two disagree by more than 0.05 dB, 0.5 percentage points, 5 mV or 0.001 of reverse ratio. It also fails when, against the window ending 16 cycles earlier, Pout moves by more than 0.05 dB, the mean of V(OUT) by more than 10 mV, or the mean power of any supply by more than 1.16 % of the total DC power of the measured window (0.05 dB of the total), so that a supply that carries almost no current cannot mark a settled run as moving. The bench's `--long` option runs the datasheet's form of 150 cycles with the last 20 measured. Each run prints its netlist's size and its ngspice CPU time (1.5 s at tt in `signoff run`, with 532 MOSFET fingers written as 15 instances).
 
-On the schematic the rows pout_tt, pout, pae_tt, stress, stress_tt, junction_forward, pdown_current and the two mismatch rows hold at all seven corners at the nominal VDDh of 4.1 V (window 3.5 V to 4.4 V) and an available input power of 5 dBm, with the package's coupled bond wires and the runs from the ports to the pads, and so does the stage's reverse ratio under its goal of 0.8. The swing stretch row misses at five of the seven corners. The figures below are from the second pass of `make sizing` (table section `stack.corner`), which runs the same bench as `signoff run`. PAE at corners other than tt is not in signoff's table and comes from each corner's pa bench log. The study "Supply and package" in doc/studies gives the supply, the pad plan and the options that were compared.
+On the schematic the rows pout_tt, pout, pae_tt, stress, stress_tt, junction_forward, pdown_current and the two mismatch rows hold at all ten corners at the nominal VDDh of 4.1 V (window 3.6 V to 4.1 V) and an available input power of 5 dBm, with the package's coupled bond wires and the runs from the ports to the pads, and so does the stage's reverse ratio under its goal of 0.8. The swing stretch row misses at nine of the ten corners. The figures below are from the second pass of `make sizing` (table section `stack.corner`), which runs the same bench as `signoff run`. PAE at corners other than tt is not in signoff's table and comes from each corner's pa bench log. The study "Supply and package" in doc/studies gives the supply, the pad plan and the options that were compared.
 
 | corner | Pout (dBm) | PAE (%) | stress (V) | forward (V) | reverse ratio | swing ratio |
 |---|---|---|---|---|---|---|
@@ -129,10 +129,13 @@ On the schematic the rows pout_tt, pout, pae_tt, stress, stress_tt, junction_for
 | ff_hot_high | 18.90 | 26.5 | 3.480 | 0.138 | 0.397 | 1.99 |
 | fs_cold_low | 19.78 | 35.8 | 3.492 | 0.278 | 0.391 | 1.85 |
 | ss_hot_low_rclow | 17.62 | 25.9 | 3.461 | 0.250 | 0.361 | 1.64 |
+| sf_cold_high | 21.76 | 38.7 | 3.618 | 0.224 | 0.475 | 2.21 |
+| fs_hot_low_rclow | 17.32 | 24.6 | 3.448 | 0.296 | 0.346 | 1.61 |
+| ss_cold_high_rclow | 21.25 | 38.5 | 3.522 | 0.205 | 0.449 | 2.17 |
 
-The worst pair at every corner is VDDNOM to VSS across the decoupling at the gate of M2, so the ripple between the die's supplies sets the stress row. It leaves 57 mV of the 3.63 V limit at ss_cold_high. The rows stay open in signoff/pending until the stage has a layout.
+The worst pair at nine of the ten corners is VDDNOM to VSS across the decoupling at the gate of M2, so the ripple between the die's supplies sets the stress row there. At sf_cold_high the worst pair is the gate to source of SA3, the switch that joins G3 to VDDNOM, at 3.618 V, which leaves 12 mV of the 3.63 V limit. That pair rises by about 0.1 V for every 0.1 V of nominal VDDh above 4.1 V (3.724 V at 4.2 V), so 4.1 V is the top of the window. The rows stay open in signoff/pending until the stage has a layout.
 
-The ramp bench and the sequencer are described in the document "Power sequencer and the ramp bench" in doc. In `signoff run` the ramp rows hold at all seven corners on the schematic: ramp_stress at 3.5516 V at worst (ss_cold_high), ramp_junction_forward at 0.383 V (fs_cold_low, M4's body to drain while VDDNOM ramps up), ramp_sequence at 1, and the stretch row ramp_junction_reverse at 0.455 (ff_cold_high) under its goal of 0.8. A ramp run takes 21.5 s to 25.2 s of ngspice CPU. The study "Power sequence" in doc/studies chose the regulators' 1 ms ramp and the envelope's 48-cycle ramp that these figures need.
+The ramp bench and the sequencer are described in the document "Power sequencer and the ramp bench" in doc. In `signoff run` the ramp rows hold at all ten corners on the schematic: ramp_stress at 3.5971 V at worst (sf_cold_high), ramp_junction_forward at 0.392 V (ss_cold_high_rclow, SA3's source to its n-well), ramp_sequence at 1, and the stretch row ramp_junction_reverse at 0.473 (sf_cold_high) under its goal of 0.8. A ramp run takes 20.6 s to 23.3 s of ngspice CPU. The study "Power sequence" in doc/studies chose the regulators' 1 ms ramp and the envelope's 48-cycle ramp that these figures need.
 
 To run one bench at one corner while you work, use `signoff sim`, which prints what the bench prints and each row's verdict:
 
@@ -148,6 +151,6 @@ Two checks that signoff does not make are the project's own, written in klayout.
 
 ## Sign-off
 
-On two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) CI takes 20.5 minutes at the seven corners of the specification: 31 s for `make build`, 4 min 38 s for `make test` and 15 min 16 s for `signoff run`, most of it the fourteen "rc" runs of the switched-cascode cells. On eight cores it takes 9.7 minutes (26 s, 3 min 56 s and 5 min 20 s).
+On two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) CI takes 24.1 minutes at the ten corners of the specification: 21 s for `make build`, 5 min 21 s for `make test` and 18 min 21 s for `signoff run`, most of it the twenty "rc" runs of the switched-cascode cells. On eight cores it takes 11.7 minutes (25 s, 4 min 17 s and 6 min 57 s).
 
 signoff/pa_stage.toml includes the locked specification signoff/pa_stage.limits.toml and lists the cells. The rows of the stage fail until its benches and layout exist, and they are listed in signoff/pending with their reasons. The project's design review table is the document "Design review" in doc. It holds the cases of every review of the plan and of its feasibility run, each with the test or run that covers it. The studies behind those cases are in doc/studies. Their decks are in benches/studies, and you run each through `python3 benches/studies/run.py NAME`, where NAME is switch_well, switch_well_alt or tub_cap (each takes a few seconds). The study "Power sequence" has its own driver, `.venv/bin/python benches/studies/power_sequence.py`, which runs the ramp bench about a hundred times.

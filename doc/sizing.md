@@ -175,24 +175,24 @@ Both rails ramp in 1 ms (`supply.ramp_s`), behind a regulator output resistance 
 | VDDNOM | 2.97 | 3.30 | 0.33 |
 | VDDh | 3.28 | 3.69 | 0.41 |
 
-The power-good levels are 0.9 times the nominal VDDNOM and 0.8 times the nominal VDDh of 4.1 V. VDDNOM is 3.3 V at every corner. VDDh falls to 3.69 V at the three corners that scale it by 0.9 (ss_hot_low, fs_cold_low and ss_hot_low_rclow).
+The power-good levels are 0.9 times the nominal VDDNOM and 0.8 times the nominal VDDh of 4.1 V. VDDNOM is 3.3 V at every corner. VDDh falls to 3.69 V at the four corners that scale it by 0.9 (ss_hot_low, fs_cold_low, ss_hot_low_rclow and fs_hot_low_rclow).
 
 The sequencer switches each rail off at 0.1 times its nominal value (`supply.off_v`, 0.33 V and 0.41 V). It runs on a clock of 32 RF cycles (`supply.clock_rf_cycles`). Its bias wait of 8192 clocks (`supply.bias_wait_clocks`, 286.5 us in `supply.bias_wait_s`) must cover the rest of VDDh's ramp after its power-good level at the highest corner, 0.273 ms (`supply.vddh_settle_s`), and twice the time in which IBIAS charges the input's 100 pF DC block and the BIAS capacitor to the bias voltage, 0.74 us by hand (`supply.bias_charge_s`). Together they need 274.2 us (`supply.bias_wait_needed_s`). The RF envelope ramps over 48 RF cycles (`supply.rf_ramp_cycles`), and the burst holds at least 64 cycles at full power (`supply.rf_burst_cycles`). The document "Power sequencer and the ramp bench" describes the sequencer, and the study "Power sequence" the choice of the ramps.
 
 ### Corners and VDDh
 
-The second pass runs the chosen stack on the pa bench at all seven corners, at 4.1 V and 5 dBm, and keeps each corner's rows (`stack.corner`) and each terminal pair's largest voltage with its corner (`stack.peak_v`, `stack.peak_corner`). It stops with an error when a row fails at any corner or a run does not settle. It then sweeps the nominal VDDh from 3.1 V to 4.5 V in steps of 0.1 V (`stack.vddh_sweep`) and records the run of values around 4.1 V in which every row holds at every corner.
+The second pass runs the chosen stack on the pa bench at every corner, at 4.1 V and 5 dBm, and keeps each corner's rows (`stack.corner`) and each terminal pair's largest voltage with its corner (`stack.peak_v`, `stack.peak_corner`). It stops with an error when a row fails at any corner or a run does not settle. It then sweeps the nominal VDDh from 3.1 V to 4.5 V in steps of 0.1 V (`stack.vddh_sweep`) and records the run of values around 4.1 V in which every row holds at every corner.
 
 | result | value | corner |
 |---|---|---|
-| Pout at tt | 19.90 dBm | tt |
-| PAE at tt | 32.8 % | tt |
-| least Pout | 17.54 dBm | ss_hot_low_rclow |
-| worst stress | 3.626 V | fs_cold_low |
-| worst forward bias | 0.281 V | fs_cold_low |
-| worst junction reverse ratio | 0.455 | ff_cold_high |
-| lowest VDDh that holds | 3.5 V | ss_hot_low_rclow |
-| highest VDDh that holds | 4.3 V | ff_cold_high |
+| Pout at tt | 19.93 dBm | tt |
+| PAE at tt | 33.6 % | tt |
+| least Pout | 17.32 dBm | fs_hot_low_rclow |
+| worst stress | 3.618 V | sf_cold_high |
+| worst forward bias | 0.296 V | fs_hot_low_rclow |
+| worst junction reverse ratio | 0.475 | sf_cold_high |
+| lowest VDDh that holds | 3.6 V | fs_hot_low_rclow |
+| highest VDDh that holds | 4.1 V | sf_cold_high |
 
 The study "Stack design" gives every corner's rows, the worst pairs and junctions, and how the window is bounded.
 
