@@ -4,7 +4,7 @@ Design review
 This table holds every case raised against the stage plan: R1 to R13 by the
 design review, S1 to S3 by its second review, F1 to F4 by the schematic
 feasibility run, F5 to F9 by the third review, G1 to G5 by a reviewer who
-had no part in the plan, and H1 to H4 by the runs of build step 11. Each row gives the failing case, its severity, the fix that
+had no part in the plan, H1 to H4 by the runs of build step 11, and D1 by runs outside the benches' supplies. Each row gives the failing case, its severity, the fix that
 the plan now carries, and the test or run that covers it. A severity is high
 where the case lets a wrong design pass or makes the stage fail its rows,
 medium where it costs a check, a fault or the CI budget, and low where it
@@ -627,6 +627,12 @@ Review cases
      - None. The pa bench stays the pessimistic one, and the two agree
        within 0.4 mV with the same resistance.
      - Study "Power sequence", section "Agreement with the pa bench".
+   * - D1, the documents leave both supplies unbounded
+     - A 0.15 ohm regulator or 1.5 ms soft start aborts the sequence, and
+       VDDNOM 5 % high fails the stress row.
+     - high
+     - The requirements bound both supplies.
+     - Not covered. No bench varies them.
 
 Planted faults
 --------------

@@ -66,7 +66,7 @@ The cells are listed in design/cells.toml. The transistor primitive (garst/primi
 
 The guard ring (garst/primitives/guard.py) closes a contacted p+ substrate ring or an n+ ring in its own n-well around a cell at the kit's high-voltage spacings. A p ring around an nfet taps the same substrate as the nfet's body, so it carries the body's port. The matched pair (garst/primitives/pair.py) puts the fingers of A and B in units of two around a shared drain, in A B B A order so that both devices have one centroid, with a dummy finger at each end whose gate is tied to the body. Each gate net has its own strap at both ends of every finger.
 
-The bias mirror (garst/primitives/mirror.py) sets the gate bias of M1 from IBIAS. IBIAS enters through the enable switch into the diode-connected reference, whose gate and drain are BIAS. With BIAS_EN low the switch opens, so the still connected IBIAS source draws no current, and the pull-down, driven by the inverter, holds BIAS at VSS. Its sizes come from the sizing table (IBIAS 162 uA into a 10 um reference, 1.10 V at tt, 175 times that width in M1, which gives 28 mA of quiescent current). The decoupling arrays (garst/primitives/decap.py) hold enough cap_mim_m3_1 units of 25 um for the G2 and VDDNOM capacitance of the sizing table, with every top plate strapped in met4 and the bottom plates one met3 sheet.
+The bias mirror (garst/primitives/mirror.py) sets the gate bias of M1 from IBIAS. IBIAS enters through the enable switch into the diode-connected reference, whose gate and drain are BIAS. With BIAS_EN low the switch opens, so the still connected IBIAS source draws no current, and the pull-down, driven by the inverter, holds BIAS at VSS. Its sizes come from the sizing table (IBIAS 162 uA into a 10 um reference, 1.10 V at tt, 175 times that width in M1). The decoupling arrays (garst/primitives/decap.py) hold enough cap_mim_m3_1 units of 25 um for the G2 and VDDNOM capacitance of the sizing table, with every top plate strapped in met4 and the bottom plates one met3 sheet.
 
 The resistor primitive (garst/primitives/resistor.py) draws one sky130_fd_pr__res_generic_po body under the poly.res marker, with two rows of contacts at each end under li and a met1 plate (ports A and B). The shortest body it draws is 1.65 um, as the kit's own generator does. The stage's schematic sizes its poly resistors on a 0.5 um step so that each one is a cell of this primitive. Note that the kit's model counts no resistance in the contacts and heads: an "rc" extraction of a 40 um wide trial cell added about 1.1 ohm at each end, which matters for a damping resistor of a few ohms.
 
@@ -118,7 +118,7 @@ Three command benches run under signoff with the netlist under test (`python -m 
 
 The primary figures of the pa bench come from its ngspice control script: every terminal pair of every kit device (never a bare R or C) and every body, well and tub junction is measured over the window, and junction_reverse_ratio is the largest reverse voltage of a tub or well diode over the breakdown voltage (bv) of that diode's model in the kit's parasitics folder. `garst.analysis.recheck` then re-reads the raw file with its own code, and the bench fails when the two disagree by more than 0.05 dB, 0.5 percentage points, 5 mV or 0.001 of reverse ratio. It also fails when, against the window ending 16 cycles earlier, Pout moves by more than 0.05 dB, the mean of V(OUT) by more than 10 mV, or the mean power of any supply by more than 1.16 % of the total DC power of the measured window (0.05 dB of the total), so that a supply that carries almost no current cannot mark a settled run as moving. The bench's `--long` option runs the datasheet's form of 150 cycles with the last 20 measured. Each run prints its netlist's size and its ngspice CPU time (1.5 s at tt in `signoff run`, with 532 MOSFET fingers written as 15 instances).
 
-On the schematic the rows pout_tt, pout, pae_tt, stress, stress_tt, junction_forward, pdown_current and the two mismatch rows hold at all ten corners at the nominal VDDh of 4.1 V (window 3.6 V to 4.1 V) and an available input power of 5 dBm, with the package's coupled bond wires and the runs from the ports to the pads, and so does the stage's reverse ratio under its goal of 0.8. The swing stretch row misses at nine of the ten corners. The figures below are from the second pass of `make sizing` (table section `stack.corner`), which runs the same bench as `signoff run`. PAE at corners other than tt is not in signoff's table and comes from each corner's pa bench log. The study "Supply and package" in doc/studies gives the supply, the pad plan and the options that were compared.
+On the schematic the rows pout_tt, pout, pae_tt, stress, stress_tt, junction_forward, pdown_current and the two mismatch rows hold at all ten corners at the nominal VDDh of 4.1 V (window 3.6 V to 4.1 V), with VDDNOM at 3.3 V and an available input power of 5 dBm, with the package's coupled bond wires and the runs from the ports to the pads, and so does the stage's reverse ratio under its goal of 0.8. VDDNOM 5 % high fails the stress row at tt and ss_cold_high, so VDDNOM must be held close to 3.3 V. The swing stretch row misses at nine of the ten corners. The figures below are from the second pass of `make sizing` (table section `stack.corner`), which runs the same bench as `signoff run`. PAE at corners other than tt is not in signoff's table and comes from each corner's pa bench log. The study "Supply and package" in doc/studies gives the supply, the pad plan and the options that were compared.
 
 | corner | Pout (dBm) | PAE (%) | stress (V) | forward (V) | reverse ratio | swing ratio |
 |---|---|---|---|---|---|---|
@@ -133,7 +133,7 @@ On the schematic the rows pout_tt, pout, pae_tt, stress, stress_tt, junction_for
 | fs_hot_low_rclow | 17.32 | 24.6 | 3.448 | 0.296 | 0.346 | 1.61 |
 | ss_cold_high_rclow | 21.25 | 38.5 | 3.522 | 0.205 | 0.449 | 2.17 |
 
-The worst pair at nine of the ten corners is VDDNOM to VSS across the decoupling at the gate of M2, so the ripple between the die's supplies sets the stress row there. At sf_cold_high the worst pair is the gate to source of SA3, the switch that joins G3 to VDDNOM, at 3.618 V, which leaves 12 mV of the 3.63 V limit. That pair rises by about 0.1 V for every 0.1 V of nominal VDDh above 4.1 V (3.724 V at 4.2 V), so 4.1 V is the top of the window. The rows stay open in signoff/pending until the stage has a layout.
+The worst pair at nine of the ten corners is VDDNOM to VSS across the decoupling at the gate of M2, so the ripple between the die's supplies sets the stress row there. At sf_cold_high the worst pair is the gate to source of SA3, the switch that joins G3 to VDDNOM, at 3.618 V, which leaves 12 mV of the 3.63 V limit. That pair rises by about 0.1 V for every 0.1 V of nominal VDDh above 4.1 V (3.724 V at 4.2 V), so 4.1 V is the top of the window. The rows stay open in signoff/pending until the stage has a layout. With the extracted switched-cascode cells in place of the schematic M3 and M4, the pout row already fails at ss_hot_low_rclow, before M1, M2 and the routing are laid out.
 
 The ramp bench and the sequencer are described in the document "Power sequencer and the ramp bench" in doc. In `signoff run` the ramp rows hold at all ten corners on the schematic: ramp_stress at 3.5971 V at worst (sf_cold_high), ramp_junction_forward at 0.392 V (ss_cold_high_rclow, SA3's source to its n-well), ramp_sequence at 1, and the stretch row ramp_junction_reverse at 0.473 (sf_cold_high) under its goal of 0.8. A ramp run takes 20.6 s to 23.3 s of ngspice CPU. The study "Power sequence" in doc/studies chose the regulators' 1 ms ramp and the envelope's 48-cycle ramp that these figures need.
 

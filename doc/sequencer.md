@@ -37,10 +37,11 @@ The bias wait covers two things. VDDh is still ramping when it passes its power-
 
 ## Requirements on the system
 
-The sequencer's figures hold only with the following, and the datasheet states them as requirements:
+The stage's figures hold only with the following, and the datasheet must state them as requirements:
 
-- each regulator ramps its rail from 0 V to its value in 1 ms (soft start), with an output resistance of 0.1 ohm in the benches;
-- the RF driver ramps its envelope up and down over at least 48 RF cycles;
+- Each regulator ramps its rail from 0 V to its final value in 1 ms, and its output resistance, with the board's wiring to the rail, is at most 0.1 ohm. With a slower soft start or a higher resistance, VDDh falls back under its power-good level when BIAS_EN rises, and the sequencer powers down without a burst.
+- VDDNOM is held close to 3.3 V. VDDNOM 5 % high fails the stress row at tt and ss_cold_high.
+- The RF driver ramps its envelope up and down over at least 48 RF cycles.
 - VDDh is switched on only after VDDNOM's power-good and switched off before VDDNOM.
 
 ## The ramp bench

@@ -157,7 +157,7 @@ The package is a QFN whose exposed paddle is the board's ground, and the table's
 
 ### Bias mirror and decoupling
 
-The bias mirror copies M1's gate bias from a diode-connected reference of 2 fingers of 5 um. The reference current is the diode figure at 1.1 V times its width, 162 uA (`mirror.ibias_a`), so the mirror gives 1.100 V at tt. M1 is 175 times as wide as the reference (`mirror.ratio`) and carries about 28 mA at rest (`mirror.m1_quiescent_a`). The enable switch of 10 um drops 35 mV at the reference current. The bias node needs 8.7 pF to ground for the 200 ohm gate feed to see an AC ground at f0, which the stage provides.
+The bias mirror copies M1's gate bias from a diode-connected reference of 2 fingers of 5 um. The reference current is the diode figure at 1.1 V times its width, 162 uA (`mirror.ibias_a`), so the mirror gives 1.100 V at tt. M1 is 175 times as wide as the reference (`mirror.ratio`). `mirror.m1_quiescent_a` is IBIAS times that ratio, and M1 carries more at rest, because its drain sits near 2 V. The enable switch of 10 um drops 35 mV at the reference current. The bias node needs 8.7 pF to ground for the 200 ohm gate feed to see an AC ground at f0, which the stage provides.
 
 The on-chip VDDNOM capacitance is 60 pF (`decoupling.total_farad`), of which 20 pF sit at the gate of M2 and 40 pF at the pads behind a 5 ohm damping resistor, which damps the loop's resonance at 1.54 GHz (`decoupling.pad_resonance_hz`). Each part is drawn as an array of 25 um MIM units. The first pass's 35.10 pF, sized to resonate with its own supply loop between f0 and 2f0, is kept in `first_pass.decoupling`.
 
@@ -168,7 +168,7 @@ The on-chip VDDNOM capacitance is 60 pF (`decoupling.total_farad`), of which 20 
 
 ### Supply sequencing
 
-Both rails ramp in 1 ms (`supply.ramp_s`), behind a regulator output resistance of 0.1 ohm (`supply.regulator_ohm`). With the second pass's stack, the choke and the capacitance at OUT resonate at 559 MHz, so the ramp lasts 558960 periods of that resonance. A 0.5 us ramp, the first choice, drove the charging currents of the switch wells and tubs through their junctions, up to 0.597 V forward at fs_cold_low in the study "Power sequence", where 1 ms leaves 0.383 V at worst.
+Both rails ramp in 1 ms (`supply.ramp_s`), behind a regulator output resistance of 0.1 ohm (`supply.regulator_ohm`), which is the most that the sequence allows and not only the value that the benches use. With the second pass's stack, the choke and the capacitance at OUT resonate at 559 MHz, so the ramp lasts 558960 periods of that resonance. A 0.5 us ramp, the first choice, drove the charging currents of the switch wells and tubs through their junctions, up to 0.597 V forward at fs_cold_low in the study "Power sequence", where 1 ms leaves 0.383 V at worst.
 
 | rail | power-good level (V) | lowest rail over the corners (V) | margin (V) |
 |---|---|---|---|
