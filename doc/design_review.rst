@@ -603,10 +603,12 @@ Review cases
      - The regulators ramp in 1 ms (``supply.ramp_s``), and the datasheet
        states it as a requirement. The worst junction is then 0.383 V at
        fs_cold_low (M4's body to drain, during VDDNOM's ramp), 17 mV under
-       the row. Bleed resistors across the stacked devices, which would hold
+       the row, at seven corners. At ten corners it is 0.392 V at
+       ss_cold_high_rclow (SA3's source to its n-well), 8 mV under the row.
+       Bleed resistors across the stacked devices, which would hold
        D3 to OUT at power-up, were not tried.
      - Study "Power sequence", section "Supply ramp time", and the row
-       ramp_junction_forward at seven corners in ``signoff run``.
+       ramp_junction_forward at ten corners in ``signoff run``.
    * - H3, ngspice stops with too small a time step
      - With an analog clock, or with fine steps as VDDNOM passes 0.6 V to
        0.8 V at the cold corners or at BIAS_EN's falling edge, ngspice stops
