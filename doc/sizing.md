@@ -168,7 +168,7 @@ The on-chip VDDNOM capacitance is 60 pF (`decoupling.total_farad`), of which 20 
 
 ### Supply sequencing
 
-Both rails ramp in 1 ms (`supply.ramp_s`), behind a regulator output resistance of 0.1 ohm (`supply.regulator_ohm`), which is the most that the sequence allows and not only the value that the benches use. With the second pass's stack, the choke and the capacitance at OUT resonate at 559 MHz, so the ramp lasts 558960 periods of that resonance. A 0.5 us ramp, the first choice, drove the charging currents of the switch wells and tubs through their junctions, up to 0.597 V forward at fs_cold_low in the study "Power sequence", where 1 ms left 0.383 V at worst over its seven corners. At the ten corners of `signoff run` the worst is 0.392 V (ss_cold_high_rclow).
+Both rails ramp in 1 ms (`supply.ramp_s`), behind a regulator output resistance of 0.1 ohm (`supply.regulator_ohm`), which is the most that the sequence allows and not only the value that the benches use. With the second pass's stack, the choke and the capacitance at OUT resonate at 559 MHz, so the ramp lasts 558960 periods of that resonance. A 0.5 us ramp, the first choice, drove the charging currents of the switch wells and tubs through their junctions, up to 0.597 V forward at fs_cold_low in the study "Power sequence", where 1 ms left 0.383 V at worst over its seven corners.
 
 | rail | power-good level (V) | lowest rail over the corners (V) | margin (V) |
 |---|---|---|---|
